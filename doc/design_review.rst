@@ -1,0 +1,218 @@
+Design review of ptat_ref
+=========================
+
+The plan of ptat_ref had two reviews before any design work on the core.
+The first came in three passes from three reviewers who had only the
+requirements and the plan. Each pass looked for one kind of failure across the
+whole design (ordinary operation, limits and mode changes, the budgets) and
+worked concrete cases by hand and with short runs of the kit's models. The second review read
+the plan against the specification, and nothing was simulated for it.
+
+Every finding of the first review changed the plan (thermcells architecture).
+The last column names the test or run in this repository that covers each
+finding, or what will cover it once that part is built.
+
+.. list-table:: First review of the plan
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - Holding the core gate on a capacitor during autozero stepped VREF every
+       period. The hold switch's charge moved the gate about 0.3 mV on 2 to
+       3 pF and VREF followed at 4.5 to 6 times. Reconnecting the amplifier
+       dipped the gate by 46 mV in a kit-model transient, which gave 27 mV
+       peak-to-peak at VREF at 125 C against 0.5 mV.
+     - high
+     - The core loop is never opened. The main amplifier drives the mirror at
+       all times, and an autozeroed auxiliary amplifier nulls it through its
+       nulling input.
+     - Not yet built: the drift row at every corner and the per-period ripple
+       figure of the drift bench.
+   * - 2
+     - Reset mode shorted the VREF filter resistor and put an on
+       nfet_g5v0d10v5 in the VREF path. The noise bench then saw the
+       unfiltered VREF (at least 130 uVrms against 60) or read low through
+       the kit's negative thermal noise. The tempco bench also missed the drop
+       across the filter resistor under load (about 33 ppm/C at 100 Mohm).
+     - high
+     - A separate fast input bypasses the filter during start-up only, and
+       every other bench runs with the filter in. No switch sits in the main
+       signal path, the rated load is 1 Gohm, and the noise figure is held
+       against the hand sum of its terms.
+     - Not yet built: the noise and tempco rows, and a unit test of the noise
+       figure against the sum from the sizing code.
+   * - 3
+     - The noise and supply budgets did not close together. 55 uS at 1 uA per
+       side is beyond the kit's gm/Id of about 21 per volt, the mirror's
+       current noise (about 200 nV/rtHz at VREF) was missing, and 1 Mohm with
+       20 pF gives 8 kHz rather than 6. At ff_hot_high the pole moved to
+       13 kHz, for 59 to 66 uVrms. The current column grew by 1.69 where
+       resistors low give 1.95, for a total of 20 to 27 uA.
+     - high
+     - Both budgets were redone with kit values. C_f is about 40 pF (MIM over
+       MOS) for a pole under 4 kHz at ff_hot_high, the amplifiers are biased
+       from a current that grows at most 1.3 times, and the branch currents
+       are sized one by one.
+     - Not yet built: the noise and idd rows at all corners, and the sizing
+       unit tests.
+   * - 4
+     - The noise stored at each autozero is set by the nulling loop and not
+       by kT/C of the hold capacitor. The main pair's noise reaches the
+       nulling node multiplied by Gm/Gm', which gave 117 to 250 uV per sample
+       at VREF and 0.57 to 1.2 mV peak-to-peak over 80 periods.
+     - high
+     - The auxiliary amplifier integrates onto the hold capacitors as a slow
+       Gm-C loop (g of 0.3 to 0.5 per period), Gm/Gm' is about 100 with a
+       degenerated nulling pair, and the budget uses the loop formula.
+     - Not yet built: the drift row, and the ktc_noise study against .noise
+       and the hand formula.
+   * - 5
+     - The tempco faults were caught only if K landed near its optimum,
+       because R1 of 2 units moved K in steps of 0.5. ngspice drops the
+       -2470 ppm/C coefficient of res_xhigh_po, so the optimum is about 9.9 as
+       simulated and 9.5 with the card's coefficient. A shorted R2 unit moves
+       the coefficient by only about 36 ppm/C, and a sizing run inside a
+       fault's build would re-fit K and hide the 1:7 fault.
+     - high
+     - R1 is 4 units (K in steps of 0.25) and K is near 9.75, which suits both
+       views. The sizing code writes the committed parameters and make never
+       runs it. The resistor fault shorts an R1 unit, the R2-unit short is
+       planted as an extra case and listed while it is not caught, and a study
+       applies the card's coefficient.
+     - Not yet built: the pnp_ratio_1to7 and res_segment_short_tc faults, a
+       unit test recording the resistor's R(T) in ngspice, and the
+       resistor_tc study. The array's own 1:8 ratio is already held by
+       ``benches/pnp_array.sp`` (delta-VBE of the extracted array against
+       (kT/q) ln 8 at three corners).
+   * - 6
+     - The hold capacitor fault would not fail the drift row, and the drift
+       row was a random draw. A peak-to-peak figure ignores injection that
+       repeats every period and droop that is common mode. The trnoise
+       amplitude came from a study that does not follow the patched netlist,
+       and trnoise differs from run to run.
+     - high
+     - The drift deck sizes its noise source from a .noise run of the netlist
+       under test and uses seeded trrandom, which repeats. With the
+       integrating loop a tenfold smaller hold capacitor pushes g above 2, and
+       the stored correction then oscillates. trnoise stays in the kT/C
+       study.
+     - Not yet built: the hold_cap_tenth fault.
+   * - 7
+     - The structure check's rule for a dummy (no terminal on a net of the
+       matched devices) rejected every real dummy, because a substrate PNP's
+       collector is vss and dummies share wells and rails.
+     - high for CI
+     - A dummy is a device none of whose signal terminals (emitter, gate,
+       drain, resistor end, top plate) is on a signal net of its group.
+       Supply, well and substrate nets do not count.
+     - The structure check ``thermcells/structure.py`` with
+       ``tests/test_structure.py``, which finds the dummies of the PNP array
+       from the layout by this rule, and the dummy_removed fault run by
+       ``signoff run signoff/ptat_ref.toml``. Not yet built: the clean and
+       removed-dummy cases of each later primitive.
+   * - 8
+     - CI would run about 77 minutes on a 2-core machine. A drift transient
+       took about 10 minutes, and signoff gives each planted fault one core,
+       so the hold capacitor fault runs three drift transients in series.
+     - high
+     - The sequencer clock is 100 kHz, with one noise sample per phi2 and ten
+       periods of settling. A drift run takes at most 3 minutes and a Monte
+       Carlo sample at most 20 seconds on the extracted block, and every
+       closing note from the block on gives both wall times (8 cores and
+       2 cores).
+     - Not yet built: the closing notes with both wall times, and the CI time
+       check at review.
+   * - 9
+     - With the filter resistor in, start-up at ss_cold_low took about 105 us
+       against the 100 us stretch goal.
+     - low
+     - The fast input bypasses the filter resistor during start-up.
+     - Not yet built: the startup stretch row.
+
+The second review found four cases in the plan and the specification. All
+four concern parts that are not built yet, so each one stays on the pending
+list until its part is built and keeps the rule below.
+
+.. list-table:: Second review of the plan
+   :header-rows: 1
+   :widths: 4 44 34 18
+
+   * - No.
+     - Case
+     - Finding
+     - What was done
+   * - 1
+     - The VREF noise row is measured in reset with autozero stopped (budget
+       49 uVrms). In cycling, each phi2 stores a new random correction (target
+       5 uV per period at 125 C, about 50 uV at VREF). Steps of 250 us against
+       a filter time constant of about 50 us put most of their power inside
+       10 Hz to 100 kHz, so the total is sqrt(47^2 + 50^2) = 69 uVrms. The loop
+       removes only 0.3 to 0.5 of the old error each period, so the stored
+       noise builds up to 58 to 70 uV, which gives 75 to 84 uVrms against 60.
+       The suggested fix adds the accumulated stored-correction noise in
+       quadrature to the printed figure and sizes C_h, g and Gm/Gm' for at
+       most about 35 uVrms of it at VREF.
+     - Once the core, amplifier and noise bench are built, the printed noise
+       figure must include the stored-correction noise in quadrature, and
+       C_h, g and Gm/Gm' are sized for at most 35 uVrms of it at VREF. The
+       case stands on the pending list as
+       ``thermcells:miss:review2_noise_in_cycling``.
+     - Not built yet. Pending row
+       ``thermcells:miss:review2_noise_in_cycling``.
+   * - 2
+     - Autozero corrects only the amplifier. Mismatch between the mirror's R1
+       and VREF branches scales the PTAT part of VREF as a change of K would,
+       by about 14 ppm/C per 1 % (from the 36 ppm/C of one R2 unit, which
+       lowers K by 2.6 %). The nominal 38 ppm/C against the 60 limit leaves
+       -1.6 %, which 2 mV of threshold mismatch at a gm/Id of about 8 per volt
+       uses up. 6 mV at 3 sigma gives about 5 %, or about 70 ppm/C. The
+       tempco bench has no mismatch. The suggested fix budgets mirror
+       mismatch, sizes or degenerates the mirror for it, and adds a tempco
+       Monte Carlo with mirror and PNP mismatch on and the amplifier's offset
+       corrected.
+     - Once the mirror is built, its mismatch has its own line in the tempco
+       budget and the mirror is sized or degenerated to fit it. A tempco Monte
+       Carlo with mirror and PNP mismatch on and the amplifier's offset
+       corrected must meet the 60 ppm/C limit. The case stands on the pending
+       list as ``thermcells:miss:review2_mirror_mismatch_tc``.
+     - Not built yet. Pending row
+       ``thermcells:miss:review2_mirror_mismatch_tc``.
+   * - 3
+     - During reset the raw offset is not corrected. 6 mV at 3 sigma times
+       K = 9.75 gives 58 mV at VREF against a 0.5 % (6 mV) settling band,
+       which equals 0.62 mV of offset. With a sigma of 2 mV about three parts
+       in four start outside the band. The first null phase begins only at
+       160 us (50 us reset, 100 us phi1, 10 us gap), and a 3-sigma part needs
+       about four periods (about 1 ms) against 100 us. The suggested fix runs
+       the start-up bench with raw offsets of both signs at 3 sigma and adds a
+       faster self-zero and null sequence within start-up, or lists the row
+       as unmet.
+     - Once the sequencer and the start-up bench are built, the bench runs
+       with raw offsets of both signs at 3 sigma. Start-up then either gets a
+       faster self-zero and null sequence that meets the startup row, or the
+       row is listed as unmet. The case stands on the pending list as
+       ``thermcells:miss:review2_startup_offset``.
+     - Not built yet. Pending row
+       ``thermcells:miss:review2_startup_offset``.
+   * - 4
+     - The phases add up to 220 us (phi1 100, gap 10, phi2 100, gap 10, which
+       is 22 clocks at 100 kHz), while the plan states a 250 us period and
+       80 periods in 20 ms. A drift bench timed from 250 us slides its
+       trrandom samples past the null phases, and the offset bench would
+       sample at the wrong point. The suggested fix states every phase and gap
+       in clocks so that they add up to the period, and triggers the bench's
+       noise samples and measurements from the sequencer's phase edges.
+     - The case holds by arithmetic, since 220 us is not 250 us. The
+       sequencer's period is stated in clocks as the sum of its phases and
+       gaps (22 clocks, 220 us, about 91 periods in 20 ms, unless a later
+       design changes the phase lengths). Benches take their noise samples
+       and measurement points from the sequencer's phase edges, never from a
+       separate period. The case stands on the pending list as
+       ``thermcells:miss:review2_phase_period`` until the sequencer is built.
+     - Not built yet. Pending row
+       ``thermcells:miss:review2_phase_period``.

@@ -1,0 +1,35 @@
+# thermcells
+
+thermcells is a Python library of SKY130 layout primitives and the bipolar temperature front end built from them
+(ptat_ref), for a thermal monitor on memory modules. Each primitive is a frozen parameter set that writes its own
+SPICE subcircuit and Magic Tcl script, and Magic turns the script into GDS with the kit's device generators.
+The design is described in doc/ and in the architecture notes that come with the project.
+
+## Commands
+
+| What | Command |
+|---|---|
+| set-up and main job: netlists, scripts and GDS of every cell in designs/ into build/ | `make` |
+| tests: unit tests, the structure check, then `signoff run signoff/ptat_ref.toml` | `make test` |
+| the structure check alone, over the built GDS | `make check-structure` |
+
+CI runs `.ci/run` on a clean clone. It installs the Debian packages it needs, makes a virtual environment in
+`.venv` with the Python packages, runs `make test` and prints `signoff/pending`.
+
+## Tools the project needs
+
+These come with the machine and are not installed by the project: Python 3.11, Magic and Netgen, ngspice, the
+sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. A design is signed off only when the last
+line of `signoff run signoff/ptat_ref.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is
+on the open list, `signoff/pending`, which CI prints on every run.
+
+## Cells
+
+| Cell | Primitive | Ports |
+|---|---|---|
+| pnp_array_w3p40l3p40_1to8_d1_w0p5 | 1:8 PNP array, 5x5 with a dummy ring, in a psub guard ring | e1, e8, vss |
+| guard_ring_psub_8x6_w0p5_nfet | psub guard ring around one nfet_g5v0d10v5 (W 2 um, L 0.5 um) | d, g, s, vss |
+| guard_ring_nwell_8x6_w0p41_pfet | N-well guard ring around one pfet_g5v0d10v5 (W 2 um, L 0.5 um) | d, g, s, vdd |
+
+Cell names are made from the parameters, so two sizes of one primitive are two cells. The parameter sets are in
+`designs/`.
