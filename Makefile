@@ -5,6 +5,9 @@ BUILD := build
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES := $(shell find thermcells -name '*.py') $(wildcard designs/*.toml)
 CELLS := $(shell $(PYTHON) -m thermcells cells)
+ifeq ($(strip $(CELLS)),)
+$(error no cells: python -m thermcells cells failed or found none in designs/)
+endif
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
 .PHONY: all gds netlists check-structure test unit signoff clean

@@ -17,6 +17,7 @@ STYLES = {
 }
 
 CUT_NM = 170
+CUT_GAP_NM = 200
 # Magic takes the tap for a 3.3 V one once its well holds a 3.3 V device, and that needs 0.33 um of N-well.
 NWELL_ENCLOSURE_NM = 330
 MIN_WIDTH_UM = 0.41
@@ -72,12 +73,15 @@ class GuardRing:
         if self.parameters.style == "nwell":
             drawing.paint("nwell", outer.grown(NWELL_ENCLOSURE_NM))
 
+        # Cuts run into the corners along the top and bottom; the side rows stop one cut space short of them,
+        # so that Magic fills each row on its own and the corner gap stays small at any ring width.
         inset = (width - CUT_NM) // 2
+        low, high = inner.y0 - inset + CUT_GAP_NM, inner.y1 + inset - CUT_GAP_NM
         sides = [
-            (Rect(outer.x0, outer.y0, outer.x1, inner.y0), Rect(inner.x0, outer.y0 + inset, inner.x1, inner.y0 - inset)),
-            (Rect(outer.x0, inner.y1, outer.x1, outer.y1), Rect(inner.x0, inner.y1 + inset, inner.x1, outer.y1 - inset)),
-            (Rect(outer.x0, inner.y0, inner.x0, inner.y1), Rect(outer.x0 + inset, inner.y0, inner.x0 - inset, inner.y1)),
-            (Rect(inner.x1, inner.y0, outer.x1, inner.y1), Rect(inner.x1 + inset, inner.y0, outer.x1 - inset, inner.y1)),
+            (Rect(outer.x0, outer.y0, outer.x1, inner.y0), Rect(outer.x0 + inset, outer.y0 + inset, outer.x1 - inset, inner.y0 - inset)),
+            (Rect(outer.x0, inner.y1, outer.x1, outer.y1), Rect(outer.x0 + inset, inner.y1 + inset, outer.x1 - inset, outer.y1 - inset)),
+            (Rect(outer.x0, inner.y0, inner.x0, inner.y1), Rect(outer.x0 + inset, low, inner.x0 - inset, high)),
+            (Rect(inner.x1, inner.y0, outer.x1, inner.y1), Rect(inner.x1 + inset, low, outer.x1 - inset, high)),
         ]
         for band, cuts in sides:
             for layer in (tap, "li", "met1"):

@@ -1,0 +1,129 @@
+Primitives
+==========
+
+Every primitive is a frozen parameter set in ``thermcells/primitives/``. It names its cell from its
+parameters, writes a SPICE subcircuit with the kit's device names, and writes a Magic Tcl script that
+places the kit's devices with Magic's own generators and draws our wiring, rings and port labels.
+``make`` runs the scripts and leaves the GDS in ``build/gds/``.
+
+Guard ring
+----------
+
+A ring is one closed loop of tap, licon, li, mcon and metal 1 around an inner box. The psub style
+uses p-tap and ties to vss. The nwell style uses n-tap with N-well under the ring and over the
+whole inner box, so that PMOS devices can be placed inside. Its well overlaps the tap by 0.33 um,
+because Magic treats the tap as a 3.3 V one as soon as the well holds a g5v0d10v5 device.
+
+The contact rows sit on the centre line of the ring. Along the top and bottom they run into the
+corners, and the side rows stop 0.2 um short of them, so Magic fills each row on its own and no
+corner is left without cuts, whatever the ring width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Refused
+   * - style
+     - ``psub`` or ``nwell``
+     - any other name
+   * - inner_width, inner_height
+     - the box the ring encloses, in um
+     - under 1 um, off the 5 nm grid
+   * - width
+     - ring width, in um (default 0.5)
+     - under 0.41 um, off a 10 nm grid
+   * - net
+     - the net the ring ties (default vss or vdd)
+     - not a plain name
+   * - sample
+     - place one transistor (W 2 um, L 0.5 um) in the middle, with its body on the ring
+     - an inner box under 5 um
+
+A ring on its own has no device, and signoff's LVS refuses an analog cell without one, so the
+rings that are signed off alone hold a sample transistor: an nfet_g5v0d10v5 in the psub ring and a
+pfet_g5v0d10v5 in the nwell ring, with ports d, g and s.
+
+PNP array
+---------
+
+The array holds one unit of pnp_05v5_W3p40L3p40 (Q1, port e1) in the middle of a 3x3 centroid and
+up to eight neighbours (Q8, port e8). A ratio under 8 leaves the unused neighbours as dummies,
+starting from the corners. One or more rings of dummies surround the centroid, so the default
+array is 5x5, and a psub guard ring abuts the outer collector taps.
+
+The kit steps its device at 6.44 um, so neighbouring collector taps abut and every collector is on
+one net. Each device has li straps from its base ring to its collector ring on both sides, and a
+dummy has two more from its emitter to its base, so every terminal of a dummy is on vss. The e8
+emitters are joined by a metal 2 loop through the eight neighbours, and Q1 leaves on metal 3,
+both at the top edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - e1
+     - emitter of Q1 (metal 3, top edge)
+   * - e8
+     - emitters of the eight Q8 units (metal 2, top edge)
+   * - vss
+     - bases, collectors, dummies and the guard ring (metal 1 ring)
+
+Results
+-------
+
+The figures below are from ``signoff run signoff/ptat_ref.toml`` on the commit that added this
+page, on the extracted array, with 1.5 uA into each emitter (``benches/pnp_array.sp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - delta-VBE
+     - (kT/q) ln 8
+     - Error
+   * - tt, 27 C
+     - 54.43 mV
+     - 53.79 mV
+     - +1.20 %
+   * - ss_cold_low, -40 C
+     - 42.27 mV
+     - 41.78 mV
+     - +1.18 %
+   * - ff_hot_high, 125 C
+     - 72.30 mV
+     - 71.35 mV
+     - +1.33 %
+
+The error is the kit model's own, mostly its emission coefficient and the base current of the
+unit against the eight. The row ``pnp_dvbe`` holds it within 3 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - DRC, LVS, extraction
+   * - pnp_array_w3p40l3p40_1to8_d1_w0p5
+     - 1118.9 um2 (33.45 um a side)
+     - pass
+   * - guard_ring_psub_8x6_w0p5_nfet
+     - 67.1 um2
+     - pass
+   * - guard_ring_nwell_8x6_w0p41_pfet
+     - 70.9 um2
+     - pass
+
+Other sizes were built once outside CI (rings 1.2 um and 0.8 um wide, and a 1:7 array with two
+rings of dummies and a 0.7 um ring), and passed signoff's DRC and LVS and the structure check.
+
+Structure check
+---------------
+
+``make check-structure`` runs ``thermcells/structure.py`` over the built GDS. It finds rings as
+the tap drawn outside the kit's devices and proves each one closed in tap, li and metal 1, with
+licon and mcon cuts all round it, and that every kit device lies inside a closed ring. For the PNP
+array it finds each device from its marker layer and its emitter's net from the layout, and proves
+that every row and column ends in a dummy and that the array fills its grid. A dummy is a device
+whose emitter is on no signal net, where a signal net is a labelled net that holds no tap.
