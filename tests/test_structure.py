@@ -125,7 +125,7 @@ def test_missing_end_dummy_fails(tmp_path, capsys, missing, line, end, device):
     code, output = run(capsys, layouts.array_case(tmp_path / "array.gds", missing=missing))
     assert code == 1
     assert failures(output)[0] == (
-        f"structure: FAIL array: {line} does not end in a dummy at its {end} end (device at {device} um)")
+        f"structure: FAIL array: pnp {line} does not end in a dummy at its {end} end (device at {device} um)")
     assert "does not fill its grid: 1 place empty" in failures(output)[1]
 
 
@@ -135,7 +135,7 @@ def test_missing_corner_dummy_fails(tmp_path, capsys, missing, place):
     code, output = run(capsys, layouts.array_case(tmp_path / "array.gds", missing=missing))
     assert code == 1
     assert failures(output) == [
-        f"structure: FAIL array: the 5 by 5 array does not fill its grid: 1 place empty, the first at {place} um"]
+        f"structure: FAIL array: the 5 by 5 pnp array does not fill its grid: 1 place empty, the first at {place} um"]
 
 
 def test_device_outside_the_ring_fails(tmp_path, capsys):
@@ -149,3 +149,32 @@ def test_devices_without_a_ring_fail(tmp_path, capsys):
     code, output = run(capsys, layouts.array_case(tmp_path / "array.gds", guard=False))
     assert code == 1
     assert failures(output) == ["structure: FAIL array: 25 kit devices and no closed ring around them"]
+
+
+# resistor row
+
+def test_clean_resistor_row_passes(tmp_path, capsys):
+    code, output = run(capsys, layouts.resistor_case(tmp_path / "row.gds"))
+    assert code == 0, output
+    assert "6 devices enclosed (2 dummies), 1 of 1 row and 0 of 0 columns end in dummies" in output
+
+
+def test_series_nodes_are_signal_nets(tmp_path, capsys):
+    # the middle B strips meet only each other, on an unlabelled net, and are no dummies
+    code, output = run(capsys, layouts.resistor_case(tmp_path / "row.gds", pattern="DBABBABD"))
+    assert code == 0, output
+    assert "8 devices enclosed (2 dummies)" in output
+
+
+@pytest.mark.parametrize("pattern, end, device", [("ABBAD", "left", "(3.000, 8.000)"), ("DABBA", "right", "(10.560, 8.000)")])
+def test_resistor_row_without_an_end_dummy_fails(tmp_path, capsys, pattern, end, device):
+    code, output = run(capsys, layouts.resistor_case(tmp_path / "row.gds", pattern=pattern))
+    assert code == 1
+    assert failures(output) == [
+        f"structure: FAIL row: resistor row at y 8.000 um does not end in a dummy at its {end} end (device at {device} um)"]
+
+
+def test_dummy_on_a_signal_net_is_no_dummy(tmp_path, capsys):
+    code, output = run(capsys, layouts.resistor_case(tmp_path / "row.gds", dummy_on="sense"))
+    assert code == 1
+    assert len(failures(output)) == 2 and all("does not end in a dummy" in line for line in failures(output))

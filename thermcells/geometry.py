@@ -15,6 +15,11 @@ def nm(micrometres: float) -> int:
     return value
 
 
+def snap(nanometres: int) -> int:
+    """Down to the grid."""
+    return nanometres - nanometres % GRID_NM
+
+
 def um(nanometres: int) -> str:
     return f"{nanometres / 1000:.3f}um"
 

@@ -11,16 +11,26 @@ import klayout.db as db
 KIT_PREFIX = "sky130_fd_pr__"
 GDS_HEADER = b"\x00\x06\x00\x02"
 
-DIFF, TAP, POLY = (65, 20), (65, 44), (66, 20)
+DIFF, TAP, POLY, POLY_RESISTOR = (65, 20), (65, 44), (66, 20), (66, 13)
 LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
 VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
+VIA3, MET4, VIA4, MET5, CAPM = (70, 44), (71, 20), (71, 44), (72, 20), (89, 44)
 PNP_MARKER = (82, 44)
 
-CONDUCTORS = [DIFF, TAP, LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3]
-CONNECTIONS = [(DIFF, LICON), (TAP, LICON), (LICON, LI), (LI, MCON), (MCON, MET1),
-               (MET1, VIA1), (VIA1, MET2), (MET2, VIA2), (VIA2, MET3)]
-LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+# A via 3 on a MIM's top plate lands on capm and not on the metal 3 under it.
+VIA3_ON_CAPM, VIA3_OFF_CAPM = ("via3", "capm"), ("via3", "metal 3")
+CONDUCTORS = [DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, MET4, VIA4, MET5, CAPM,
+              VIA3_ON_CAPM, VIA3_OFF_CAPM]
+CONNECTIONS = [(DIFF, LICON), (TAP, LICON), (POLY, LICON), (LICON, LI), (LI, MCON), (MCON, MET1),
+               (MET1, VIA1), (VIA1, MET2), (MET2, VIA2), (VIA2, MET3), (MET3, VIA3_OFF_CAPM), (VIA3_OFF_CAPM, MET4),
+               (CAPM, VIA3_ON_CAPM), (VIA3_ON_CAPM, MET4), (MET4, VIA4), (VIA4, MET5)]
+LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 NAMES = {LI: "li", MET1: "metal 1", LICON: "licon", MCON: "mcon"}
+
+# Which lines of each kind of matched device must end in dummies: a PNP array has a dummy at both ends of
+# every row and every column, a resistor row at both ends, and a MIM array either along its rows or its
+# columns. A grid must also have no empty place.
+RULES = {"pnp": ("rows", "columns", "grid"), "resistor": ("rows",), "mim": ("rows or columns", "grid")}
 
 # Grown by 0.25 um, the cuts bridge the 0.17 to 0.19 um between them at the kit's pitch and the widest
 # corner of the built rings (0.175 um of reach on the PNP array's mcon), but not a side without cuts,
@@ -40,9 +50,10 @@ class Device:
 
 @dataclass
 class Unit:
-    """One matched device: its outline and the shapes of its signal terminals."""
+    """One matched device: its kind, its outline and the shapes of its signal terminals by layer."""
+    kind: str
     box: db.Box
-    terminals: list[db.Region]
+    terminals: list[tuple[tuple, db.Region]]
     dummy: bool = False
 
 
@@ -115,34 +126,50 @@ def is_loop(region: db.Region) -> bool:
 def signal_terminals(sheet: Sheet, device: Device) -> list[Unit]:
     """The matched units in one kit device, with the terminals that must stay off signal nets in a dummy.
 
-    Only PNPs are matched so far. A unit is one PNP marker, and its emitter is the diffusion inside it.
+    A PNP unit is one marker, and its terminal is the emitter diffusion inside it. A resistor unit is one
+    body of poly resistor marker, and its terminals are the two poly heads that touch it. A MIM unit is one
+    top plate (capm).
     """
-    diffusion = sheet.within(device, DIFF)
+    name = device.cell.name
     units = []
-    for marker in sheet.within(device, PNP_MARKER).merged().each():
-        emitter = diffusion.inside(db.Region(marker))
-        units.append(Unit(marker.bbox(), [emitter]))
+    if "pnp" in name:
+        diffusion = sheet.within(device, DIFF)
+        for marker in sheet.within(device, PNP_MARKER).merged().each():
+            units.append(Unit("pnp", marker.bbox(), [(DIFF, diffusion.inside(db.Region(marker)))]))
+    elif "__res_" in name:
+        bodies = sheet.within(device, POLY_RESISTOR).merged()
+        heads = sheet.within(device, POLY).merged() - bodies
+        for body in bodies.each():
+            ends = heads.interacting(db.Region(body))
+            units.append(Unit("resistor", body.bbox(), [(POLY, db.Region(head)) for head in ends.each()]))
+    elif "cap_mim" in name:
+        for plate in sheet.within(device, CAPM).merged().each():
+            units.append(Unit("mim", plate.bbox(), [(CAPM, db.Region(plate))]))
     return units
 
 
 class Nets:
-    """Connectivity of the whole cell, flattened, from diffusion and tap up to metal 3."""
+    """Connectivity of the whole cell, flattened, from diffusion, tap and poly up to metal 5."""
 
     def __init__(self, sheet: Sheet):
         layout = db.Layout()
         layout.dbu = sheet.layout.dbu
         top = layout.create_cell("nets")
 
-        # the channel splits source from drain
-        shapes = {layer: sheet.everywhere(layer) for layer in CONDUCTORS}
+        # the channel splits source from drain, and a resistor body splits its heads
+        shapes = {layer: sheet.everywhere(layer) for layer in CONDUCTORS if isinstance(layer[0], int)}
         shapes[DIFF] -= sheet.everywhere(POLY)
+        shapes[POLY] -= sheet.everywhere(POLY_RESISTOR)
+        via3, capm = sheet.everywhere(VIA3), shapes[CAPM]
+        shapes[VIA3_ON_CAPM], shapes[VIA3_OFF_CAPM] = via3 & capm, via3 - capm
+        numbers = {layer: index for index, layer in enumerate(CONDUCTORS)}
         for layer, region in shapes.items():
-            top.shapes(layout.layer(*layer)).insert(region)
+            top.shapes(layout.layer(1000 + numbers[layer], 0)).insert(region)
         for label in LABELS.values():
             top.shapes(layout.layer(*label)).insert(sheet.labels(label))
 
         extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        regions = {layer: extractor.make_polygon_layer(layout.layer(*layer), f"{layer[0]}_{layer[1]}")
+        regions = {layer: extractor.make_polygon_layer(layout.layer(1000 + numbers[layer], 0), f"layer{numbers[layer]}")
                    for layer in CONDUCTORS}
         for region in regions.values():
             extractor.connect(region)
@@ -153,16 +180,27 @@ class Nets:
             extractor.connect(regions[layer], texts)
         extractor.extract_netlist()
 
-        # a signal net is labelled and holds no tap
-        self.signals: list[db.Region] = []
+        # nets that hold no tap, with whether they carry a label
+        self.untapped: list[tuple[bool, dict]] = []
         for circuit in extractor.netlist().each_circuit_top_down():
             for net in circuit.each_net():
-                if net.name and extractor.shapes_of_net(net, regions[TAP]).is_empty():
-                    self.signals.append(extractor.shapes_of_net(net, regions[DIFF]))
+                if extractor.shapes_of_net(net, regions[TAP]).is_empty():
+                    shapes = {layer: extractor.shapes_of_net(net, regions[layer]) for layer in (DIFF, POLY, CAPM)}
+                    self.untapped.append((bool(net.name), shapes))
+        self.signals: list[dict] = []
 
-    def on_signal(self, terminal: db.Region) -> bool:
-        """Whether the terminal's diffusion lies on a signal net."""
-        return any(not terminal.interacting(diffusion).is_empty() for diffusion in self.signals)
+    def find_signals(self, units: list[Unit]) -> None:
+        """A signal net holds no tap and is labelled or joins the terminals of two units (a series node)."""
+
+        def touches(shapes: dict, unit: Unit) -> bool:
+            return any(not terminal.interacting(shapes[layer]).is_empty() for layer, terminal in unit.terminals)
+
+        self.signals = [shapes for labelled, shapes in self.untapped
+                        if labelled or sum(touches(shapes, unit) for unit in units) >= 2]
+
+    def on_signal(self, layer: tuple, terminal: db.Region) -> bool:
+        """Whether the terminal lies on a signal net."""
+        return any(not terminal.interacting(net[layer]).is_empty() for net in self.signals)
 
 
 def check_rings(sheet: Sheet, failures: list[str]) -> list[db.Polygon]:
@@ -207,39 +245,69 @@ def centre_twice(box: db.Box, axis: str) -> int:
     return box.left + box.right if axis == "x" else box.bottom + box.top
 
 
-def check_dummies(sheet: Sheet, failures: list[str]) -> tuple[dict[str, tuple[int, int]], int]:
-    """How many rows and columns end in dummies, out of how many, and how many dummies there are."""
-    units = [unit for device in sheet.devices for unit in signal_terminals(sheet, device)]
-    if not units:
-        return {"row": (0, 0), "column": (0, 0)}, 0
-    nets = Nets(sheet)
+LINES = {"row": ("y", "x", ("left", "right")), "column": ("x", "y", ("bottom", "top"))}
+
+
+def line_ends(sheet: Sheet, units: list[Unit], line: str) -> tuple[list[str], int, int]:
+    """The failures of one kind's rows or columns, how many end in dummies, and how many there are."""
+    across, along, ends = LINES[line]
+    groups: dict[int, list[Unit]] = {}
     for unit in units:
-        unit.dummy = not any(nets.on_signal(terminal) for terminal in unit.terminals)
+        groups.setdefault(centre_twice(unit.box, across), []).append(unit)
+    failures, good = [], 0
+    for key, members in sorted(groups.items()):
+        members.sort(key=lambda unit: centre_twice(unit.box, along))
+        outermost = list(zip(ends, (members[0], members[-1])))[: min(len(members), 2)]
+        lacking = [(end, unit) for end, unit in outermost if not unit.dummy]
+        for end, unit in lacking:
+            failures.append(f"{unit.kind} {line} at {across} {sheet.um(key / 2)} um does not end in a dummy at its {end} end "
+                            f"(device at {sheet.point(unit.box)})")
+        good += not lacking
+    return failures, good, len(groups)
 
-    tally = {}
-    for line, across, along, ends in (("row", "y", "x", ("left", "right")), ("column", "x", "y", ("bottom", "top"))):
-        groups: dict[int, list[Unit]] = {}
-        for unit in units:
-            groups.setdefault(centre_twice(unit.box, across), []).append(unit)
-        good = 0
-        for key, members in sorted(groups.items()):
-            members.sort(key=lambda unit: centre_twice(unit.box, along))
-            outermost = list(zip(ends, (members[0], members[-1])))[: min(len(members), 2)]
-            lacking = [(end, unit) for end, unit in outermost if not unit.dummy]
-            for end, unit in lacking:
-                failures.append(f"{line} at {across} {sheet.um(key / 2)} um does not end in a dummy at its {end} end "
-                                f"(device at {sheet.point(unit.box)})")
-            good += not lacking
-        tally[line] = (good, len(groups))
 
-    # every place of the grid holds a device, so a missing corner dummy shows too
+def empty_places(sheet: Sheet, units: list[Unit]) -> list[str]:
+    """Every place of the grid holds a device, so a missing corner dummy shows too."""
     places = {(centre_twice(unit.box, "x"), centre_twice(unit.box, "y")) for unit in units}
     xs, ys = sorted({x for x, _ in places}), sorted({y for _, y in places})
     empty = [(x, y) for y in ys for x in xs if (x, y) not in places]
-    if empty:
-        x, y = empty[0]
-        failures.append(f"the {len(xs)} by {len(ys)} array does not fill its grid: {plural(len(empty), 'place')} empty, "
-                        f"the first at ({sheet.um(x / 2)}, {sheet.um(y / 2)}) um")
+    if not empty:
+        return []
+    x, y = empty[0]
+    return [f"the {len(xs)} by {len(ys)} {units[0].kind} array does not fill its grid: {plural(len(empty), 'place')} empty, "
+            f"the first at ({sheet.um(x / 2)}, {sheet.um(y / 2)}) um"]
+
+
+def check_dummies(sheet: Sheet, failures: list[str]) -> tuple[dict[str, tuple[int, int]], int]:
+    """How many rows and columns end in dummies, out of how many, and how many dummies there are."""
+    units = [unit for device in sheet.devices for unit in signal_terminals(sheet, device)]
+    tally = {"row": [0, 0], "column": [0, 0]}
+    if not units:
+        return tally, 0
+    nets = Nets(sheet)
+    nets.find_signals(units)
+    for unit in units:
+        unit.dummy = not any(nets.on_signal(layer, terminal) for layer, terminal in unit.terminals)
+
+    for kind, rules in RULES.items():
+        members = [unit for unit in units if unit.kind == kind]
+        if not members:
+            continue
+        judged = {line: line_ends(sheet, members, line) for line in LINES}
+        for rule in rules:
+            if rule in ("rows", "columns"):
+                found, good, count = judged[rule[:-1]]
+                failures += found
+                tally[rule[:-1]][0] += good
+                tally[rule[:-1]][1] += count
+            elif rule == "rows or columns":
+                line = min(LINES, key=lambda name: len(judged[name][0]))
+                found, good, count = judged[line]
+                failures += found
+                tally[line][0] += good
+                tally[line][1] += count
+            else:
+                failures += empty_places(sheet, members)
     return tally, sum(unit.dummy for unit in units)
 
 

@@ -10,6 +10,7 @@ DEVICE = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "marker": (82, 44),
+    "poly": (66, 20), "resistor": (66, 13),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 
@@ -181,4 +182,75 @@ def two_tops_case(path: Path) -> Path:
     ring(sketch, 0, 0, 8000, 6000)
     other = sketch.layout.create_cell("other")
     sketch.box("met1", 0, 0, 1000, 1000, other)
+    return sketch.write(path)
+
+
+# resistor strips, in nm about the middle of the body, as the kit's generator draws a 6 um unit
+RESISTOR = "sky130_fd_pr__res_xhigh_po_1p41"
+RES_PITCH, RES_HALF, RES_BODY, RES_HEAD = 1890, 705, 3000, 2080
+
+
+def resistor(sketch: Sketch) -> db.Cell:
+    """The strip stand-in, drawn once: poly, its resistor marker, and a head at each end up to metal 1."""
+    cell = sketch.layout.cell(RESISTOR) if sketch.layout.has_cell(RESISTOR) else None
+    if cell:
+        return cell
+    cell = sketch.layout.create_cell(RESISTOR)
+    sketch.box("poly", -RES_HALF, -RES_BODY - RES_HEAD, RES_HALF, RES_BODY + RES_HEAD, cell)
+    sketch.box("resistor", -RES_HALF, -RES_BODY, RES_HALF, RES_BODY, cell)
+    for sign in (1, -1):
+        low, high = sorted((sign * (RES_BODY + 200), sign * (RES_BODY + RES_HEAD - 100)))
+        for layer in ("li", "met1"):
+            sketch.box(layer, -RES_HALF + 50, low, RES_HALF - 50, high, cell)
+        for layer in ("licon", "mcon"):
+            sketch.box(layer, -CUT // 2, low + 200, CUT // 2, low + 200 + CUT, cell)
+    return cell
+
+
+def resistor_case(path: Path, pattern: str = "DABBAD", dummy_on: str = "") -> Path:
+    """One row of strips: each letter's strips in series, top and bottom in turn, with labels at the free ends.
+
+    A dummy has both heads on the ring's metal 1, or on the labelled net `dummy_on` where that is given.
+    """
+    sketch = Sketch("row")
+    cell = resistor(sketch)
+    x0, yc = 3000, 8000
+    head_y = {"top": yc + RES_BODY + RES_HEAD // 2, "bottom": yc - RES_BODY - RES_HEAD // 2}
+    for index in range(len(pattern)):
+        sketch.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x0 + index * RES_PITCH, yc)))
+
+    def x(index: int) -> int:
+        return x0 + index * RES_PITCH
+
+    outer = (x0 - 2500, yc - 7500, x(len(pattern) - 1) + 2500, yc + 7500)
+    chains: dict[str, list[int]] = {}
+    for index, letter in enumerate(pattern):
+        chains.setdefault(letter, []).append(index)
+    for letter, strips in chains.items():
+        if letter == "D":
+            for index in strips:
+                for side in ("top", "bottom"):
+                    if dummy_on:
+                        sketch.box("met1", x(index) - 250, head_y[side] - 250, x(index) + 250, head_y[side] + 250)
+                        sketch.label("met1", dummy_on, x(index), head_y[side])
+                    else:
+                        edge = outer[0] + 500 if index < len(pattern) // 2 else outer[2] - 500
+                        sketch.box("met1", min(edge, x(index)), head_y[side] - 250, max(edge, x(index)), head_y[side] + 250)
+            continue
+        track = {"A": 1200, "B": 2200}.get(letter, 3200)
+        for k in range(len(strips) - 1):
+            side = "top" if k % 2 == 0 else "bottom"
+            sign = 1 if side == "top" else -1
+            y = head_y[side] + sign * track
+            left, right = x(strips[k]), x(strips[k + 1])
+            layer = "met1" if letter == "A" else "met2"
+            for strip in (left, right):
+                if layer == "met2":
+                    sketch.box("via1", strip - 150, head_y[side] - 150, strip + 150, head_y[side] + 150)
+                sketch.box(layer, strip - 250, min(y, head_y[side]) - 250, strip + 250, max(y, head_y[side]) + 250)
+            sketch.box(layer, left - 250, y - 250, right + 250, y + 250)
+        last = "top" if len(strips) % 2 else "bottom"
+        sketch.label("met1", f"{letter.lower()}0", x(strips[0]), head_y["bottom"])
+        sketch.label("met1", f"{letter.lower()}1", x(strips[-1]), head_y[last])
+    ring(sketch, *outer)
     return sketch.write(path)
