@@ -84,11 +84,13 @@ finding, or what will cover it once that part is built.
        runs it. The resistor fault shorts an R1 unit, the R2-unit short is
        planted as an extra case and listed while it is not caught, and a study
        applies the card's coefficient.
-     - Not yet built: the pnp_ratio_1to7 and res_segment_short_tc faults, a
-       unit test recording the resistor's R(T) in ngspice, and the
-       resistor_tc study. The array's own 1:8 ratio is already held by
-       ``benches/pnp_array.sp`` (delta-VBE of the extracted array against
-       (kT/q) ln 8 at three corners).
+     - ``tests/test_res_array.py`` records the unit's R(T) in ngspice (flat
+       within 0.3 % from -40 to 125 C) and holds the committed unit length
+       to the output of the sizing code, which make never runs. The
+       res_segment_short_lvs fault (one R1 unit bridged in metal 1) fails
+       LVS. The array's own 1:8 ratio is held by ``benches/pnp_array.sp``.
+       Not yet built: the pnp_ratio_1to7 and res_segment_short_tc faults and
+       the resistor_tc study.
    * - 6
      - The hold capacitor fault would not fail the drift row, and the drift
        row was a random draw. A peak-to-peak figure ignores injection that

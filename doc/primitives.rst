@@ -70,6 +70,39 @@ both at the top edge.
    * - vss
      - bases, collectors, dummies and the guard ring (metal 1 ring)
 
+Resistor array
+--------------
+
+The array is one row of res_xhigh_po_1p41 strips of one unit length, stepped at the generator's own
+1.89 um pitch, in the order that a pattern string gives. Each capital letter is a resistor and D is a
+dummy, which may only stand at the ends. Every resistor must have its centroid on the middle of the
+row. For the core we use 4 units of R1 (A) and 39 of R2 (B), spread as
+``DBBBBBABBBBBBBBBBABBBBBBBBBABBBBBBBBBBABBBBBD``, so K = R2/R1 moves in steps of 0.25 around 9.75.
+
+The strips of one resistor are joined in series, top and bottom in turn, from left to right. The links
+of the resistor with the most units run on a metal 1 track just past the heads, and the others on a
+metal 2 track beyond it, so a long R1 link can pass over the R2 strips. The free ends leave through the
+guard ring on metal 3, at the top or bottom edge. Both heads of each dummy are tied to the ring's metal 1.
+
+The unit length comes from ``python -m thermcells.sizing``, which measures the kit's model in ngspice at
+two lengths, solves for 9 kohm at tt and 27 C, rounds to 10 nm and writes ``designs/res_array.toml``.
+make never runs it. For 6.06 um it gives 8999.9 ohm, and the kit's equations by hand give 9000 ohm
+(two heads of 68.1 ohm and a body of 8863.8 ohm). In ngspice the unit reads 8996.3, 8999.9 and
+8976.4 ohm at -40, 27 and 125 C, because the body is a behavioural resistor and loses the
+-2470 ppm/C coefficient of its model card. The silicon will not be flat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - a0, a1
+     - the two ends of resistor A (R1), metal 3
+   * - b0, b1
+     - the two ends of resistor B (R2), metal 3
+   * - vss
+     - dummies, the substrate terminal of every strip, and the guard ring (metal 1)
+
 Results
 -------
 
@@ -99,6 +132,32 @@ page, on the extracted array, with 1.5 uA into each emitter (``benches/pnp_array
 The error is the kit model's own, mostly its emission coefficient and the base current of the
 unit against the eight. The row ``pnp_dvbe`` holds it within 3 %.
 
+``benches/res_array.sp`` holds both low ends at 0.65 V and feeds 1.5 uA into each resistor, as the
+core will. Wiring resistance is not extracted (parasitics "c"), but the heads and contacts are in the
+kit's model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R1
+     - R2
+     - R2/R1 against 39/4
+   * - tt, 27 C
+     - 35.99 kohm
+     - 350.8 kohm
+     - -0.012 %
+   * - ss_cold_low, -40 C
+     - 41.36 kohm
+     - 403.2 kohm
+     - -0.014 %
+   * - ff_hot_high, 125 C
+     - 30.52 kohm
+     - 297.5 kohm
+     - -0.010 %
+
+The row ``res_ratio`` holds the error within 0.5 %.
+
 .. list-table::
    :header-rows: 1
 
@@ -107,6 +166,9 @@ unit against the eight. The row ``pnp_dvbe`` holds it within 3 %.
      - DRC, LVS, extraction
    * - pnp_array_w3p40l3p40_1to8_d1_w0p5
      - 1118.9 um2 (33.45 um a side)
+     - pass
+   * - res_array_l6p06_a4b39_98a7_w0p5
+     - 1500.6 um2 (88.1 by 17.0 um)
      - pass
    * - guard_ring_psub_8x6_w0p5_nfet
      - 67.1 um2
@@ -123,7 +185,9 @@ Structure check
 
 ``make check-structure`` runs ``thermcells/structure.py`` over the built GDS. It finds rings as
 the tap drawn outside the kit's devices and proves each one closed in tap, li and metal 1, with
-licon and mcon cuts all round it, and that every kit device lies inside a closed ring. For the PNP
-array it finds each device from its marker layer and its emitter's net from the layout, and proves
-that every row and column ends in a dummy and that the array fills its grid. A dummy is a device
-whose emitter is on no signal net, where a signal net is a labelled net that holds no tap.
+licon and mcon cuts all round it, and that every kit device lies inside a closed ring. For the arrays
+it finds each matched unit from the layout (a PNP marker and its emitter, a resistor body and its two
+heads) and the net of each signal terminal. A dummy is a unit none of whose signal terminals is on a
+signal net, and a signal net holds no tap and is either labelled or joins the terminals of two units
+(a series node). Every row and column of the PNP array must end in a dummy and the array must fill its
+grid. Every resistor row must end in a dummy at both ends.
