@@ -103,6 +103,80 @@ make never runs it. For 6.06 um it gives 8999.9 ohm, and the kit's equations by 
    * - vss
      - dummies, the substrate terminal of every strip, and the guard ring (metal 1)
 
+MIM array
+---------
+
+The array holds square units of cap_mim_m3_1, each a kit device of its own, on a grid that a pattern
+string gives row by row. Rows are separated by ``/`` and the first row is drawn at the top. Each
+capital letter is a capacitor and D is a dummy. Every row, or else every column, must start and end
+with a dummy, and the units of each capacitor must have their centroid on the middle of the array.
+The main hold pair is ``DABBAD/DBAABD/DABBAD/DBAABD``, which is 8 units of A and 8 of B in four rows,
+with a dummy column at both ends.
+
+We size the unit from the kit's carea of 2.00 fF/um2 and cperi of 0.19 fF/um, which give 625 fF for
+a 17.49 um unit and 5.00 pF for eight. The kit's combined models, which signoff simulates, grow the
+side by 0.15 um in place of the perimeter term and give 4.98 pF on the schematic.
+
+The units keep the generator's 1.2 um spacing. Over each row runs one metal 5 line for the top plates
+of each capacitor, with via 4 only on that capacitor's units, and under it one metal 2 line for its
+bottom plates, with via 2 beside capm only on its units. The lines end on trunks beside the array,
+the top plates' in metal 4 and the bottom plates' in metal 1, so a line of the other capacitor crosses
+them on another layer. A's trunks stand on the left and B's on the right, so the two halves are wired
+as mirror images. A further capacitor takes the next trunk out on the left, the one after it the next
+on the right, and so on. The metal 5 lines need 3.2 um each over a top plate, so a unit that is too
+small for its lines is refused (under 9.99 um for two capacitors). Each dummy has its top plate joined
+to its bottom plate in metal 4, and one more metal 2 line under each row takes the dummies to metal 1
+stubs on the psub guard ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - at, bt
+     - top plates of A and B (metal 4 trunk), and xt for any further capacitor X
+   * - ab, bb
+     - bottom plates of A and B (metal 1 trunk), and xb for any further capacitor X
+   * - vss
+     - both plates of every dummy, and the guard ring (metal 1)
+
+``benches/mim_array.sp`` drives the top plate of one half with 1 V at 100 kHz while every other port
+is on ground, and reads C = Im(I) / (2 pi f V). Each C therefore includes the wiring to the other
+half and to the dummies. The figures below are from ``signoff run signoff/ptat_ref.toml`` on the
+extracted array (parasitics "c").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C(A)
+     - C(B)
+     - C(A)/C(B) against 1
+   * - tt, 27 C
+     - 5.324 pF
+     - 5.326 pF
+     - -0.035 %
+   * - ss_cold_low, -40 C
+     - 5.957 pF
+     - 5.959 pF
+     - -0.031 %
+   * - ff_hot_high, 125 C
+     - 4.729 pF
+     - 4.731 pF
+     - -0.039 %
+
+The row ``mim_ratio`` holds the error within 0.5 %. The extracted C is 0.35 pF above the schematic's
+at tt. About 0.23 pF of that lies between each top plate and its own bottom plate, where Magic counts
+metal 4 over metal 3 under capm at 84 aF/um2. The kit's model already holds the capacitance between
+the plates, so we take that part to be counted twice. The rest is mostly the metal 5 lines over the
+other half's units and over the dummies.
+
+The cell is 134.75 by 79.41 um (10,700 um2), and it passes signoff's DRC, LVS and extraction. That
+is well over the 6,000 um2 that the area budget of the architecture notes allows for the hold pair,
+because capm alone covers 7,340 um2 for the 24 units. Other parameter sets were built once outside CI
+(dummy rows instead of columns, three capacitors, unequal halves, units of 9.99 um and 30 um, a
+0.8 um ring), and passed signoff's DRC and LVS and the structure check.
+
 Results
 -------
 
@@ -170,6 +244,9 @@ The row ``res_ratio`` holds the error within 0.5 %.
    * - res_array_l6p06_a4b39_98a7_w0p5
      - 1500.6 um2 (88.1 by 17.0 um)
      - pass
+   * - mim_array_17p49_2x8_2f50_w0p5
+     - 10,700 um2 (134.75 by 79.41 um)
+     - pass
    * - guard_ring_psub_8x6_w0p5_nfet
      - 67.1 um2
      - pass
@@ -187,7 +264,8 @@ Structure check
 the tap drawn outside the kit's devices and proves each one closed in tap, li and metal 1, with
 licon and mcon cuts all round it, and that every kit device lies inside a closed ring. For the arrays
 it finds each matched unit from the layout (a PNP marker and its emitter, a resistor body and its two
-heads) and the net of each signal terminal. A dummy is a unit none of whose signal terminals is on a
+heads, a MIM top plate) and the net of each signal terminal. A dummy is a unit none of whose signal terminals is on a
 signal net, and a signal net holds no tap and is either labelled or joins the terminals of two units
 (a series node). Every row and column of the PNP array must end in a dummy and the array must fill its
-grid. Every resistor row must end in a dummy at both ends.
+grid. Every resistor row must end in a dummy at both ends. Every row or
+else every column of a MIM array must end in a dummy, and the array must fill its grid.

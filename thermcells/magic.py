@@ -17,6 +17,10 @@ MAGIC_LAYERS = {
     "met2": "metal2",
     "via2": "via2",
     "met3": "metal3",
+    "via3": "via3",
+    "met4": "metal4",
+    "via4": "via4",
+    "met5": "metal5",
 }
 
 

@@ -1,13 +1,15 @@
 from .common import ParameterError
 from .guard_ring import GuardRing, GuardRingParameters
+from .mim_array import MimArray, MimArrayParameters
 from .pnp_array import PnpArray, PnpArrayParameters
 from .res_array import ResArray, ResArrayParameters
 
 PRIMITIVES = {
     "guard_ring": (GuardRing, GuardRingParameters),
+    "mim_array": (MimArray, MimArrayParameters),
     "pnp_array": (PnpArray, PnpArrayParameters),
     "res_array": (ResArray, ResArrayParameters),
 }
 
-__all__ = ["PRIMITIVES", "ParameterError", "GuardRing", "GuardRingParameters", "PnpArray", "PnpArrayParameters", "ResArray",
-           "ResArrayParameters"]
+__all__ = ["PRIMITIVES", "ParameterError", "GuardRing", "GuardRingParameters", "MimArray", "MimArrayParameters",
+           "PnpArray", "PnpArrayParameters", "ResArray", "ResArrayParameters"]

@@ -100,7 +100,8 @@ class GuardRing:
             x -= x % 10
             y -= y % 10
             terminals = mos.place(drawing, SAMPLES[p.style], "M_sample", SAMPLE_W_NM, SAMPLE_L_NM, x, y)
-            for name, rect in terminals.items():
+            for name in ("d", "g", "s"):
+                rect = terminals[name]
                 drawing.paint("met1", rect)
                 drawing.port(name, "met1", rect)
         outer = self.paint(drawing, inner)

@@ -1,35 +1,139 @@
-"""One 3.3 V kit transistor from Magic's generator, and where its metal 1 terminals land."""
+"""3.3 V kit transistors from Magic's generator, one finger each, and rows of them wired on metal 1 and 2."""
 
 from __future__ import annotations
 
-from ..geometry import Rect
+from dataclasses import dataclass
+
+from ..geometry import Rect, centred
 from ..magic import Drawing
 from .common import ParameterError
 
 KINDS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
-# Offsets of the generator's metal 1 for nf = 1, measured from its output: source and drain strips
-# start 30 nm off the gate and are 230 nm wide; the gate pads sit above and below the channel.
+# Offsets of the generator's metal 1 for nf = 1 with gate contacts at both ends, measured from its
+# output for several sizes: source and drain strips start 30 nm off the gate and are 230 nm wide, the
+# gate pads are 40 nm narrower than the gate and sit above and below the channel.
 STRIP_GAP_NM, STRIP_NM = 30, 230
-PAD_HALF_NM, PAD_NM = 230, 230
+PAD_INSET_NM, PAD_NM = 20, 230
 PAD_GAP_NM = {"nfet_g5v0d10v5": 160, "pfet_g5v0d10v5": 205}
+MIN_W_NM, MIN_L_NM = 420, 500
+
+# Rows: the finger pitch leaves 0.3 um between diffusions and room for the via pads on the strips;
+# each source or drain net has a metal 2 line across the channel.
+FINGER_SPACE_NM = 1100
+VIA_PAD_NM = 320
+LINE_NM, LINE_PITCH_NM = 320, 500
+LINE_MARGIN_NM = 200
+BUS_GAP_NM, BUS_NM = 200, 300
 
 
 def check(owner: str, kind: str, width_nm: int, length_nm: int) -> None:
     if kind not in KINDS:
         raise ParameterError(f"{owner}: thermcells draws {', '.join(KINDS)}, not {kind!r}")
-    if width_nm < 420 or length_nm < 500:
-        raise ParameterError(f"{owner}: sky130 has no {kind} of W {width_nm / 1000} um and L {length_nm / 1000} um (least 0.42 by 0.5)")
+    if width_nm < MIN_W_NM or length_nm < MIN_L_NM:
+        raise ParameterError(f"{owner}: sky130 has no {kind} of W {width_nm / 1000} um and L {length_nm / 1000} um "
+                             f"(least {MIN_W_NM / 1000} by {MIN_L_NM / 1000})")
+    if width_nm % 10 or length_nm % 10:
+        raise ParameterError(f"{owner}: W and L must keep to a 10 nm grid, so that a finger's centre is on the 5 nm grid")
 
 
-def place(drawing: Drawing, kind: str, name: str, width_nm: int, length_nm: int, x: int, y: int) -> dict[str, Rect]:
-    """Draw the transistor centred on (x, y), without its own guard ring; returns its terminals' metal 1."""
-    drawing.device(f"sky130_fd_pr__{kind}", name, x, y,
-                   {"w": f"{width_nm / 1000:g}", "l": f"{length_nm / 1000:g}", "nf": 1, "guard": 0}, centred=True)
+def terminals(kind: str, width_nm: int, length_nm: int, x: int, y: int) -> dict[str, Rect]:
+    """Metal 1 of a finger centred on (x, y): source strip left, drain strip right, gate pads above and below."""
     inner = length_nm // 2 + STRIP_GAP_NM
+    pad_half = length_nm // 2 - PAD_INSET_NM
     pad = width_nm // 2 + PAD_GAP_NM[kind]
     return {
         "s": Rect(x - inner - STRIP_NM, y - width_nm // 2, x - inner, y + width_nm // 2),
         "d": Rect(x + inner, y - width_nm // 2, x + inner + STRIP_NM, y + width_nm // 2),
-        "g": Rect(x - PAD_HALF_NM, y + pad, x + PAD_HALF_NM, y + pad + PAD_NM),
+        "g": Rect(x - pad_half, y + pad, x + pad_half, y + pad + PAD_NM),
+        "g_low": Rect(x - pad_half, y - pad - PAD_NM, x + pad_half, y - pad),
     }
+
+
+def place(drawing: Drawing, kind: str, name: str, width_nm: int, length_nm: int, x: int, y: int) -> dict[str, Rect]:
+    """Draw one finger centred on (x, y), without its own guard ring; returns its terminals' metal 1."""
+    drawing.device(f"sky130_fd_pr__{kind}", name, x, y,
+                   {"w": f"{width_nm / 1000:g}", "l": f"{length_nm / 1000:g}", "nf": 1, "guard": 0}, centred=True)
+    return terminals(kind, width_nm, length_nm, x, y)
+
+
+@dataclass(frozen=True)
+class Finger:
+    name: str
+    gate: str
+    source: str
+    drain: str
+    dummy: bool = False
+
+
+class Row:
+    """One row of fingers at a common pitch, centred on y, with a metal 2 line across the channel for each
+    source or drain net and a metal 1 gate bus above or below the row for each gate net.
+
+    A dummy has its gate strapped to its source in metal 1 over the source side, and it needs no gate bus.
+    """
+
+    def __init__(self, kind: str, width_nm: int, length_nm: int, fingers: list[Finger], x0: int, y: int,
+                 gate_sides: dict[str, str]):
+        self.kind, self.width, self.length = kind, width_nm, length_nm
+        self.fingers, self.x0, self.y = fingers, x0, y
+        self.pitch = length_nm + FINGER_SPACE_NM
+        self.gate_sides = gate_sides
+        nets = []
+        for finger in fingers:
+            for net in (finger.source, finger.drain):
+                if net not in nets:
+                    nets.append(net)
+        room = (width_nm - 2 * LINE_MARGIN_NM - LINE_NM) // LINE_PITCH_NM + 1
+        if len(nets) > room:
+            raise ParameterError(f"a row of W {width_nm / 1000} um has room for {room} source and drain nets, not {len(nets)}")
+        top = y + width_nm // 2 - LINE_MARGIN_NM - LINE_NM // 2
+        self.line_y = {net: top - index * LINE_PITCH_NM for index, net in enumerate(nets)}
+        pad = width_nm // 2 + PAD_GAP_NM[kind] + PAD_NM
+        self.bus_y = {"top": y + pad + BUS_GAP_NM + BUS_NM // 2, "bottom": y - pad - BUS_GAP_NM - BUS_NM // 2}
+
+    def x(self, index: int) -> int:
+        return self.x0 + index * self.pitch
+
+    @property
+    def left(self) -> int:
+        return self.x(0) - self.length // 2 - STRIP_GAP_NM - STRIP_NM
+
+    @property
+    def right(self) -> int:
+        return self.x(len(self.fingers) - 1) + self.length // 2 + STRIP_GAP_NM + STRIP_NM
+
+    @property
+    def top(self) -> int:
+        return self.bus_y["top"] + BUS_NM // 2
+
+    @property
+    def bottom(self) -> int:
+        return self.bus_y["bottom"] - BUS_NM // 2
+
+    def draw(self, drawing: Drawing, reach: tuple[int, int]) -> None:
+        """Place and wire the fingers; every line and bus runs from reach[0] to reach[1] so trunks can meet it."""
+        half_line, half_bus = LINE_NM // 2, BUS_NM // 2
+        for index, finger in enumerate(self.fingers):
+            x = self.x(index)
+            metal = place(drawing, self.kind, finger.name, self.width, self.length, x, self.y)
+            for terminal, net in (("s", finger.source), ("d", finger.drain)):
+                strip = metal[terminal]
+                centre = (strip.x0 + strip.x1) // 2
+                drawing.paint("via1", centred(centre, self.line_y[net], VIA_PAD_NM, VIA_PAD_NM))
+            if finger.dummy:
+                source, pad = metal["s"], metal["g"]
+                drawing.paint("met1", Rect(source.x0, source.y1 - VIA_PAD_NM, source.x1, pad.y1))
+                drawing.paint("met1", Rect(source.x0, pad.y0, pad.x1, pad.y1))
+                continue
+            side = self.gate_sides[finger.gate]
+            pad = metal["g"] if side == "top" else metal["g_low"]
+            bus = self.bus_y[side]
+            drawing.paint("met1", Rect(pad.x0, min(pad.y0, bus - half_bus), pad.x1, max(pad.y1, bus + half_bus)))
+
+        for net, y in self.line_y.items():
+            drawing.paint("met2", Rect(reach[0], y - half_line, reach[1], y + half_line))
+        for gate, side in self.gate_sides.items():
+            if any(finger.gate == gate and not finger.dummy for finger in self.fingers):
+                y = self.bus_y[side]
+                drawing.paint("met1", Rect(reach[0], y - half_bus, reach[1], y + half_bus))
