@@ -179,13 +179,17 @@ list until its part is built and keeps the rule below.
        mismatch, sizes or degenerates the mirror for it, and adds a tempco
        Monte Carlo with mirror and PNP mismatch on and the amplifier's offset
        corrected.
-     - Once the mirror is built, its mismatch has its own line in the tempco
-       budget and the mirror is sized or degenerated to fit it. A tempco Monte
-       Carlo with mirror and PNP mismatch on and the amplifier's offset
-       corrected must meet the 60 ppm/C limit. The case stands on the pending
-       list as ``thermcells:miss:review2_mirror_mismatch_tc``.
-     - Not built yet. Pending row
-       ``thermcells:miss:review2_mirror_mismatch_tc``.
+     - The mirror's mismatch has its own rows: sigma at most 0.27 % for the
+       Q8 and VREF branches against Q1, half the tempco margin at 3 sigma.
+       The first mirror (3 fingers of 5 by 20 um a branch) gives 0.55 % and
+       0.43 % in 30 samples, close to Pelgrom's 0.55 %, so the case holds
+       for it: 18 to 23 ppm/C at 3 sigma. A tempco Monte Carlo with mirror and
+       PNP mismatch on and the amplifier's offset corrected must meet the
+       60 ppm/C limit once the core is built.
+     - Still open. The mirror rows are printed and the misses stand as
+       ``thermcells:miss:mirror_spread`` and
+       ``thermcells:miss:review2_mirror_mismatch_tc`` until the core's
+       mirror is degenerated and its tempco Monte Carlo is built.
    * - 3
      - During reset the raw offset is not corrected. 6 mV at 3 sigma times
        K = 9.75 gives 58 mV at VREF against a 0.5 % (6 mV) settling band,

@@ -177,6 +177,67 @@ because capm alone covers 7,340 um2 for the 24 units. Other parameter sets were 
 (dummy rows instead of columns, three capacitors, unequal halves, units of 9.99 um and 30 um, a
 0.8 um ring), and passed signoff's DRC and LVS and the structure check.
 
+Transistor rows
+---------------
+
+The current mirror and the differential pair are built from rows of single-finger 3.3 V transistors
+(pfet_g5v0d10v5 or nfet_g5v0d10v5) from Magic's generator, each with its gate contacted above and
+below the channel. The fingers of a row share one pitch, and every source or drain net of the row has
+its own metal 2 line across the channel, with a via only on the strips of that net. Each gate net has a
+metal 1 bus above or below the row. A dummy has its gate strapped to its source in metal 1 and its
+source and drain on the supply line, so every terminal of a dummy is on the supply. Every net that
+leaves a row meets a metal 3 trunk beside the rows, and the supply lines run on to the guard ring and
+drop onto its metal 1. The ring is an N-well ring for PMOS and a psub ring for NMOS, and it ties the
+bodies.
+
+Current mirror
+~~~~~~~~~~~~~~
+
+The mirror takes a whole-number ratio, one term per output, and a number of fingers per unit. The
+fingers of the outputs are spread evenly along one row, with a dummy at both ends, and the optional
+cascode row above repeats the same order, so every cascode finger stands over the main finger that
+feeds it. The core's mirror is 3:3:3:2 (the Q1, Q8 and VREF branches and IPTAT), W 5 um and L 20 um in
+the main row and L 5 um in the cascode row, in the order ``D 1 2 3 4 1 2 3 4 3 2 1 D``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - g
+     - gate of the main row (metal 3)
+   * - cas
+     - gate of the cascode row (metal 3)
+   * - out1 to out4
+     - the outputs, in the order of the ratio (metal 3)
+   * - vdd
+     - sources, bodies, dummies and the N-well ring (metal 1)
+
+Differential pair
+~~~~~~~~~~~~~~~~~
+
+The pair is two rows, ABBA over BAAB (AB over BA for two fingers per side), with a dummy at both ends
+of each row, inside an N-well ring. A's gates are on a bus above each row and B's below. The main input
+pair has 8 fingers of 10 by 4 um per side for about 1.2 uA per side. Fingers of 10 um keep every point
+of the diffusion within 15 um of the ring's N-tap, which the latch-up rule LU.3 asks. We chose the area
+from a .noise run of one side at 1.2 uA (outside CI): its 1/f noise from 10 Hz to 4 kHz comes to about
+0.94 uVrms per side, 1.3 uVrms for the pair and about 13 uVrms at VREF after K, inside the 15 uVrms of
+the noise budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - ga, gb
+     - gates of A and B (metal 3)
+   * - da, db
+     - drains of A and B (metal 3)
+   * - s
+     - the common source (metal 3)
+   * - vdd
+     - bodies, dummies and the N-well ring (metal 1)
+
 Results
 -------
 
@@ -232,6 +293,63 @@ kit's model.
 
 The row ``res_ratio`` holds the error within 0.5 %.
 
+``benches/current_mirror.sp`` sweeps the gate to find where out1 carries 1.5 uA, with the cascode gate
+1.0 V below it, and holds out1 and out2 at VBE of Q1, out3 at 1.2 V and out4 at 1.0 V, as the core will.
+The errors are each branch against its share of out1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Q8 branch
+     - VREF branch
+     - IPTAT branch
+   * - tt, 27 C
+     - -0.011 %
+     - -0.020 %
+     - -0.022 %
+   * - ss_cold_low, -40 C
+     - -0.012 %
+     - -0.022 %
+     - -0.024 %
+   * - ff_hot_high, 125 C
+     - -0.009 %
+     - -0.018 %
+     - -0.020 %
+
+A first cascode of L 2 um left the VREF branch 1.4 % low at ss_cold_low, where the main row sits closer
+to the edge of saturation. L 5 um brought it to the figures above.
+
+The mismatch rows run 30 samples at tt. The hand figures are Pelgrom's, from the kit's threshold
+mismatch coefficient for pfet_g5v0d10v5 (12 mV um), sqrt(2) A_VT / sqrt(W L n) for n fingers a side,
+and for the mirror times the gm/Id that its bench measures (5.57 per volt at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Monte Carlo, 30 samples
+     - By hand
+     - Row
+   * - mirror, VREF branch against Q1, sigma
+     - 0.430 %
+     - 0.545 %
+     - 0.27 %, missed
+   * - mirror, Q8 branch against Q1, sigma
+     - 0.549 %
+     - 0.545 %
+     - 0.27 %, missed
+   * - pair offset, abs(mean) + 3 sigma
+     - 3.01 mV
+     - 2.85 mV (3 sigma)
+     - 4.2 mV
+
+The goals ``mirror_spread_over_hand`` (0.79) and ``pair_offset_over_hand`` (1.06) hold each Monte
+Carlo figure within 0.6 to 1.6 of the hand one, so a factor of 2 on either side fails the run. The
+mirror misses the spread that the tempco budget allows by a factor of about 2, which would take four
+times the gate area. The core will need source degeneration instead, and the miss stands on the open
+list.
+
 .. list-table::
    :header-rows: 1
 
@@ -247,6 +365,12 @@ The row ``res_ratio`` holds the error within 0.5 %.
    * - mim_array_17p49_2x8_2f50_w0p5
      - 10,700 um2 (134.75 by 79.41 um)
      - pass
+   * - current_mirror_p_w5_l20_3x3x3x2_f1_d1_c5_w0p5
+     - 5273.1 um2 (286.6 by 18.4 um)
+     - pass (parasitics "rc")
+   * - diff_pair_p_w10_l4_f8_d1_w0p5
+     - 1683.6 um2 (59.3 by 28.4 um)
+     - pass (parasitics "rc")
    * - guard_ring_psub_8x6_w0p5_nfet
      - 67.1 um2
      - pass
@@ -264,8 +388,9 @@ Structure check
 the tap drawn outside the kit's devices and proves each one closed in tap, li and metal 1, with
 licon and mcon cuts all round it, and that every kit device lies inside a closed ring. For the arrays
 it finds each matched unit from the layout (a PNP marker and its emitter, a resistor body and its two
-heads, a MIM top plate) and the net of each signal terminal. A dummy is a unit none of whose signal terminals is on a
+heads, a MIM top plate, a transistor channel with its gate and the diffusion on either side) and the net of each signal terminal. A dummy is a unit none of whose signal terminals is on a
 signal net, and a signal net holds no tap and is either labelled or joins the terminals of two units
 (a series node). Every row and column of the PNP array must end in a dummy and the array must fill its
-grid. Every resistor row must end in a dummy at both ends. Every row or
+grid. Every resistor or transistor row must end in a dummy at both ends, and a lone transistor, such as the
+sample in a ring, is no row. Every row or
 else every column of a MIM array must end in a dummy, and the array must fill its grid.

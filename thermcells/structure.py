@@ -28,9 +28,9 @@ LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5
 NAMES = {LI: "li", MET1: "metal 1", LICON: "licon", MCON: "mcon"}
 
 # Which lines of each kind of matched device must end in dummies: a PNP array has a dummy at both ends of
-# every row and every column, a resistor row at both ends, and a MIM array either along its rows or its
-# columns. A grid must also have no empty place.
-RULES = {"pnp": ("rows", "columns", "grid"), "resistor": ("rows",), "mim": ("rows or columns", "grid")}
+# every row and every column, a resistor or transistor row at both ends, and a MIM array either along its
+# rows or its columns. A grid must also have no empty place.
+RULES = {"pnp": ("rows", "columns", "grid"), "resistor": ("rows",), "mim": ("rows or columns", "grid"), "mos": ("rows",)}
 
 # Grown by 0.25 um, the cuts bridge the 0.17 to 0.19 um between them at the kit's pitch and the widest
 # corner of the built rings (0.175 um of reach on the PNP array's mcon), but not a side without cuts,
@@ -127,8 +127,9 @@ def signal_terminals(sheet: Sheet, device: Device) -> list[Unit]:
     """The matched units in one kit device, with the terminals that must stay off signal nets in a dummy.
 
     A PNP unit is one marker, and its terminal is the emitter diffusion inside it. A resistor unit is one
-    body of poly resistor marker, and its terminals are the two poly heads that touch it. A MIM unit is one
-    top plate (capm).
+    body of poly resistor marker, and its terminals are the two poly heads that touch it. A transistor unit
+    is one channel, and its terminals are its gate and the diffusion on either side, since the layout does
+    not tell source from drain. A MIM unit is one top plate (capm).
     """
     name = device.cell.name
     units = []
@@ -142,6 +143,12 @@ def signal_terminals(sheet: Sheet, device: Device) -> list[Unit]:
         for body in bodies.each():
             ends = heads.interacting(db.Region(body))
             units.append(Unit("resistor", body.bbox(), [(POLY, db.Region(head)) for head in ends.each()]))
+    elif "fet_" in name:
+        poly, diffusion = sheet.within(device, POLY).merged(), sheet.within(device, DIFF).merged()
+        for channel in (poly & diffusion).each():
+            gate = poly.interacting(db.Region(channel))
+            ends = (diffusion - poly).interacting(db.Region(channel).sized(1))
+            units.append(Unit("mos", channel.bbox(), [(POLY, gate)] + [(DIFF, db.Region(end)) for end in ends.each()]))
     elif "cap_mim" in name:
         for plate in sheet.within(device, CAPM).merged().each():
             units.append(Unit("mim", plate.bbox(), [(CAPM, db.Region(plate))]))
@@ -255,9 +262,11 @@ def line_ends(sheet: Sheet, units: list[Unit], line: str) -> tuple[list[str], in
     for unit in units:
         groups.setdefault(centre_twice(unit.box, across), []).append(unit)
     failures, good = [], 0
+    # a lone device, such as the sample transistor in a ring, is no matched row
+    groups = {key: members for key, members in groups.items() if len(members) > 1}
     for key, members in sorted(groups.items()):
         members.sort(key=lambda unit: centre_twice(unit.box, along))
-        outermost = list(zip(ends, (members[0], members[-1])))[: min(len(members), 2)]
+        outermost = list(zip(ends, (members[0], members[-1])))
         lacking = [(end, unit) for end, unit in outermost if not unit.dummy]
         for end, unit in lacking:
             failures.append(f"{unit.kind} {line} at {across} {sheet.um(key / 2)} um does not end in a dummy at its {end} end "

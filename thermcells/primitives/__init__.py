@@ -1,15 +1,19 @@
 from .common import ParameterError
+from .current_mirror import CurrentMirror, CurrentMirrorParameters
+from .diff_pair import DiffPair, DiffPairParameters
 from .guard_ring import GuardRing, GuardRingParameters
 from .mim_array import MimArray, MimArrayParameters
 from .pnp_array import PnpArray, PnpArrayParameters
 from .res_array import ResArray, ResArrayParameters
 
 PRIMITIVES = {
+    "current_mirror": (CurrentMirror, CurrentMirrorParameters),
+    "diff_pair": (DiffPair, DiffPairParameters),
     "guard_ring": (GuardRing, GuardRingParameters),
     "mim_array": (MimArray, MimArrayParameters),
     "pnp_array": (PnpArray, PnpArrayParameters),
     "res_array": (ResArray, ResArrayParameters),
 }
 
-__all__ = ["PRIMITIVES", "ParameterError", "GuardRing", "GuardRingParameters", "MimArray", "MimArrayParameters",
+__all__ = ["PRIMITIVES", "ParameterError", "CurrentMirror", "CurrentMirrorParameters", "DiffPair", "DiffPairParameters", "GuardRing", "GuardRingParameters", "MimArray", "MimArrayParameters",
            "PnpArray", "PnpArrayParameters", "ResArray", "ResArrayParameters"]

@@ -74,10 +74,10 @@ class Row:
     """
 
     def __init__(self, kind: str, width_nm: int, length_nm: int, fingers: list[Finger], x0: int, y: int,
-                 gate_sides: dict[str, str]):
+                 gate_sides: dict[str, str], pitch_nm: int = 0):
         self.kind, self.width, self.length = kind, width_nm, length_nm
         self.fingers, self.x0, self.y = fingers, x0, y
-        self.pitch = length_nm + FINGER_SPACE_NM
+        self.pitch = max(pitch_nm, length_nm + FINGER_SPACE_NM)
         self.gate_sides = gate_sides
         nets = []
         for finger in fingers:
@@ -91,6 +91,11 @@ class Row:
         self.line_y = {net: top - index * LINE_PITCH_NM for index, net in enumerate(nets)}
         pad = width_nm // 2 + PAD_GAP_NM[kind] + PAD_NM
         self.bus_y = {"top": y + pad + BUS_GAP_NM + BUS_NM // 2, "bottom": y - pad - BUS_GAP_NM - BUS_NM // 2}
+
+    @staticmethod
+    def reach_of(kind: str, width_nm: int) -> int:
+        """How far the row reaches above and below its centre line, gate buses included."""
+        return width_nm // 2 + PAD_GAP_NM[kind] + PAD_NM + BUS_GAP_NM + BUS_NM
 
     def x(self, index: int) -> int:
         return self.x0 + index * self.pitch
@@ -137,3 +142,78 @@ class Row:
             if any(finger.gate == gate and not finger.dummy for finger in self.fingers):
                 y = self.bus_y[side]
                 drawing.paint("met1", Rect(reach[0], y - half_bus, reach[1], y + half_bus))
+
+
+TRUNK_NM, TRUNK_PITCH_NM, TRUNK_GAP_NM = 400, 800, 1000
+VIA2_NM = 400
+RING_GAP_NM = 1000
+
+
+class Block:
+    """Rows of fingers with met3 trunks beside them, one per net that leaves a row, inside a guard ring.
+
+    Every row's lines and buses run across all trunks, and meet their own trunk through a via. The supply
+    lines run on to the ring and drop onto its metal 1.
+    """
+
+    def __init__(self, rows: list[Row], left: list[str], right: list[str], supply: str, ports: list[str]):
+        self.rows, self.supply, self.ports = rows, supply, ports
+        array_left, array_right = min(row.left for row in rows), max(row.right for row in rows)
+        self.trunk_x = {net: array_left - TRUNK_GAP_NM - index * TRUNK_PITCH_NM for index, net in enumerate(left)}
+        self.trunk_x |= {net: array_right + TRUNK_GAP_NM + index * TRUNK_PITCH_NM for index, net in enumerate(right)}
+        xs = [*self.trunk_x.values(), array_left, array_right]
+        self.reach = (min(xs) - TRUNK_NM, max(xs) + TRUNK_NM)
+        self.bottom = min(row.bottom for row in rows)
+        self.top = max(row.top for row in rows)
+
+    def inner(self) -> Rect:
+        """The ring's inner box."""
+        return Rect(self.reach[0] - RING_GAP_NM, self.bottom - RING_GAP_NM, self.reach[1] + RING_GAP_NM, self.top + RING_GAP_NM)
+
+    def draw(self, drawing: Drawing, ring, ring_width_nm: int) -> Rect:
+        inner = self.inner()
+        for row in self.rows:
+            row.draw(drawing, self.reach)
+
+        # supply lines out to the ring on both sides
+        half_line = LINE_NM // 2
+        for row in self.rows:
+            if self.supply in row.line_y:
+                y = row.line_y[self.supply]
+                for x0, x1 in ((inner.x0 - ring_width_nm // 2, self.reach[0]), (self.reach[1], inner.x1 + ring_width_nm // 2)):
+                    drawing.paint("met2", Rect(x0, y - half_line, x1, y + half_line))
+                drawing.paint("via1", centred(inner.x0 - ring_width_nm // 2, y, VIA_PAD_NM, VIA_PAD_NM))
+                drawing.paint("via1", centred(inner.x1 + ring_width_nm // 2, y, VIA_PAD_NM, VIA_PAD_NM))
+
+        outer = ring.paint(drawing, inner)
+
+        # trunks, with a via from each row's line or bus of the same net
+        for net, x in self.trunk_x.items():
+            ys = []
+            for row in self.rows:
+                if net in row.line_y:
+                    y = row.line_y[net]
+                    drawing.paint("via2", centred(x, y, VIA2_NM, VIA2_NM))
+                    ys.append(y)
+                for gate, side in row.gate_sides.items():
+                    if gate == net and any(finger.gate == gate and not finger.dummy for finger in row.fingers):
+                        y = row.bus_y[side]
+                        step = VIA_PAD_NM + 200 if side == "top" else -(VIA_PAD_NM + 200)
+                        drawing.paint("via1", centred(x, y, VIA_PAD_NM, VIA_PAD_NM))
+                        drawing.paint("met2", Rect(x - VIA2_NM // 2, min(y, y + step) - VIA2_NM // 2,
+                                                   x + VIA2_NM // 2, max(y, y + step) + VIA2_NM // 2))
+                        drawing.paint("via2", centred(x, y + step, VIA2_NM, VIA2_NM))
+                        ys.append(y + step)
+            if not ys:
+                raise ParameterError(f"no row holds net {net}, so its trunk meets nothing")
+            low, high = min(ys) - VIA2_NM // 2, max(ys) + VIA2_NM // 2
+            if net in self.ports:
+                high = outer.y1
+            drawing.paint("met3", Rect(x - TRUNK_NM // 2, low, x + TRUNK_NM // 2, high))
+
+        # ports in the order the subcircuit lists them
+        for net in self.ports:
+            if net in self.trunk_x:
+                x = self.trunk_x[net]
+                drawing.port(net, "met3", Rect(x - TRUNK_NM // 2, outer.y1 - 1000, x + TRUNK_NM // 2, outer.y1))
+        return outer

@@ -1,0 +1,43 @@
+* current_mirror: ratio error of the core's 3:3:3:2 mirror with its outputs held where the core holds them
+* The gate is swept to find where out1 carries 1.5 uA, and the cascode gate follows 1.0 V below it, which
+* leaves the main row about 1 V of source-drain voltage at every corner. out1 and out2 sit at VBE of Q1
+* (about -1.95 mV/C from 0.69 V at 27 C), out3 at VREF and out4 at the IPTAT bench's 1.0 V.
+* mirror_hand_sigma_pct is Pelgrom's estimate for out3 against out1 (3 fingers of 5 by 20 um each), from
+* the kit's threshold mismatch coefficient and the gm/Id found here.
+
+Xdut g cas out1 out2 out3 out4 vdd current_mirror_p_w5_l20_3x3x3x2_f1_d1_c5_w0p5
+Vdd vdd 0 {vdd}
+Vg g 0 {vdd - 1.3}
+Bcas cas 0 V = v(g) - 1.0
+Bavt avt 0 V = {sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5}
+
+Bvbe vbe 0 V = 0.69 - 1.95m * (temper - 27)
+Vsense1 out1 vbe 0
+Vsense2 out2 vbe 0
+Vsense3 out3 0 1.2
+Vsense4 out4 0 1.0
+
+.control
+op
+let low = v(vdd) - 2.4
+let high = v(vdd) - 0.6
+dc Vg $&low $&high 1m
+meas dc vg_set find v(g) when i(vsense1)=1.5u
+let vg_step = vg_set - 1m
+set gate = $&vg_set
+set gate_step = $&vg_step
+alter Vg dc = $gate_step
+op
+let i1_low = i(vsense1)
+set current_step = $&i1_low
+alter Vg dc = $gate
+op
+let i1_ua = i(vsense1) * 1e6
+let gm_id = ($current_step - i(vsense1)) / i(vsense1) / 1m
+let mirror_hand_sigma_pct = 100 * gm_id * sqrt(2) * v(avt) / sqrt(5 * 20 * 3)
+let mirror_err_q8_pct = 100 * (i(vsense2) / i(vsense1) - 1)
+let mirror_err_vref_pct = 100 * (i(vsense3) / i(vsense1) - 1)
+let mirror_err_iptat_pct = 100 * (i(vsense4) / (i(vsense1) * 2 / 3) - 1)
+print i1_ua gm_id mirror_hand_sigma_pct mirror_err_q8_pct mirror_err_vref_pct mirror_err_iptat_pct
+.endc
+.end
