@@ -113,12 +113,11 @@ finding, or what will cover it once that part is built.
        drain, resistor end, top plate) is on a signal net of its group.
        Supply, well and substrate nets do not count.
      - The structure check ``thermcells/structure.py`` with
-       ``tests/test_structure.py`` and ``tests/test_structure_mim.py``, which
-       find the dummies of the PNP, resistor and MIM arrays from the layout
-       by this rule (a clean case and cases without a dummy at either end),
-       and the dummy_removed fault run by ``signoff run
-       signoff/ptat_ref.toml``. Not yet built: the same cases for the
-       current mirror and the differential pair.
+       ``tests/test_structure.py``, ``tests/test_structure_mim.py`` and
+       ``tests/test_structure_mos.py``, which find the dummies of the PNP,
+       resistor and MIM arrays and of the transistor rows from the layout by
+       this rule (a clean case and cases without a dummy at either end), and
+       the dummy_removed fault run by ``signoff run signoff/ptat_ref.toml``.
    * - 8
      - CI would run about 77 minutes on a 2-core machine. A drift transient
        took about 10 minutes, and signoff gives each planted fault one core,
