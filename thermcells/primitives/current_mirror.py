@@ -16,6 +16,26 @@ SUPPLIES = {"pfet_g5v0d10v5": ("nwell", "vdd"), "nfet_g5v0d10v5": ("psub", "vss"
 ROW_GAP_NM = 1000
 
 
+def add_fingers(circuit: Subcircuit, rows: list[list[mos.Finger]], kind: str, body: str, width_um: float,
+                lengths_um: list[float]) -> None:
+    """One kit transistor per finger, row by row, with its body on `body`."""
+    for row, fingers in enumerate(rows):
+        for finger in fingers:
+            circuit.instance(finger.name, [finger.drain, finger.gate, finger.source, body], KIT_PREFIX + kind,
+                             w=f"{width_um:g}", l=f"{lengths_um[row]:g}")
+
+
+def draw_in_ring(drawing: Drawing, make_block, style: str, supply: str, ring_width_um: float) -> None:
+    """Draw the block once at the origin to size its ring, then again with the ring's outer corner there."""
+    ring_width = nm(ring_width_um)
+    inner = make_block(0, 0).inner()
+    placed = make_block(ring_width - inner.x0, ring_width - inner.y0)
+    inner = placed.inner()
+    ring = GuardRing(GuardRingParameters(style, inner.width / 1000, inner.height / 1000, ring_width_um, supply))
+    outer = placed.draw(drawing, ring, ring_width)
+    drawing.port(supply, "met1", Rect(outer.x0, outer.y0, outer.x0 + ring_width, outer.y0 + ring_width))
+
+
 def spread(counts: list[int]) -> list[int]:
     """Output indices in row order, each output's fingers spread evenly along the row.
 
@@ -110,18 +130,13 @@ class CurrentMirror:
     def subcircuit(self) -> Subcircuit:
         p = self.parameters
         circuit = Subcircuit(self.name, self.ports())
-        device = KIT_PREFIX + p.kind
-        lengths = [p.l, p.cascode_l]
-        for row, fingers in enumerate(self.rows()):
-            for finger in fingers:
-                circuit.instance(finger.name, [finger.drain, finger.gate, finger.source, self.supply], device,
-                                 w=f"{p.w:g}", l=f"{lengths[row]:g}")
+        add_fingers(circuit, self.rows(), p.kind, self.supply, p.w, [p.l, p.cascode_l])
         return circuit
 
     def drawing(self) -> Drawing:
         p = self.parameters
         drawing = Drawing(self.name)
-        width, ring_width = nm(p.w), nm(p.ring_width)
+        width = nm(p.w)
         lengths = [nm(p.l), nm(p.cascode_l)]
         pitch = max(lengths[: len(self.rows())]) + mos.FINGER_SPACE_NM
         reach = mos.Row.reach_of(p.kind, width)
@@ -139,11 +154,5 @@ class CurrentMirror:
                 rows.append(mos.Row(p.kind, width, lengths[index], fingers, dx, y, {gate: side}, pitch))
             return mos.Block(rows, left, right, self.supply, ["g", "cas", *outputs])
 
-        # drawn once at the origin to find the ring, then again with the ring's outer corner at the origin
-        inner = block(0, 0).inner()
-        placed = block(ring_width - inner.x0, ring_width - inner.y0)
-        inner = placed.inner()
-        ring = GuardRing(GuardRingParameters(self.ring_style, inner.width / 1000, inner.height / 1000, p.ring_width, self.supply))
-        outer = placed.draw(drawing, ring, ring_width)
-        drawing.port(self.supply, "met1", Rect(outer.x0, outer.y0, outer.x0 + ring_width, outer.y0 + ring_width))
+        draw_in_ring(drawing, block, self.ring_style, self.supply, p.ring_width)
         return drawing

@@ -4,13 +4,12 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..geometry import Rect, nm
+from ..geometry import nm
 from ..magic import Drawing
-from ..spice import KIT_PREFIX, Subcircuit
+from ..spice import Subcircuit
 from . import mos
 from .common import ParameterError, length, tag, whole
-from .current_mirror import ROW_GAP_NM, SUPPLIES
-from .guard_ring import GuardRing, GuardRingParameters
+from .current_mirror import ROW_GAP_NM, SUPPLIES, add_fingers, draw_in_ring
 
 
 def patterns(fingers: int) -> tuple[str, str]:
@@ -77,16 +76,13 @@ class DiffPair:
     def subcircuit(self) -> Subcircuit:
         p = self.parameters
         circuit = Subcircuit(self.name, self.ports())
-        for fingers in self.rows():
-            for finger in fingers:
-                circuit.instance(finger.name, [finger.drain, finger.gate, finger.source, self.supply], KIT_PREFIX + p.kind,
-                                 w=f"{p.w:g}", l=f"{p.l:g}")
+        add_fingers(circuit, self.rows(), p.kind, self.supply, p.w, [p.l, p.l])
         return circuit
 
     def drawing(self) -> Drawing:
         p = self.parameters
         drawing = Drawing(self.name)
-        width, ring_width = nm(p.w), nm(p.ring_width)
+        width = nm(p.w)
         reach = mos.Row.reach_of(p.kind, width)
 
         # A's gates on a bus above each row and B's below; A's nets leave on the left and B's on the right
@@ -97,10 +93,5 @@ class DiffPair:
                 rows.append(mos.Row(p.kind, width, nm(p.l), fingers, dx, y, {"ga": "top", "gb": "bottom"}))
             return mos.Block(rows, ["ga", "da", "s"], ["gb", "db"], self.supply, self.PORTS)
 
-        inner = block(0, 0).inner()
-        placed = block(ring_width - inner.x0, ring_width - inner.y0)
-        inner = placed.inner()
-        ring = GuardRing(GuardRingParameters(self.ring_style, inner.width / 1000, inner.height / 1000, p.ring_width, self.supply))
-        outer = placed.draw(drawing, ring, ring_width)
-        drawing.port(self.supply, "met1", Rect(outer.x0, outer.y0, outer.x0 + ring_width, outer.y0 + ring_width))
+        draw_in_ring(drawing, block, self.ring_style, self.supply, p.ring_width)
         return drawing
