@@ -10,7 +10,7 @@ $(error no cells: python -m thermcells cells failed or found none in designs/)
 endif
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all gds netlists check-structure test unit signoff clean
+.PHONY: all gds netlists check-structure test unit signoff study-pair-noise clean
 .DELETE_ON_ERROR:
 .PRECIOUS: $(BUILD)/tcl/%.tcl
 
@@ -41,6 +41,13 @@ test: all unit check-structure signoff
 
 signoff: all
 	signoff run signoff/ptat_ref.toml
+
+# studies, run by hand and not by CI
+study-pair-noise:
+	@mkdir -p $(BUILD)/study
+	sed "s#PDK_ROOT#$(PDK_ROOT)#" study/pair_noise.sp > $(BUILD)/study/pair_noise.sp
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(BUILD)/study/.spiceinit
+	cd $(BUILD)/study && ngspice -b pair_noise.sp | tee pair_noise.log | grep -E "_(nv|uvrms) ="
 
 clean:
 	rm -rf $(BUILD)

@@ -220,9 +220,9 @@ The pair is two rows, ABBA over BAAB (AB over BA for two fingers per side), with
 of each row, inside an N-well ring. A's gates are on a bus above each row and B's below. The main input
 pair has 8 fingers of 10 by 4 um per side for about 1.2 uA per side. Fingers of 10 um keep every point
 of the diffusion within 15 um of the ring's N-tap, which the latch-up rule LU.3 asks. We chose the area
-from a .noise run of one side at 1.2 uA (outside CI): its 1/f noise from 10 Hz to 4 kHz comes to about
-0.94 uVrms per side, 1.3 uVrms for the pair and about 13 uVrms at VREF after K, inside the 15 uVrms of
-the noise budget.
+from a .noise run of one side at 1.2 uA (``make study-pair-noise``, reported in study/pair_noise.md): its
+1/f noise from 10 Hz to 4 kHz comes to about 1.0 uVrms per side, 1.4 uVrms for the pair and 13.6 uVrms
+at VREF after K, inside the 15 uVrms of the noise budget.
 
 .. list-table::
    :header-rows: 1
@@ -241,8 +241,9 @@ the noise budget.
 Results
 -------
 
-The figures below are from ``signoff run signoff/ptat_ref.toml`` on the commit that added this
-page, on the extracted array, with 1.5 uA into each emitter (``benches/pnp_array.sp``).
+The figures in this section are from ``signoff run signoff/ptat_ref.toml``, run on 2026-12-21 on the
+sources committed with this page, on the extracted cells. The PNP array has 1.5 uA into each emitter
+(``benches/pnp_array.sp``).
 
 .. list-table::
    :header-rows: 1
