@@ -12,6 +12,7 @@ The design is described in doc/ and in the architecture notes that come with the
 | set-up and main job: netlists, scripts and GDS of every cell in designs/ into build/ | `make` |
 | tests: unit tests, the structure check, then `signoff run signoff/ptat_ref.toml` | `make test` |
 | the structure check alone, over the built GDS | `make check-structure` |
+| the flicker-noise study of the main pair (not run by CI) | `make study-pair-noise` |
 
 CI runs `.ci/run` on a clean clone. It installs the Debian packages it needs, makes a virtual environment in
 `.venv` with the Python packages, runs `make test` and prints `signoff/pending`.
