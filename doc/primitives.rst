@@ -224,6 +224,13 @@ from a .noise run of one side at 1.2 uA (``make study-pair-noise``, reported in 
 1/f noise from 10 Hz to 4 kHz comes to about 1.0 uVrms per side, 1.4 uVrms for the pair and 13.6 uVrms
 at VREF after K, inside the 15 uVrms of the noise budget.
 
+The ring can hold further pairs of their own sizes, as the amplifier's nulling and auxiliary pairs
+will need. Each further pair has a name, and its ports carry it as a prefix (null_ga, null_da and so
+on). Its two rows stand below the pair before it, with an N-tap well tie across the block between
+pairs, in li and metal 1 to the ring, since a stack of rows would otherwise leave its middle rows more
+than 15 um from any N-tap. The cell diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2 holds the main
+pair with first sizes for the other two, and is signed off for DRC, LVS and extraction only.
+
 .. list-table::
    :header-rows: 1
 
@@ -372,6 +379,9 @@ list.
    * - diff_pair_p_w10_l4_f8_d1_w0p5
      - 1683.6 um2 (59.3 by 28.4 um)
      - pass (parasitics "rc")
+   * - diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2
+     - 3961.4 um2
+     - pass (parasitics "rc")
    * - guard_ring_psub_8x6_w0p5_nfet
      - 67.1 um2
      - pass
@@ -387,7 +397,8 @@ Structure check
 
 ``make check-structure`` runs ``thermcells/structure.py`` over the built GDS. It finds rings as
 the tap drawn outside the kit's devices and proves each one closed in tap, li and metal 1, with
-licon and mcon cuts all round it, and that every kit device lies inside a closed ring. For the arrays
+licon and mcon cuts all round it, and that every kit device lies inside a closed ring. A tap strip
+that lies wholly inside a closed ring is a well tie, and any other open piece of tap is a broken ring. For the arrays
 it finds each matched unit from the layout (a PNP marker and its emitter, a resistor body and its two
 heads, a MIM top plate, a transistor channel with its gate and the diffusion on either side) and the net of each signal terminal. A dummy is a unit none of whose signal terminals is on a
 signal net, and a signal net holds no tap and is either labelled or joins the terminals of two units

@@ -152,3 +152,27 @@ def test_pair_netlist_has_eight_fingers_a_side():
     assert [card[0] for card in instances if card[1:5] == ["vdd"] * 4] == ["XD0_0", "XD0_9", "XD1_0", "XD1_9"]
     assert len(instances) == 20
     assert pair.drawing().ports == ["ga", "gb", "da", "db", "s", "vdd"]
+
+
+# pairs sharing one ring
+
+def test_further_pairs_take_prefixed_ports_and_their_own_sizes():
+    group = DiffPair(DiffPairParameters(w=10.0, l=4.0, fingers=8, also=({"name": "null", "w": 4.0, "l": 4.0, "fingers": 4},)))
+    assert group.ports() == ["ga", "gb", "da", "db", "s", "null_ga", "null_gb", "null_da", "null_db", "null_s", "vdd"]
+    assert group.name.endswith("_nullw4l4f4")
+    cards = [line.split() for line in group.subcircuit().text().split("\n") if line.startswith("X")]
+    null = [card for card in cards if card[2] == "null_ga"]
+    assert len(null) == 4 and all(card[6:8] == ["w=4", "l=4"] for card in null)
+    assert group.drawing().ports == group.ports()
+
+
+@pytest.mark.parametrize("also, words", [
+    ({"name": "null", "w": 4.0, "l": 4.0, "fingers": 4}, "must list further pairs"),
+    (({"name": "null", "w": 4.0, "l": 4.0},), "takes name, w, l and fingers"),
+    (({"name": "null", "w": 4.0, "l": 4.0, "fingers": 3},), "multiple of 4"),
+    (({"name": "two words", "w": 4.0, "l": 4.0, "fingers": 4},), "plain name"),
+    (({"name": "null", "w": 4.0, "l": 4.0, "fingers": 4}, {"name": "null", "w": 4.0, "l": 2.0, "fingers": 2}), "of their own"),
+])
+def test_further_pairs_refuse_bad_entries(also, words):
+    with pytest.raises(ParameterError, match=words):
+        DiffPairParameters(w=10.0, l=4.0, fingers=8, also=also)

@@ -178,3 +178,22 @@ def test_dummy_on_a_signal_net_is_no_dummy(tmp_path, capsys):
     code, output = run(capsys, layouts.resistor_case(tmp_path / "row.gds", dummy_on="sense"))
     assert code == 1
     assert len(failures(output)) == 2 and all("does not end in a dummy" in line for line in failures(output))
+
+
+# well ties
+
+def test_tap_strip_inside_a_ring_is_a_well_tie(tmp_path, capsys):
+    sketch = layouts.Sketch("tie")
+    layouts.ring(sketch, 0, 0, 8000, 6000)
+    sketch.box("tap", 1500, 2750, 6500, 3250)
+    code, output = run(capsys, sketch.write(tmp_path / "tie.gds"))
+    assert code == 0, output
+
+
+def test_tap_strip_outside_every_ring_is_a_broken_ring(tmp_path, capsys):
+    sketch = layouts.Sketch("tie")
+    layouts.ring(sketch, 0, 0, 8000, 6000)
+    sketch.box("tap", 9000, 2750, 14000, 3250)
+    code, output = run(capsys, sketch.write(tmp_path / "tie.gds"))
+    assert code == 1
+    assert failures(output) == ["structure: FAIL tie: tap ring (9.000, 2.750)-(14.000, 3.250) um is not closed"]

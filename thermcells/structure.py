@@ -211,11 +211,11 @@ class Nets:
 
 
 def check_rings(sheet: Sheet, failures: list[str]) -> list[db.Polygon]:
-    closed = []
+    closed, open_pieces = [], []
     for ring in sheet.outside(TAP).each():
         where = sheet.span(ring.bbox())
         if ring.holes() == 0:
-            failures.append(f"tap ring {where} is not closed")
+            open_pieces.append(ring)
             continue
         if ring.holes() > 1:
             failures.append(f"tap ring {where} has {ring.holes()} holes, where a ring has one")
@@ -230,6 +230,12 @@ def check_rings(sheet: Sheet, failures: list[str]) -> list[db.Polygon]:
             cuts = sheet.outside(layer) & band
             if not is_loop(cuts.sized(round(CUT_REACH_NM / 1000 / sheet.layout.dbu)) & band):
                 failures.append(f"{NAMES[layer]} cuts do not run all round the ring {where}")
+
+    # a tap strip wholly inside a closed ring is a well tie between rows; any other open piece is a broken ring
+    holes = [db.Region(db.Polygon(list(ring.each_point_hole(0)))) for ring in closed]
+    for piece in open_pieces:
+        if not any((db.Region(piece) - hole).is_empty() for hole in holes):
+            failures.append(f"tap ring {sheet.span(piece.bbox())} is not closed")
     return closed
 
 

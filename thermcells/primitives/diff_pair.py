@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..geometry import nm
+from ..geometry import nm, snap
 from ..magic import Drawing
 from ..spice import Subcircuit
 from . import mos
@@ -19,6 +19,29 @@ def patterns(fingers: int) -> tuple[str, str]:
     return "ABBA" * (fingers // 4), "BAAB" * (fingers // 4)
 
 
+def check_size(owner: str, kind: str, w, l, fingers) -> int:
+    """Refuse a pair size thermcells cannot draw; returns the fingers per side as a whole number."""
+    fingers = whole(owner, "fingers", fingers, 2)
+    if fingers != 2 and fingers % 4:
+        raise ParameterError(f"{owner}: fingers per side must be 2 or a multiple of 4 for ABBA over BAAB, not {fingers}")
+    length(owner, "w", w, 0.42, step_nm=10)
+    length(owner, "l", l, 0.5, step_nm=10)
+    mos.check(owner, kind, nm(w), nm(l))
+    room = (nm(w) - 2 * mos.LINE_MARGIN_NM - mos.LINE_NM) // mos.LINE_PITCH_NM + 1
+    if room < 4:
+        raise ParameterError(f"{owner}: a row of W {w} um has room for {room} source and drain nets, not 4")
+    return fingers
+
+
+@dataclass(frozen=True)
+class PairSize:
+    """A further pair in the same ring, whose ports are prefixed with its name (null_ga, null_da, ...)."""
+    name: str
+    w: float
+    l: float
+    fingers: int
+
+
 @dataclass(frozen=True)
 class DiffPairParameters:
     w: float = 20.0
@@ -27,27 +50,42 @@ class DiffPairParameters:
     kind: str = "pfet_g5v0d10v5"
     dummies: int = 1
     ring_width: float = 0.5
+    also: tuple = ()
 
     def __post_init__(self):
         owner = "diff_pair"
-        fingers = whole(owner, "fingers", self.fingers, 2)
-        if fingers != 2 and fingers % 4:
-            raise ParameterError(f"{owner}: fingers per side must be 2 or a multiple of 4 for ABBA over BAAB, not {fingers}")
-        object.__setattr__(self, "fingers", fingers)
-        object.__setattr__(self, "dummies", whole(owner, "dummies", self.dummies, 1))
         if self.kind not in SUPPLIES:
             raise ParameterError(f"{owner}: thermcells draws {', '.join(SUPPLIES)}, not {self.kind!r}")
-        length(owner, "w", self.w, 0.42, step_nm=10)
-        length(owner, "l", self.l, 0.5, step_nm=10)
-        mos.check(owner, self.kind, nm(self.w), nm(self.l))
+        object.__setattr__(self, "fingers", check_size(owner, self.kind, self.w, self.l, self.fingers))
+        object.__setattr__(self, "dummies", whole(owner, "dummies", self.dummies, 1))
         length(owner, "ring_width", self.ring_width, 0.41, step_nm=10)
-        room = (nm(self.w) - 2 * mos.LINE_MARGIN_NM - mos.LINE_NM) // mos.LINE_PITCH_NM + 1
-        if room < 4:
-            raise ParameterError(f"{owner}: a row of W {self.w} um has room for {room} source and drain nets, not 4")
+        if isinstance(self.also, (str, dict)) or not hasattr(self.also, "__iter__"):
+            raise ParameterError(f"{owner}: also must list further pairs, each with name, w, l and fingers")
+        sizes = []
+        for entry in self.also:
+            if isinstance(entry, dict):
+                if set(entry) != {"name", "w", "l", "fingers"}:
+                    raise ParameterError(f"{owner}: a further pair takes name, w, l and fingers, not {sorted(entry)}")
+                entry = PairSize(**entry)
+            if not isinstance(entry, PairSize) or not str(entry.name).isidentifier():
+                raise ParameterError(f"{owner}: a further pair needs a plain name, not {entry!r}")
+            fingers = check_size(f"{owner} {entry.name}", self.kind, entry.w, entry.l, entry.fingers)
+            sizes.append(PairSize(entry.name, float(entry.w), float(entry.l), fingers))
+        names = [size.name for size in sizes]
+        if len(set(names)) != len(names) or "vdd" in names or "vss" in names:
+            raise ParameterError(f"{owner}: the further pairs need names of their own, not {names}")
+        object.__setattr__(self, "also", tuple(sizes))
+
+    @property
+    def sizes(self) -> list[tuple[str, PairSize]]:
+        """(port prefix, size) of every pair, the main pair first with no prefix."""
+        return [("", PairSize("", self.w, self.l, self.fingers))] + [(f"{size.name}_", size) for size in self.also]
 
     @property
     def name(self) -> str:
-        return f"diff_pair_{self.kind[0]}_w{tag(self.w)}_l{tag(self.l)}_f{self.fingers}_d{self.dummies}_w{tag(self.ring_width)}"
+        further = "".join(f"_{size.name}w{tag(size.w)}l{tag(size.l)}f{size.fingers}" for size in self.also)
+        return (f"diff_pair_{self.kind[0]}_w{tag(self.w)}_l{tag(self.l)}_f{self.fingers}_d{self.dummies}"
+                f"_w{tag(self.ring_width)}{further}")
 
 
 class DiffPair:
@@ -59,16 +97,19 @@ class DiffPair:
         self.ring_style, self.supply = SUPPLIES[parameters.kind]
 
     def ports(self) -> list[str]:
-        return self.PORTS + [self.supply]
+        return [prefix + port for prefix, _ in self.parameters.sizes for port in self.PORTS] + [self.supply]
 
-    def rows(self) -> list[list[mos.Finger]]:
+    def rows(self, prefix: str = "", size: PairSize | None = None) -> list[list[mos.Finger]]:
+        """The two rows of one pair, the main pair unless a further pair's prefix and size are given."""
         p, supply = self.parameters, self.supply
+        size = size or p.sizes[0][1]
         rows = []
-        for number, pattern in enumerate(patterns(p.fingers)):
-            ends = [mos.Finger(f"D{number}_{index}", supply, supply, supply, dummy=True) for index in range(p.dummies)]
-            fingers = [mos.Finger(f"{side}{number}_{index + p.dummies}", f"g{side.lower()}", "s", f"d{side.lower()}")
-                       for index, side in enumerate(pattern)]
-            tail = [mos.Finger(f"D{number}_{index + p.dummies + len(pattern)}", supply, supply, supply, dummy=True)
+        for number, pattern in enumerate(patterns(size.fingers)):
+            label = f"{prefix.upper()}{number}"
+            ends = [mos.Finger(f"D{label}_{index}", supply, supply, supply, dummy=True) for index in range(p.dummies)]
+            fingers = [mos.Finger(f"{side}{label}_{index + p.dummies}", f"{prefix}g{side.lower()}", f"{prefix}s",
+                                  f"{prefix}d{side.lower()}") for index, side in enumerate(pattern)]
+            tail = [mos.Finger(f"D{label}_{index + p.dummies + len(pattern)}", supply, supply, supply, dummy=True)
                     for index in range(p.dummies)]
             rows.append(ends + fingers + tail)
         return rows
@@ -76,22 +117,33 @@ class DiffPair:
     def subcircuit(self) -> Subcircuit:
         p = self.parameters
         circuit = Subcircuit(self.name, self.ports())
-        add_fingers(circuit, self.rows(), p.kind, self.supply, p.w, [p.l, p.l])
+        for prefix, size in p.sizes:
+            add_fingers(circuit, self.rows(prefix, size), p.kind, self.supply, size.w, [size.l, size.l])
         return circuit
 
     def drawing(self) -> Drawing:
         p = self.parameters
         drawing = Drawing(self.name)
-        width = nm(p.w)
-        reach = mos.Row.reach_of(p.kind, width)
+        left = [prefix + net for prefix, _ in p.sizes for net in ("ga", "da", "s")]
+        right = [prefix + net for prefix, _ in p.sizes for net in ("gb", "db")]
 
-        # A's gates on a bus above each row and B's below; A's nets leave on the left and B's on the right
+        # Each pair's two rows stand below the last, with a well tie between pairs, because the latch-up
+        # rule wants every diffusion within 15 um of an N-tap. A's gates are on a bus above each row and
+        # B's below, A's nets leave on the left and B's on the right.
         def block(dx: int, dy: int) -> mos.Block:
-            rows = []
-            for index, fingers in enumerate(self.rows()):
-                y = dy - index * (2 * reach + ROW_GAP_NM)
-                rows.append(mos.Row(p.kind, width, nm(p.l), fingers, dx, y, {"ga": "top", "gb": "bottom"}))
-            return mos.Block(rows, ["ga", "da", "s"], ["gb", "db"], self.supply, self.PORTS)
+            rows, ties, y, above = [], [], dy, 0
+            for number, (prefix, size) in enumerate(p.sizes):
+                reach = mos.Row.reach_of(p.kind, nm(size.w))
+                for index, fingers in enumerate(self.rows(prefix, size)):
+                    if rows:
+                        gap = mos.TIE_GAP_NM if index == 0 else ROW_GAP_NM
+                        if index == 0:
+                            ties.append(snap(y - above - gap // 2))
+                        y -= above + gap + reach
+                    sides = {f"{prefix}ga": "top", f"{prefix}gb": "bottom"}
+                    rows.append(mos.Row(p.kind, nm(size.w), nm(size.l), fingers, dx, y, sides))
+                    above = reach
+            return mos.Block(rows, left, right, self.supply, self.ports(), tuple(ties))
 
         draw_in_ring(drawing, block, self.ring_style, self.supply, p.ring_width)
         return drawing

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from ..geometry import Rect, centred
 from ..magic import Drawing
 from .common import ParameterError
+from .guard_ring import CUT_NM, STYLES
 
 KINDS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
@@ -145,6 +146,7 @@ class Row:
 
 
 TRUNK_NM, TRUNK_PITCH_NM, TRUNK_GAP_NM = 400, 800, 1000
+TIE_NM, TIE_CLEAR_NM, TIE_GAP_NM = 500, 500, 2500
 VIA2_NM = 400
 RING_GAP_NM = 1000
 
@@ -156,8 +158,9 @@ class Block:
     lines run on to the ring and drop onto its metal 1.
     """
 
-    def __init__(self, rows: list[Row], left: list[str], right: list[str], supply: str, ports: list[str]):
-        self.rows, self.supply, self.ports = rows, supply, ports
+    def __init__(self, rows: list[Row], left: list[str], right: list[str], supply: str, ports: list[str],
+                 ties: tuple[int, ...] = ()):
+        self.rows, self.supply, self.ports, self.ties = rows, supply, ports, ties
         array_left, array_right = min(row.left for row in rows), max(row.right for row in rows)
         self.trunk_x = {net: array_left - TRUNK_GAP_NM - index * TRUNK_PITCH_NM for index, net in enumerate(left)}
         self.trunk_x |= {net: array_right + TRUNK_GAP_NM + index * TRUNK_PITCH_NM for index, net in enumerate(right)}
@@ -186,6 +189,16 @@ class Block:
                 drawing.paint("via1", centred(inner.x1 + ring_width_nm // 2, y, VIA_PAD_NM, VIA_PAD_NM))
 
         outer = ring.paint(drawing, inner)
+
+        # well ties across the block, in li and metal 1 to the ring, where rows stand too far from it
+        tap, contact, _ = STYLES[ring.parameters.style]
+        for y in self.ties:
+            drawing.paint(tap, Rect(inner.x0 + TIE_CLEAR_NM, y - TIE_NM // 2, inner.x1 - TIE_CLEAR_NM, y + TIE_NM // 2))
+            cuts = Rect(inner.x0 + TIE_CLEAR_NM + 200, y - CUT_NM // 2, inner.x1 - TIE_CLEAR_NM - 200, y + CUT_NM // 2)
+            drawing.paint(contact, cuts)
+            drawing.paint("mcon", cuts)
+            for layer in ("li", "met1"):
+                drawing.paint(layer, Rect(inner.x0, y - TIE_NM // 2, inner.x1, y + TIE_NM // 2))
 
         # trunks, with a via from each row's line or bus of the same net
         for net, x in self.trunk_x.items():
