@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 import numbers
+import zlib
 
 from ..geometry import GRID_NM
 
@@ -16,6 +17,11 @@ def tag(value: float) -> str:
     """A number as it stands in a cell name: 0.5 -> 0p5, 10 -> 10."""
     text = f"{value:.3f}".rstrip("0").rstrip(".")
     return text.replace(".", "p").replace("-", "m")
+
+
+def pattern_tag(pattern: str) -> str:
+    """Four hex digits from a pattern, so that two interleavings of the same units are two cells."""
+    return f"{zlib.crc32(pattern.encode()) & 0xFFFF:04x}"
 
 
 def whole(owner: str, name: str, value, least: int) -> int:

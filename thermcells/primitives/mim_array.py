@@ -3,13 +3,12 @@
 from __future__ import annotations
 
 import string
-import zlib
 from dataclasses import dataclass
 
 from ..geometry import Rect, centred, nm, snap
 from ..magic import Drawing
 from ..spice import KIT_PREFIX, Subcircuit
-from .common import ParameterError, length, tag
+from .common import ParameterError, length, pattern_tag, tag
 from .guard_ring import GuardRing, GuardRingParameters
 
 DEVICE = "cap_mim_m3_1"
@@ -117,8 +116,7 @@ class MimArrayParameters:
             sizes = f"{len(counts)}x{counts[0]}"
         else:
             sizes = "".join(f"{letter.lower()}{count}" for letter, count in zip(self.capacitors, counts))
-        check = zlib.crc32(self.pattern.encode()) & 0xFFFF
-        return f"mim_array_{tag(self.unit)}_{sizes}_{check:04x}_w{tag(self.ring_width)}"
+        return f"mim_array_{tag(self.unit)}_{sizes}_{pattern_tag(self.pattern)}_w{tag(self.ring_width)}"
 
 
 class MimArray:

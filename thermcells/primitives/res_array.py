@@ -3,13 +3,12 @@
 from __future__ import annotations
 
 import re
-import zlib
 from dataclasses import dataclass
 
 from ..geometry import Rect, centred, nm, snap
 from ..magic import Drawing
 from ..spice import KIT_PREFIX, Subcircuit
-from .common import ParameterError, length, tag
+from .common import ParameterError, length, pattern_tag, tag
 from .guard_ring import GuardRing, GuardRingParameters
 
 DEVICE = "res_xhigh_po_1p41"
@@ -60,8 +59,7 @@ class ResArrayParameters:
     @property
     def name(self) -> str:
         units = "".join(f"{letter.lower()}{count}" for letter, count in self.counts.items())
-        check = zlib.crc32(self.pattern.encode()) & 0xFFFF
-        return f"res_array_l{tag(self.unit_length)}_{units}_{check:04x}_w{tag(self.ring_width)}"
+        return f"res_array_l{tag(self.unit_length)}_{units}_{pattern_tag(self.pattern)}_w{tag(self.ring_width)}"
 
 
 class ResArray:
