@@ -1,8 +1,8 @@
 * mim_array: capacitance of each half of the main hold pair, top plate to vss, by .ac at 100 kHz
 * One copy drives A and the other B, with every other port on ground, so each C includes the wiring to the rest.
 
-Xa ta 0 0 0 0 mim_array_17p49_2x8_2f50_w0p5
-Xb 0 0 tb 0 0 mim_array_17p49_2x8_2f50_w0p5
+Xa ta 0 0 0 0 mim_array_17p49_2x8_601ec4eac9_w0p5
+Xb 0 0 tb 0 0 mim_array_17p49_2x8_601ec4eac9_w0p5
 Va ta 0 dc 0 ac 1
 Vb tb 0 dc 0 ac 1
 

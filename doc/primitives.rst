@@ -6,6 +6,13 @@ parameters, writes a SPICE subcircuit with the kit's device names, and writes a 
 places the kit's devices with Magic's own generators and draws our wiring, rings and port labels.
 ``make`` runs the scripts and leaves the GDS in ``build/gds/``.
 
+One cell name stands for one parameter set. Every parameter that changes the netlist or the layout is in
+the name, and a pattern of units enters it as the first ten hex digits of its SHA-256, so
+``res_array_l6p06_a4b39_5c51e51893_w0p5`` is R1 and R2 of 6.06 um units in one particular order. A
+parameter that draws nothing in a given set, such as the cascode length of a mirror without a cascode, is
+set to one fixed value, so that equal layouts have equal parameter sets. The package refuses a second,
+unequal parameter set under a name that is already taken, wherever in the process it is made.
+
 Guard ring
 ----------
 
@@ -367,10 +374,10 @@ list.
    * - pnp_array_w3p40l3p40_1to8_d1_w0p5
      - 1118.9 um2 (33.45 um a side)
      - pass
-   * - res_array_l6p06_a4b39_98a7_w0p5
+   * - res_array_l6p06_a4b39_5c51e51893_w0p5
      - 1500.6 um2 (88.1 by 17.0 um)
      - pass
-   * - mim_array_17p49_2x8_2f50_w0p5
+   * - mim_array_17p49_2x8_601ec4eac9_w0p5
      - 10,700 um2 (134.75 by 79.41 um)
      - pass
    * - current_mirror_p_w5_l20_3x3x3x2_f1_d1_c5_w0p5
@@ -382,10 +389,10 @@ list.
    * - diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2
      - 3961.4 um2
      - pass (parasitics "rc")
-   * - guard_ring_psub_8x6_w0p5_nfet
+   * - guard_ring_psub_8x6_w0p5_vss_nfet
      - 67.1 um2
      - pass
-   * - guard_ring_nwell_8x6_w0p41_pfet
+   * - guard_ring_nwell_8x6_w0p41_vdd_pfet
      - 70.9 um2
      - pass
 

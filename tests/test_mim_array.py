@@ -21,7 +21,7 @@ def hold_pair() -> MimArray:
 
 def test_committed_set_is_the_hold_pair():
     assert COMMITTED["pattern"] == HOLD
-    assert hold_pair().name == "mim_array_17p49_2x8_2f50_w0p5"
+    assert hold_pair().name == "mim_array_17p49_2x8_601ec4eac9_w0p5"
 
 
 def test_size_pattern_and_ring_name_the_cell():
@@ -69,7 +69,7 @@ def cards(text: str) -> list[list[str]]:
 
 def test_netlist_has_eight_units_of_each_and_the_dummies_on_vss():
     text = hold_pair().subcircuit().text()
-    assert text.split("\n")[0] == ".subckt mim_array_17p49_2x8_2f50_w0p5 at ab bt bb vss"
+    assert text.split("\n")[0] == ".subckt mim_array_17p49_2x8_601ec4eac9_w0p5 at ab bt bb vss"
     units = cards(text)
     assert len(units) == 24
     assert sum(card[1:3] == ["at", "ab"] for card in units) == 8

@@ -79,7 +79,7 @@ def test_every_pair_parameter_names_the_cell():
 def test_mirror_without_cascode_keeps_one_layout_per_name():
     # cascode_l is left out of the name when there is no cascode row, so it must not change the drawing
     short, long = (CurrentMirror(CurrentMirrorParameters(l=2.0, cascode=False, cascode_l=length)) for length in (2.0, 5.0))
-    assert short.name == long.name
+    assert short.name == long.name and short.parameters == long.parameters
     assert short.drawing().commands == long.drawing().commands
 
 

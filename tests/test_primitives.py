@@ -67,7 +67,7 @@ def test_guard_ring_refuses_bad_values(values, words):
 
 def test_guard_ring_ties_its_sample_body_to_the_ring():
     ring = GuardRing(GuardRingParameters("nwell", 8.0, 6.0, 0.41, sample=True))
-    assert ring.name == "guard_ring_nwell_8x6_w0p41_pfet"
+    assert ring.name == "guard_ring_nwell_8x6_w0p41_vdd_pfet"
     text = ring.subcircuit().text()
     assert "XM_sample d g s vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5" in text
     psub = GuardRing(GuardRingParameters("psub", 8.0, 6.0))

@@ -2,9 +2,9 @@
 
 from __future__ import annotations
 
+import hashlib
 import math
 import numbers
-import zlib
 
 from ..geometry import GRID_NM
 
@@ -20,8 +20,25 @@ def tag(value: float) -> str:
 
 
 def pattern_tag(pattern: str) -> str:
-    """Four hex digits from a pattern, so that two interleavings of the same units are two cells."""
-    return f"{zlib.crc32(pattern.encode()) & 0xFFFF:04x}"
+    """Ten hex digits of a pattern's SHA-256, so that two interleavings of the same units are two cells.
+
+    Forty bits keep a collision unlikely among a million orders; the sixteen-bit CRC used before collided
+    after a few hundred.
+    """
+    return hashlib.sha256(pattern.encode()).hexdigest()[:10]
+
+
+# every cell name handed out in this process, with the parameter set it stands for
+_claimed: dict[str, object] = {}
+
+
+def claim(parameters) -> str:
+    """The cell name of a parameter set, refused if an unequal parameter set holds that name already."""
+    name = parameters.name
+    held = _claimed.setdefault(name, parameters)
+    if held != parameters:
+        raise ParameterError(f"cell name {name} already stands for {held}, so it cannot also name {parameters}")
+    return name
 
 
 def whole(owner: str, name: str, value, least: int) -> int:

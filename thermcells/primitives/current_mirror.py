@@ -8,12 +8,13 @@ from ..geometry import Rect, nm
 from ..magic import Drawing
 from ..spice import KIT_PREFIX, Subcircuit
 from . import mos
-from .common import ParameterError, length, tag, whole
+from .common import ParameterError, claim, length, tag, whole
 from .guard_ring import GuardRing, GuardRingParameters
 
 # the ring and the net that sources, bodies and dummies sit on, for each kind
 SUPPLIES = {"pfet_g5v0d10v5": ("nwell", "vdd"), "nfet_g5v0d10v5": ("psub", "vss")}
 ROW_GAP_NM = 1000
+CASCODE_L_UNUSED = 2.0
 
 
 def add_fingers(circuit: Subcircuit, rows: list[list[mos.Finger]], kind: str, body: str, width_um: float,
@@ -79,6 +80,9 @@ class CurrentMirrorParameters:
         mos.check(owner, self.kind, nm(self.w), nm(self.l))
         if not isinstance(self.cascode, bool):
             raise ParameterError(f"{owner}: cascode must be true or false, not {self.cascode!r}")
+        # without a cascode row its length draws nothing, so every such set is made equal to one name's
+        if not self.cascode:
+            object.__setattr__(self, "cascode_l", CASCODE_L_UNUSED)
         length(owner, "ring_width", self.ring_width, 0.41, step_nm=10)
         # the rows must have room for a line per source and drain net
         outputs = len(self.ratio)
@@ -99,7 +103,7 @@ class CurrentMirrorParameters:
 class CurrentMirror:
     def __init__(self, parameters: CurrentMirrorParameters):
         self.parameters = parameters
-        self.name = parameters.name
+        self.name = claim(parameters)
         self.ring_style, self.supply = SUPPLIES[parameters.kind]
 
     def order(self) -> list[int | None]:

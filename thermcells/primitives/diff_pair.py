@@ -8,7 +8,7 @@ from ..geometry import nm, snap
 from ..magic import Drawing
 from ..spice import Subcircuit
 from . import mos
-from .common import ParameterError, length, tag, whole
+from .common import ParameterError, claim, length, tag, whole
 from .current_mirror import ROW_GAP_NM, SUPPLIES, add_fingers, draw_in_ring
 
 
@@ -93,7 +93,7 @@ class DiffPair:
 
     def __init__(self, parameters: DiffPairParameters):
         self.parameters = parameters
-        self.name = parameters.name
+        self.name = claim(parameters)
         self.ring_style, self.supply = SUPPLIES[parameters.kind]
 
     def ports(self) -> list[str]:

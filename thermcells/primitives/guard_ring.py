@@ -8,15 +8,9 @@ from ..geometry import Rect, nm
 from ..magic import Drawing
 from ..spice import KIT_PREFIX, Subcircuit
 from . import mos
-from .common import ParameterError, length, tag
+from .common import ParameterError, claim, length, tag
+from .taps import CUT_NM, STYLES
 
-# tap, its contact, and the net each style ties to by default
-STYLES = {
-    "psub": ("ptap", "ptap_contact", "vss"),
-    "nwell": ("ntap", "ntap_contact", "vdd"),
-}
-
-CUT_NM = 170
 CUT_GAP_NM = 200
 # Magic takes the tap for a 3.3 V one once its well holds a 3.3 V device, and that needs 0.33 um of N-well.
 NWELL_ENCLOSURE_NM = 330
@@ -57,13 +51,14 @@ class GuardRingParameters:
     @property
     def name(self) -> str:
         sample = f"_{SAMPLES[self.style][:4]}" if self.sample else ""
-        return f"guard_ring_{self.style}_{tag(self.inner_width)}x{tag(self.inner_height)}_w{tag(self.width)}{sample}"
+        return (f"guard_ring_{self.style}_{tag(self.inner_width)}x{tag(self.inner_height)}_w{tag(self.width)}"
+                f"_{self.net}{sample}")
 
 
 class GuardRing:
     def __init__(self, parameters: GuardRingParameters):
         self.parameters = parameters
-        self.name = parameters.name
+        self.name = claim(parameters)
 
     def paint(self, drawing: Drawing, inner: Rect) -> Rect:
         """Draw the ring around `inner`; returns its outer edge."""

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from ..geometry import Rect, centred, nm, snap
 from ..magic import Drawing
 from ..spice import KIT_PREFIX, Subcircuit
-from .common import ParameterError, length, pattern_tag, tag
+from .common import ParameterError, claim, length, pattern_tag, tag
 from .guard_ring import GuardRing, GuardRingParameters
 
 DEVICE = "cap_mim_m3_1"
@@ -122,7 +122,7 @@ class MimArrayParameters:
 class MimArray:
     def __init__(self, parameters: MimArrayParameters):
         self.parameters = parameters
-        self.name = parameters.name
+        self.name = claim(parameters)
         self.capacitors = parameters.capacitors
 
     def roles(self) -> dict[tuple[int, int], str]:

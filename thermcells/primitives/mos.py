@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from ..geometry import Rect, centred
 from ..magic import Drawing
 from .common import ParameterError
-from .guard_ring import CUT_NM, STYLES
+from .taps import CUT_NM, STYLES
 
 KINDS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from ..geometry import Rect, centred, nm
 from ..magic import Drawing
 from ..spice import KIT_PREFIX, Subcircuit
-from .common import ParameterError, length, tag, whole
+from .common import ParameterError, claim, length, tag, whole
 from .guard_ring import GuardRing, GuardRingParameters
 
 # Layout of the kit's fixed device, in nm from its lower left corner. The kit steps it at 6.44 um,
@@ -54,7 +54,7 @@ class PnpArrayParameters:
 class PnpArray:
     def __init__(self, parameters: PnpArrayParameters):
         self.parameters = parameters
-        self.name = parameters.name
+        self.name = claim(parameters)
         self.side = CORE + 2 * parameters.dummies
 
     def roles(self) -> dict[tuple[int, int], str]:

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from ..geometry import Rect, centred, nm, snap
 from ..magic import Drawing
 from ..spice import KIT_PREFIX, Subcircuit
-from .common import ParameterError, length, pattern_tag, tag
+from .common import ParameterError, claim, length, pattern_tag, tag
 from .guard_ring import GuardRing, GuardRingParameters
 
 DEVICE = "res_xhigh_po_1p41"
@@ -65,7 +65,7 @@ class ResArrayParameters:
 class ResArray:
     def __init__(self, parameters: ResArrayParameters):
         self.parameters = parameters
-        self.name = parameters.name
+        self.name = claim(parameters)
 
     def ports(self) -> list[str]:
         return [f"{letter.lower()}{end}" for letter in self.parameters.counts for end in (0, 1)] + ["vss"]
