@@ -402,14 +402,43 @@ rings of dummies and a 0.7 um ring), and passed signoff's DRC and LVS and the st
 Structure check
 ---------------
 
-``make check-structure`` runs ``thermcells/structure.py`` over the built GDS. It finds rings as
-the tap drawn outside the kit's devices and proves each one closed in tap, li and metal 1, with
-licon and mcon cuts all round it, and that every kit device lies inside a closed ring. A tap strip
-that lies wholly inside a closed ring is a well tie, and any other open piece of tap is a broken ring. For the arrays
-it finds each matched unit from the layout (a PNP marker and its emitter, a resistor body and its two
-heads, a MIM top plate, a transistor channel with its gate and the diffusion on either side) and the net of each signal terminal. A dummy is a unit none of whose signal terminals is on a
-signal net, and a signal net holds no tap and is either labelled or joins the terminals of two units
-(a series node). Every row and column of the PNP array must end in a dummy and the array must fill its
-grid. Every resistor or transistor row must end in a dummy at both ends, and a lone transistor, such as the
-sample in a ring, is no row. Every row or
-else every column of a MIM array must end in a dummy, and the array must fill its grid.
+LVS merges parallel fingers and series units before it compares, and it allows 1 % on the sum, so it
+cannot see where a unit stands or how large each one is drawn. ``make check-structure`` runs
+``thermcells/structure.py`` over the built GDS to prove what LVS leaves out. Everything it knows comes
+from the layout, never from the parameter set.
+
+Rings are the tap drawn outside the kit's devices. Each must be closed in tap, li and metal 1, with
+licon and mcon cuts all round it (a gap of up to 0.5 um between cuts is bridged, and one missing cut at
+the kit's pitch is not). An n-tap ring must lie on N-well along its whole length and a p-tap ring on
+none, and a ring without a tap implant fails because its style is unknown. A piece of tap inside a closed
+ring is a well tie only if it is a plain box on the ring's own net, so a broken ring inside another ring
+is reported and not taken for a tie. Every kit device must lie inside a closed ring.
+
+The matched units are found in the kit's devices: a PNP marker with its emitter, a resistor body with
+its two heads, a MIM top plate, and a transistor channel with its gate and the diffusion on either side.
+A kit device that yields no such unit fails, and so does diffusion or poly drawn outside every kit
+device, which is what a flattened or renamed device looks like. A cell also fails if it has no kit
+device, or none of the kind that its name promises (``pnp_array`` promises PNPs, ``diff_pair`` and
+``current_mirror`` transistors, and so on).
+
+Each terminal is then put on its net. A signal net holds no tap and is labelled or joins the terminals
+of two units (a series node), and pieces that carry one label count as one net. A dummy is a unit with
+no terminal on a signal net, and every terminal of every unit must be on a signal net or a tapped one,
+so a dummy with a floating terminal fails.
+
+The units of one kind in one ring are split into arrays, linked by a shared row, a shared signal net,
+or in the PNP and MIM arrays a shared column. The rows of an array with the same unit size form a matched
+group, so that a cascode row is judged apart from the mirror under it. In every group:
+
+- every unit, dummies included, has the size of the group's signal units;
+- every unit sits on its row's line, and in a PNP or MIM array on its column's line, at the line's pitch;
+- every row holds a unit in every column of the group, so the group fills its grid;
+- the rows end in dummies at both ends (the PNP array's columns too, and in a MIM array either all rows
+  or all columns);
+- the units on each set of signal nets (one output of a mirror, one side of a pair, one resistor through
+  its series nodes) have their centroid on the group's centre, which lies midway between the outermost
+  row lines and columns.
+
+Lines, pitches and centroids may differ by one 5 nm grid step and no more. A lone device, such as the
+sample transistor in a ring, is no array. The summary line counts closed rings, enclosed devices,
+dummies, rows and columns that end in dummies, and centred groups.

@@ -22,10 +22,13 @@ def test_error_sign_follows_the_measured_dvbe():
     assert above > 0 > below
 
 
-def test_error_just_past_three_percent():
-    # the row's bound is 3 %, so a run 3.05 % high must read above it
-    figure = dvbe_error(RUN.format(dvbe=f"{53.785 * 1.0305:.6e}"))["dvbe_err_pct"]
-    assert 3.0 < figure < 3.1
+@pytest.mark.parametrize("factor, low, high", [
+    (1.0305, 3.0, 3.1), (0.9695, -3.1, -3.0),     # just past the row's bounds of plus and minus 3 %
+    (1.0295, 2.9, 3.0), (0.9705, -3.0, -2.9),     # just inside them
+])
+def test_error_near_the_bounds(factor, low, high):
+    figure = dvbe_error(RUN.format(dvbe=f"{53.785 * factor:.6e}"))["dvbe_err_pct"]
+    assert low < figure < high
 
 
 @pytest.mark.parametrize("text", [
@@ -35,6 +38,8 @@ def test_error_just_past_three_percent():
     "Doing analysis at TEMP = 27.000000\ndvbe_mv = 54.4x\n",
     "Doing analysis at TEMP = 27.000000\nDoing analysis at TEMP = 125.000000\ndvbe_mv = 54.4\n",
     "Doing analysis at TEMP = 27.000000\ndvbe_mv = 54.4\ndvbe_mv = 55.0\n",
+    "Doing analysis at TEMP = 27.000000\ndvbe_mv = 54.4\ndvbe_mv = 5.44e1\n",
+    "Doing analysis at TEMP = 27.000000\nDoing analysis at TEMP = 27.000000\ndvbe_mv = 54.4\n",
 ])
 def test_garbled_logs_fail(text):
     with pytest.raises(MeasureError):

@@ -25,13 +25,14 @@ def delta_vbe_mv(temp_c: float, ratio: float) -> float:
 
 
 def one_value(text: str, pattern: str, what: str) -> float:
+    """The one reading of a figure in a log; two readings fail even when they are equal."""
     try:
-        found = {float(value) for value in re.findall(pattern, text, re.M)}
+        found = [float(value) for value in re.findall(pattern, text, re.M)]
     except ValueError as error:
         raise MeasureError(f"{what}: {error}") from None
     if len(found) != 1:
         raise MeasureError(f"the log holds {len(found) or 'no'} {'values' if found else 'value'} of {what}, not one")
-    value = found.pop()
+    value = found[0]
     if not math.isfinite(value):
         raise MeasureError(f"{what} is {value}")
     return value

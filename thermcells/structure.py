@@ -1,21 +1,23 @@
-"""python -m thermcells.structure GDS [GDS ...]: closed guard rings, enclosed devices and dummies at the row ends."""
+"""python -m thermcells.structure GDS [GDS ...]: what LVS cannot see in a matched layout."""
 
 from __future__ import annotations
 
 import sys
-from dataclasses import dataclass
+from collections import Counter
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 KIT_PREFIX = "sky130_fd_pr__"
 GDS_HEADER = b"\x00\x06\x00\x02"
+GRID_NM = 5
 
-DIFF, TAP, POLY, POLY_RESISTOR = (65, 20), (65, 44), (66, 20), (66, 13)
+NWELL, DIFF, TAP, POLY, POLY_RESISTOR = (64, 20), (65, 20), (65, 44), (66, 20), (66, 13)
 LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
 VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
 VIA3, MET4, VIA4, MET5, CAPM = (70, 44), (71, 20), (71, 44), (72, 20), (89, 44)
-PNP_MARKER = (82, 44)
+PNP_MARKER, N_IMPLANT, P_IMPLANT = (82, 44), (93, 44), (94, 20)
 
 # A via 3 on a MIM's top plate lands on capm and not on the metal 3 under it.
 VIA3_ON_CAPM, VIA3_OFF_CAPM = ("via3", "capm"), ("via3", "metal 3")
@@ -27,14 +29,21 @@ CONNECTIONS = [(DIFF, LICON), (TAP, LICON), (POLY, LICON), (LICON, LI), (LI, MCO
 LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 NAMES = {LI: "li", MET1: "metal 1", LICON: "licon", MCON: "mcon"}
 
-# Which lines of each kind of matched device must end in dummies: a PNP array has a dummy at both ends of
-# every row and every column, a resistor or transistor row at both ends, and a MIM array either along its
-# rows or its columns. A grid must also have no empty place.
-RULES = {"pnp": ("rows", "columns", "grid"), "resistor": ("rows",), "mim": ("rows or columns", "grid"), "mos": ("rows",)}
+# Which lines of each kind of matched array must end in dummies: a PNP array at both ends of every row and
+# every column, a resistor or transistor array at both ends of every row, and a MIM array either along all
+# its rows or along all its columns.
+ENDS = {"pnp": ("rows", "columns"), "resistor": ("rows",), "mim": ("rows or columns",), "mos": ("rows",)}
+
+# Kinds that form two-dimensional arrays, whose columns link their units as rows do.
+GRIDS = ("pnp", "mim")
+
+# The kinds of matched device that a cell of our own promises by its name.
+PROMISES = {"pnp_array": {"pnp"}, "res_array": {"resistor"}, "mim_array": {"mim"}, "current_mirror": {"mos"},
+            "diff_pair": {"mos"}, "ptat_ref": {"pnp", "resistor", "mim", "mos"}}
 
 # Grown by 0.25 um, the cuts bridge the 0.17 to 0.19 um between them at the kit's pitch and the widest
-# corner of the built rings (0.175 um of reach on the PNP array's mcon), but not a side without cuts,
-# which leaves at least the 1 um shortest inner side open.
+# corner of the built rings (0.175 um of reach on the PNP array's mcon), but not one missing cut, which
+# leaves at least 0.51 um, nor a side without cuts.
 CUT_REACH_NM = 250
 
 
@@ -49,12 +58,37 @@ class Device:
 
 
 @dataclass
+class Terminal:
+    role: str
+    layer: tuple
+    shapes: db.Region
+    net: int | None = None
+
+
+@dataclass
 class Unit:
-    """One matched device: its kind, its outline and the shapes of its signal terminals by layer."""
+    """One matched device: its kind, its outline and its signal terminals, and what the nets make of it."""
     kind: str
     box: db.Box
-    terminals: list[tuple[tuple, db.Region]]
-    dummy: bool = False
+    terminals: list[Terminal]
+    signal: frozenset = frozenset()
+    floating: list[str] = field(default_factory=list)
+
+    @property
+    def dummy(self) -> bool:
+        return not self.signal
+
+    @property
+    def size(self) -> tuple[int, int]:
+        return self.box.width(), self.box.height()
+
+    @property
+    def x2(self) -> int:
+        return self.box.left + self.box.right
+
+    @property
+    def y2(self) -> int:
+        return self.box.bottom + self.box.top
 
 
 class Sheet:
@@ -110,12 +144,18 @@ class Sheet:
     def um(self, value: float) -> str:
         return f"{value * self.layout.dbu:.3f}"
 
+    def at(self, x2: int, y2: int) -> str:
+        """A point given in doubled database units."""
+        return f"({self.um(x2 / 2)}, {self.um(y2 / 2)}) um"
+
     def point(self, box: db.Box) -> str:
-        centre = box.center()
-        return f"({self.um(centre.x)}, {self.um(centre.y)}) um"
+        return self.at(box.left + box.right, box.bottom + box.top)
 
     def span(self, box: db.Box) -> str:
         return f"({self.um(box.left)}, {self.um(box.bottom)})-({self.um(box.right)}, {self.um(box.top)}) um"
+
+    def size(self, size: tuple[int, int]) -> str:
+        return f"{self.um(size[0])} by {self.um(size[1])} um"
 
 
 def is_loop(region: db.Region) -> bool:
@@ -123,7 +163,23 @@ def is_loop(region: db.Region) -> bool:
     return len(pieces) == 1 and pieces[0].holes() == 1
 
 
-def signal_terminals(sheet: Sheet, device: Device) -> list[Unit]:
+def plural(count: int, word: str) -> str:
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
+def inner_point(region: db.Region) -> db.Point | None:
+    """A point inside the region's first piece, found on its trapezoids."""
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids():
+            centre = piece.bbox().center()
+            if polygon.inside(centre):
+                return centre
+    return None
+
+
+# units
+
+def find_units(sheet: Sheet, device: Device) -> list[Unit]:
     """The matched units in one kit device, with the terminals that must stay off signal nets in a dummy.
 
     A PNP unit is one marker, and its terminal is the emitter diffusion inside it. A resistor unit is one
@@ -136,22 +192,24 @@ def signal_terminals(sheet: Sheet, device: Device) -> list[Unit]:
     if "pnp" in name:
         diffusion = sheet.within(device, DIFF)
         for marker in sheet.within(device, PNP_MARKER).merged().each():
-            units.append(Unit("pnp", marker.bbox(), [(DIFF, diffusion.inside(db.Region(marker)))]))
+            emitter = diffusion.inside(db.Region(marker))
+            units.append(Unit("pnp", marker.bbox(), [Terminal("emitter", DIFF, emitter)]))
     elif "__res_" in name:
         bodies = sheet.within(device, POLY_RESISTOR).merged()
         heads = sheet.within(device, POLY).merged() - bodies
         for body in bodies.each():
             ends = heads.interacting(db.Region(body))
-            units.append(Unit("resistor", body.bbox(), [(POLY, db.Region(head)) for head in ends.each()]))
+            units.append(Unit("resistor", body.bbox(), [Terminal("head", POLY, db.Region(head)) for head in ends.each()]))
     elif "fet_" in name:
         poly, diffusion = sheet.within(device, POLY).merged(), sheet.within(device, DIFF).merged()
         for channel in (poly & diffusion).each():
             gate = poly.interacting(db.Region(channel))
             ends = (diffusion - poly).interacting(db.Region(channel).sized(1))
-            units.append(Unit("mos", channel.bbox(), [(POLY, gate)] + [(DIFF, db.Region(end)) for end in ends.each()]))
+            units.append(Unit("mos", channel.bbox(), [Terminal("gate", POLY, gate)]
+                              + [Terminal("diffusion", DIFF, db.Region(end)) for end in ends.each()]))
     elif "cap_mim" in name:
         for plate in sheet.within(device, CAPM).merged().each():
-            units.append(Unit("mim", plate.bbox(), [(CAPM, db.Region(plate))]))
+            units.append(Unit("mim", plate.bbox(), [Terminal("top plate", CAPM, db.Region(plate))]))
     return units
 
 
@@ -186,31 +244,59 @@ class Nets:
             texts = extractor.make_text_layer(layout.layer(*label), f"{label[0]}_{label[1]}")
             extractor.connect(regions[layer], texts)
         extractor.extract_netlist()
+        self.extractor, self.regions = extractor, regions
 
-        # nets that hold no tap, with whether they carry a label
-        self.untapped: list[tuple[bool, dict]] = []
+        self.tapped, self.names = set(), {}
         for circuit in extractor.netlist().each_circuit_top_down():
             for net in circuit.each_net():
-                if extractor.shapes_of_net(net, regions[TAP]).is_empty():
-                    shapes = {layer: extractor.shapes_of_net(net, regions[layer]) for layer in (DIFF, POLY, CAPM)}
-                    self.untapped.append((bool(net.name), shapes))
-        self.signals: list[dict] = []
+                if not extractor.shapes_of_net(net, regions[TAP]).is_empty():
+                    self.tapped.add(net.cluster_id)
+                if net.name:
+                    self.names[net.cluster_id] = net.name
 
-    def find_signals(self, units: list[Unit]) -> None:
-        """A signal net holds no tap and is labelled or joins the terminals of two units (a series node)."""
+    def net_at(self, layer: tuple, shapes: db.Region) -> int | None:
+        point = inner_point(shapes)
+        if point is None:
+            return None
+        net = self.extractor.probe_net(self.regions[layer], point)
+        return None if net is None else net.cluster_id
 
-        def touches(shapes: dict, unit: Unit) -> bool:
-            return any(not terminal.interacting(shapes[layer]).is_empty() for layer, terminal in unit.terminals)
+    def judge(self, sheet: Sheet, units: list[Unit], failures: list[str]) -> None:
+        """Find each terminal's net, then which units are dummies and which terminals float.
 
-        self.signals = [shapes for labelled, shapes in self.untapped
-                        if labelled or sum(touches(shapes, unit) for unit in units) >= 2]
+        A signal net holds no tap and is labelled or joins the terminals of two units (a series node). A
+        terminal on an untapped net that is neither floats.
+        """
+        touching: dict[int, set[int]] = {}
+        for index, unit in enumerate(units):
+            for terminal in unit.terminals:
+                terminal.net = self.net_at(terminal.layer, terminal.shapes)
+                if terminal.net is None:
+                    failures.append(f"the {terminal.role} of the {unit.kind} at {sheet.point(unit.box)} lies on no "
+                                    f"shape that the check can connect")
+                elif terminal.net not in self.tapped:
+                    touching.setdefault(terminal.net, set()).add(index)
+        self.touching = touching
+        # pieces that carry one label are one net, as LVS would join them by name
+        for index, unit in enumerate(units):
+            signal = set()
+            for terminal in unit.terminals:
+                if terminal.net is None or terminal.net in self.tapped:
+                    continue
+                if terminal.net in self.names or len(touching[terminal.net]) > 1:
+                    signal.add(self.names.get(terminal.net, terminal.net))
+                else:
+                    unit.floating.append(terminal.role)
+            unit.signal = frozenset(signal)
 
-    def on_signal(self, layer: tuple, terminal: db.Region) -> bool:
-        """Whether the terminal lies on a signal net."""
-        return any(not terminal.interacting(net[layer]).is_empty() for net in self.signals)
+    def series(self, key) -> bool:
+        """An unlabelled net between exactly two units, which joins them into one resistor or stack."""
+        return not isinstance(key, str) and len(self.touching.get(key, ())) == 2
 
 
-def check_rings(sheet: Sheet, failures: list[str]) -> list[db.Polygon]:
+# rings
+
+def check_rings(sheet: Sheet, nets: Nets, failures: list[str]) -> list[db.Polygon]:
     closed, open_pieces = [], []
     for ring in sheet.outside(TAP).each():
         where = sheet.span(ring.bbox())
@@ -230,13 +316,46 @@ def check_rings(sheet: Sheet, failures: list[str]) -> list[db.Polygon]:
             cuts = sheet.outside(layer) & band
             if not is_loop(cuts.sized(round(CUT_REACH_NM / 1000 / sheet.layout.dbu)) & band):
                 failures.append(f"{NAMES[layer]} cuts do not run all round the ring {where}")
+        check_well(sheet, band, f"ring {where}", failures)
 
-    # a tap strip wholly inside a closed ring is a well tie between rows; any other open piece is a broken ring
-    holes = [db.Region(db.Polygon(list(ring.each_point_hole(0)))) for ring in closed]
+    # A well tie between rows is a box of tap inside a closed ring and on its net; anything else is broken.
+    holes = [(db.Region(db.Polygon(list(ring.each_point_hole(0)))), ring) for ring in closed]
     for piece in open_pieces:
-        if not any((db.Region(piece) - hole).is_empty() for hole in holes):
-            failures.append(f"tap ring {sheet.span(piece.bbox())} is not closed")
+        where = sheet.span(piece.bbox())
+        around = [ring for hole, ring in holes if (db.Region(piece) - hole).is_empty()]
+        if not around:
+            failures.append(f"tap ring {where} is not closed")
+        elif not piece.is_box():
+            failures.append(f"tap {where} inside a ring is no box, so it is a broken ring and not a well tie")
+        elif nets.net_at(TAP, db.Region(piece)) not in {nets.net_at(TAP, db.Region(ring)) for ring in around}:
+            failures.append(f"well tie {where} is not on the net of the ring around it")
+        else:
+            check_well(sheet, db.Region(piece), f"well tie {where}", failures)
     return closed
+
+
+def check_well(sheet: Sheet, band: db.Region, what: str, failures: list[str]) -> None:
+    """An n-tap lies on N-well along its whole length and a p-tap on none of it."""
+    n_tap = not (band & sheet.everywhere(N_IMPLANT)).is_empty()
+    p_tap = not (band & sheet.everywhere(P_IMPLANT)).is_empty()
+    if n_tap == p_tap:
+        failures.append(f"{what} has {'both tap implants' if n_tap else 'no tap implant'}, so its style is unknown")
+        return
+    well = sheet.everywhere(NWELL)
+    if n_tap:
+        off = band - well
+        if not off.is_empty():
+            failures.append(f"n-tap {what} lies off N-well over {sheet.span(off.bbox())} ({off.area() * sheet.layout.dbu ** 2:.3f} um2)")
+    else:
+        on = band & well
+        if not on.is_empty():
+            failures.append(f"p-tap {what} lies on N-well over {sheet.span(on.bbox())}")
+
+
+def hole_of(holes: list[tuple[db.Region, float]], box: db.Box) -> int | None:
+    """The innermost ring hole that holds the box."""
+    inside = [(area, index) for index, (hole, area) in enumerate(holes) if (db.Region(box) - hole).is_empty()]
+    return min(inside)[1] if inside else None
 
 
 def check_enclosure(sheet: Sheet, rings: list[db.Polygon], failures: list[str]) -> int:
@@ -254,80 +373,267 @@ def check_enclosure(sheet: Sheet, rings: list[db.Polygon], failures: list[str]) 
     return enclosed
 
 
-def centre_twice(box: db.Box, axis: str) -> int:
-    return box.left + box.right if axis == "x" else box.bottom + box.top
+# matched arrays
+
+class Links:
+    """Union-find over unit indices."""
+
+    def __init__(self, count: int):
+        self.parent = list(range(count))
+
+    def find(self, index: int) -> int:
+        while self.parent[index] != index:
+            self.parent[index] = self.parent[self.parent[index]]
+            index = self.parent[index]
+        return index
+
+    def join(self, first: int, second: int) -> None:
+        self.parent[self.find(first)] = self.find(second)
+
+    def groups(self, indices) -> list[list[int]]:
+        found: dict[int, list[int]] = {}
+        for index in indices:
+            found.setdefault(self.find(index), []).append(index)
+        return list(found.values())
 
 
-LINES = {"row": ("y", "x", ("left", "right")), "column": ("x", "y", ("bottom", "top"))}
+def bands(units: list[Unit], indices: list[int], axis: str) -> list[list[int]]:
+    """Indices in rows (axis y) or columns (axis x): units whose extents across the line overlap."""
+    def extent(index: int) -> tuple[int, int]:
+        box = units[index].box
+        return (box.bottom, box.top) if axis == "y" else (box.left, box.right)
+
+    lines, reach = [], None
+    for index in sorted(indices, key=extent):
+        low, high = extent(index)
+        if reach is None or low >= reach:
+            lines.append([])
+            reach = high
+        lines[-1].append(index)
+        reach = max(reach, high)
+    return lines
 
 
-def line_ends(sheet: Sheet, units: list[Unit], line: str) -> tuple[list[str], int, int]:
-    """The failures of one kind's rows or columns, how many end in dummies, and how many there are."""
-    across, along, ends = LINES[line]
-    groups: dict[int, list[Unit]] = {}
-    for unit in units:
-        groups.setdefault(centre_twice(unit.box, across), []).append(unit)
-    failures, good = [], 0
-    # a lone device, such as the sample transistor in a ring, is no matched row
-    groups = {key: members for key, members in groups.items() if len(members) > 1}
-    for key, members in sorted(groups.items()):
-        members.sort(key=lambda unit: centre_twice(unit.box, along))
-        outermost = list(zip(ends, (members[0], members[-1])))
-        lacking = [(end, unit) for end, unit in outermost if not unit.dummy]
-        for end, unit in lacking:
-            failures.append(f"{unit.kind} {line} at {across} {sheet.um(key / 2)} um does not end in a dummy at its {end} end "
-                            f"(device at {sheet.point(unit.box)})")
-        good += not lacking
-    return failures, good, len(groups)
+def mode(values) -> object:
+    counts = Counter(values)
+    return max(sorted(counts), key=lambda value: counts[value])
 
 
-def empty_places(sheet: Sheet, units: list[Unit]) -> list[str]:
-    """Every place of the grid holds a device, so a missing corner dummy shows too."""
-    places = {(centre_twice(unit.box, "x"), centre_twice(unit.box, "y")) for unit in units}
-    xs, ys = sorted({x for x, _ in places}), sorted({y for _, y in places})
-    empty = [(x, y) for y in ys for x in xs if (x, y) not in places]
-    if not empty:
-        return []
-    x, y = empty[0]
-    return [f"the {len(xs)} by {len(ys)} {units[0].kind} array does not fill its grid: {plural(len(empty), 'place')} empty, "
-            f"the first at ({sheet.um(x / 2)}, {sheet.um(y / 2)}) um"]
+@dataclass
+class Tally:
+    rows: list[int] = field(default_factory=lambda: [0, 0])
+    columns: list[int] = field(default_factory=lambda: [0, 0])
+    groups: list[int] = field(default_factory=lambda: [0, 0])
 
 
-def check_dummies(sheet: Sheet, failures: list[str]) -> tuple[dict[str, tuple[int, int]], int]:
-    """How many rows and columns end in dummies, out of how many, and how many dummies there are."""
-    units = [unit for device in sheet.devices for unit in signal_terminals(sheet, device)]
-    tally = {"row": [0, 0], "column": [0, 0]}
-    if not units:
-        return tally, 0
-    nets = Nets(sheet)
-    nets.find_signals(units)
-    for unit in units:
-        unit.dummy = not any(nets.on_signal(layer, terminal) for layer, terminal in unit.terminals)
+def check_arrays(sheet: Sheet, nets: Nets, units: list[Unit], rings: list[db.Polygon], failures: list[str]) -> Tally:
+    """Split the units into arrays and judge each matched group in them.
 
-    for kind, rules in RULES.items():
-        members = [unit for unit in units if unit.kind == kind]
-        if not members:
+    An array is the units of one kind inside one ring that are linked by sharing a row, a column (in a
+    two-dimensional kind) or a signal net. Its rows are matched groups by their units' size, so that a
+    cascode row is judged apart from the mirror under it.
+    """
+    tally = Tally()
+    openings = [db.Polygon(list(ring.each_point_hole(0))) for ring in rings]
+    holes = [(db.Region(opening), opening.area()) for opening in openings]
+    places: dict[tuple[str, int | None], list[int]] = {}
+    for index, unit in enumerate(units):
+        places.setdefault((unit.kind, hole_of(holes, unit.box)), []).append(index)
+
+    links = Links(len(units))
+    for (kind, _), indices in sorted(places.items(), key=lambda item: (item[0][0], item[0][1] is None, item[0][1] or 0)):
+        for axis in ("y", "x") if kind in GRIDS else ("y",):
+            for line in bands(units, indices, axis):
+                for index in line[1:]:
+                    links.join(line[0], index)
+        by_net: dict[int, int] = {}
+        for index in indices:
+            for net in units[index].signal:
+                if net in by_net:
+                    links.join(by_net[net], index)
+                by_net.setdefault(net, index)
+
+        for array in links.groups(indices):
+            if len(array) > 1:
+                check_array(sheet, nets, units, kind, array, tally, failures)
+    return tally
+
+
+def check_array(sheet: Sheet, nets: Nets, units: list[Unit], kind: str, array: list[int], tally: Tally,
+                failures: list[str]) -> None:
+    groups: dict[tuple[int, int], list[list[int]]] = {}
+    for row in bands(units, array, "y"):
+        signal = [units[index].size for index in row if not units[index].dummy]
+        nominal = mode(signal or [units[index].size for index in row])
+        groups.setdefault(nominal, []).append(row)
+
+    for nominal, rows in sorted(groups.items()):
+        members = [index for row in rows for index in row]
+        lines = {"row": rows}
+        if kind in GRIDS:
+            lines["column"] = bands(units, members, "x")
+        check_ends(sheet, units, kind, lines, tally, failures)
+        check_grid(sheet, units, kind, rows, failures)
+        check_sizes(sheet, units, kind, members, nominal, failures)
+        for line, found in lines.items():
+            for indices in found:
+                check_line(sheet, units, kind, line, indices, failures)
+        check_centroids(sheet, nets, units, kind, members, lines, tally, failures)
+
+
+def check_sizes(sheet: Sheet, units: list[Unit], kind: str, members: list[int], nominal: tuple[int, int],
+                failures: list[str]) -> None:
+    for index in members:
+        unit = units[index]
+        if unit.size != nominal:
+            role = "dummy" if unit.dummy else kind
+            failures.append(f"{role} at {sheet.point(unit.box)} is drawn {sheet.size(unit.size)}, where the units of "
+                            f"its group are {sheet.size(nominal)}")
+
+
+def check_line(sheet: Sheet, units: list[Unit], kind: str, line: str, indices: list[int], failures: list[str]) -> None:
+    """Every unit of a row (or column) on one line, at one pitch along it."""
+    across, along = ("y2", "x2") if line == "row" else ("x2", "y2")
+    middle = mode(getattr(units[index], across) for index in indices)
+    for index in indices:
+        offset = getattr(units[index], across) - middle
+        if abs(offset) > 2 * GRID_NM:
+            failures.append(f"{kind} at {sheet.point(units[index].box)} stands {sheet.um(abs(offset) / 2)} um off "
+                            f"the line of its {line}")
+    ordered = sorted(indices, key=lambda index: getattr(units[index], along))
+    steps = [getattr(units[b], along) - getattr(units[a], along) for a, b in zip(ordered, ordered[1:])]
+    if not steps:
+        return
+    pitch = mode(steps)
+    for (a, b), step in zip(zip(ordered, ordered[1:]), steps):
+        if abs(step - pitch) > 2 * GRID_NM:
+            failures.append(f"{kind} at {sheet.point(units[b].box)} stands {sheet.um(step / 2)} um from the one at "
+                            f"{sheet.point(units[a].box)}, where the pitch of its {line} is {sheet.um(pitch / 2)} um")
+
+
+def check_grid(sheet: Sheet, units: list[Unit], kind: str, rows: list[list[int]], failures: list[str]) -> None:
+    """Every row of a group holds a unit in every column that any row of it has one in."""
+    if len(rows) < 2:
+        return
+    members = [index for row in rows for index in row]
+    columns = bands(units, members, "x")
+    empty = []
+    for row in rows:
+        y2 = mode(units[index].y2 for index in row)
+        for column in columns:
+            if not set(row) & set(column):
+                empty.append((mode(units[index].x2 for index in column), y2))
+    if empty:
+        x2, y2 = min(empty, key=lambda place: (place[1], place[0]))
+        failures.append(f"the {len(columns)} by {len(rows)} {kind} array does not fill its grid: "
+                        f"{plural(len(empty), 'place')} empty, the first at {sheet.at(x2, y2)}")
+
+
+def check_ends(sheet: Sheet, units: list[Unit], kind: str, lines: dict[str, list[list[int]]], tally: Tally,
+               failures: list[str]) -> None:
+    judged = {}
+    for line, found in lines.items():
+        across, along, ends = ("y", "x2", ("left", "right")) if line == "row" else ("x", "y2", ("bottom", "top"))
+        reasons, good = [], 0
+        for indices in found:
+            ordered = sorted(indices, key=lambda index: getattr(units[index], along))
+            lacking = [(end, units[index]) for end, index in zip(ends, (ordered[0], ordered[-1]))
+                       if not units[index].dummy]
+            centre = mode(getattr(units[index], "y2" if line == "row" else "x2") for index in indices)
+            for end, unit in lacking:
+                reasons.append(f"{kind} {line} at {across} {sheet.um(centre / 2)} um does not end in a dummy at its "
+                               f"{end} end (device at {sheet.point(unit.box)})")
+            good += not lacking
+        judged[line] = (reasons, good, len(found))
+
+    for rule in ENDS[kind]:
+        if rule == "rows or columns":
+            line = min(judged, key=lambda name: len(judged[name][0]))
+        else:
+            line = rule[:-1]
+        if line not in judged:
             continue
-        judged = {line: line_ends(sheet, members, line) for line in LINES}
-        for rule in rules:
-            if rule in ("rows", "columns"):
-                found, good, count = judged[rule[:-1]]
-                failures += found
-                tally[rule[:-1]][0] += good
-                tally[rule[:-1]][1] += count
-            elif rule == "rows or columns":
-                line = min(LINES, key=lambda name: len(judged[name][0]))
-                found, good, count = judged[line]
-                failures += found
-                tally[line][0] += good
-                tally[line][1] += count
-            else:
-                failures += empty_places(sheet, members)
-    return tally, sum(unit.dummy for unit in units)
+        reasons, good, count = judged[line]
+        failures += reasons
+        count_of = tally.rows if line == "row" else tally.columns
+        count_of[0] += good
+        count_of[1] += count
 
 
-def plural(count: int, word: str) -> str:
-    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+def check_centroids(sheet: Sheet, nets: Nets, units: list[Unit], kind: str, members: list[int],
+                    lines: dict[str, list[list[int]]], tally: Tally, failures: list[str]) -> None:
+    """The units of each signal group have their centroid on the centre of their matched group.
+
+    Units on the same signal nets form a group, and so do units joined through series nodes. The centre lies
+    midway between the outermost row lines, and the outermost column lines or units, so that a unit off its
+    line moves its own group's centroid but not the centre.
+    """
+    rows = [mode(units[index].y2 for index in row) for row in lines["row"]]
+    if "column" in lines:
+        columns = [mode(units[index].x2 for index in column) for column in lines["column"]]
+    else:
+        columns = [units[index].x2 for index in members]
+    centre = ((min(columns) + max(columns)) / 2, (min(rows) + max(rows)) / 2)
+
+    links = Links(len(units))
+    first: dict[frozenset, int] = {}
+    signal = [index for index in members if not units[index].dummy]
+    for index in signal:
+        key = units[index].signal
+        links.join(first.setdefault(key, index), index)
+    by_node: dict[int, int] = {}
+    for index in signal:
+        for net in units[index].signal:
+            if nets.series(net):
+                if net in by_node:
+                    links.join(by_node[net], index)
+                by_node.setdefault(net, index)
+
+    def label(group: list[int]) -> str:
+        named = sorted({key for index in group for key in units[index].signal if isinstance(key, str)})
+        return ", ".join(named) if named else "unlabelled nets"
+
+    for group in sorted(links.groups(signal), key=lambda group: (label(group), min(group))):
+        x = sum(units[index].x2 for index in group) / len(group)
+        y = sum(units[index].y2 for index in group) / len(group)
+        tally.groups[1] += 1
+        if max(abs(x - centre[0]), abs(y - centre[1])) <= 2 * GRID_NM:
+            tally.groups[0] += 1
+            continue
+        first = min(group, key=lambda index: (units[index].x2, units[index].y2))
+        failures.append(f"the {plural(len(group), kind + ' unit')} on {label(group)} (the first at {sheet.point(units[first].box)}) "
+                        f"centre on {sheet.at(round(x), round(y))}, not on the centre of their array at "
+                        f"{sheet.at(round(centre[0]), round(centre[1]))}")
+
+
+# the cell as a whole
+
+def check_devices(sheet: Sheet, name: str, units: dict[int, list[Unit]], failures: list[str]) -> None:
+    """Every kit device is one the check knows, nothing is drawn as a device outside one, and the kinds that
+    the cell's name promises are there."""
+    for index, device in enumerate(sheet.devices):
+        if not units[index]:
+            body = sheet.body(device)
+            failures.append(f"{device.cell.name} at {sheet.point(body.bbox())} yields no unit that the check knows")
+    for layer, word in ((DIFF, "diffusion"), (POLY, "poly")):
+        stray = sheet.outside(layer)
+        if not stray.is_empty():
+            failures.append(f"{word} at {sheet.span(stray.bbox())} lies outside every kit device")
+    found = {unit.kind for found in units.values() for unit in found}
+    for prefix, kinds in PROMISES.items():
+        if name.startswith(prefix) and not kinds <= found:
+            missing = ", ".join(sorted(kinds - found))
+            failures.append(f"the name promises {missing} devices, and the check finds none")
+    if name.startswith("guard_ring") and name.endswith(("_nfet", "_pfet")) and "mos" not in found:
+        failures.append("the name promises a sample transistor, and the check finds none")
+
+
+def check_floating(sheet: Sheet, units: list[Unit], failures: list[str]) -> None:
+    for unit in units:
+        for role in unit.floating:
+            what = "dummy" if unit.dummy else unit.kind
+            failures.append(f"the {role} of the {what} at {sheet.point(unit.box)} floats, where it must be on a "
+                            f"signal net or on a tapped one")
 
 
 def open_gds(path: Path) -> tuple[db.Layout, db.Cell]:
@@ -357,17 +663,25 @@ def check(path: Path) -> tuple[str, list[str], str]:
     failures: list[str] = []
     try:
         sheet = Sheet(layout, top)
-        if sheet.outside(TAP).is_empty() and not sheet.devices:
-            return top.name, ["has neither a guard ring nor a kit device"], ""
-        rings = check_rings(sheet, failures)
+        if not sheet.devices:
+            failures.append("has no kit device, so there is nothing to enclose or match")
+        nets = Nets(sheet)
+        rings = check_rings(sheet, nets, failures)
         enclosed = check_enclosure(sheet, rings, failures)
-        tally, dummies = check_dummies(sheet, failures)
+        found = {index: find_units(sheet, device) for index, device in enumerate(sheet.devices)}
+        check_devices(sheet, top.name, found, failures)
+        units = [unit for index in sorted(found) for unit in found[index]]
+        nets.judge(sheet, units, failures)
+        check_floating(sheet, units, failures)
+        tally = check_arrays(sheet, nets, units, rings, failures)
     except Exception as error:
         return top.name, failures + [f"check stopped by {type(error).__name__}: {error}"], ""
 
-    (good_rows, rows), (good_columns, columns) = tally["row"], tally["column"]
+    (good_rows, rows), (good_columns, columns), (centred, groups) = tally.rows, tally.columns, tally.groups
+    dummies = sum(unit.dummy for unit in units)
     summary = (f"{plural(len(rings), 'ring')} closed, {plural(enclosed, 'device')} enclosed ({dummies} dummies), "
-               f"{good_rows} of {plural(rows, 'row')} and {good_columns} of {plural(columns, 'column')} end in dummies")
+               f"{good_rows} of {plural(rows, 'row')} and {good_columns} of {plural(columns, 'column')} end in dummies, "
+               f"{centred} of {plural(groups, 'group')} centred")
     return top.name, failures, summary
 
 

@@ -34,14 +34,15 @@ class Sketch(base.Sketch):
     def label(self, layer: str, text: str, x: int, y: int, cell: db.Cell | None = None) -> None:
         (cell or self.top).shapes(self.layout.layer(*LABELS[layer])).insert(db.Text(text, x, y))
 
-    @property
-    def mim(self) -> db.Cell:
-        """The MIM stand-in, drawn once: bottom plate, capm, and the top plate's metal 4 on via 3."""
-        if self._device:
-            return self._device
-        cell = self._device = self.layout.create_cell(DEVICE)
+    def mim(self, side: int = SIDE) -> db.Cell:
+        """The MIM stand-in, drawn once for each side of capm: bottom plate, capm, and the top plate's metal 4
+        on via 3, all placed from the bottom plate's lower left corner as the kit's generator does."""
+        name = DEVICE if side == SIDE else f"{DEVICE}_{side}"
+        if self.layout.has_cell(name):
+            return self.layout.cell(name)
+        cell = self.layout.create_cell(name)
         self.box("met3", 0, 0, *PLATE, cell)
-        self.box("capm", CAPM, CAPM, CAPM + SIDE, CAPM + SIDE, cell)
+        self.box("capm", CAPM, CAPM, CAPM + side, CAPM + side, cell)
         self.box("via3", CAPM + 1000, CAPM + 1000, CAPM + SIDE - 1000, CAPM + SIDE - 1000, cell)
         self.box("met4", TOP[0], TOP[0], TOP[1], TOP[1], cell)
         return cell
@@ -53,12 +54,13 @@ def centre(column: int, row: int) -> tuple[int, int]:
 
 
 def array_case(path: Path, pattern: str = "DABBAD/DBAABD/DABBAD/DBAABD", missing: tuple[int, int] | None = None,
-               dummy_on_signal: tuple[int, int] | None = None) -> Path:
+               dummy_on_signal: tuple[int, int] | None = None, small: tuple[int, int] | None = None) -> Path:
     """Units by pattern, top row first; each letter's top plates on a labelled metal 5 line in every row.
 
     A dummy's top plate is tied to the ring through a via stack at the nearer side, or at the top or bottom
-    edge for a dummy inside a dummy row. The unit at `missing` is left out, and the dummy at
-    `dummy_on_signal` is wired onto the line of the capacitor beside it instead of to the ring.
+    edge for a dummy inside a dummy row. The unit at `missing` is left out, the dummy at `dummy_on_signal`
+    is wired onto the line of the capacitor beside it instead of to the ring, and the unit at `small` has a
+    capm 0.1 um smaller a side.
     """
     sketch = Sketch("mims")
     rows = pattern.split("/")
@@ -73,7 +75,8 @@ def array_case(path: Path, pattern: str = "DABBAD/DBAABD/DABBAD/DBAABD", missing
         if (column, row) == missing:
             continue
         x, y = ORIGIN + column * PITCH[0], ORIGIN + row * PITCH[1]
-        sketch.top.insert(db.CellInstArray(sketch.mim.cell_index(), db.Trans(x, y)))
+        cell = sketch.mim(SIDE - 100 if (column, row) == small else SIDE)
+        sketch.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
         if role == "D" and (column, row) != dummy_on_signal:
             tie(sketch, column, row, columns, len(rows), outer)
 

@@ -114,7 +114,8 @@ class PnpArray:
         ring = GuardRing(GuardRingParameters("psub", inner.width / 1000, inner.height / 1000, p.ring_width, "vss"))
         outer = ring.paint(drawing, inner)
 
-        # e8: a metal 2 loop through the eight neighbours, led out at the top
+        # e8: a metal 2 loop through the eight neighbours, led out at the top left corner. The other three
+        # corners get the same stub out over their dummies, so that every corner unit sees the same metal.
         first, middle, far = p.dummies, p.dummies + 1, p.dummies + 2
         half = WIRE_NM // 2
         (x_first, y_first), (x_far, y_far) = centre(first, first), centre(far, far)
@@ -124,17 +125,23 @@ class PnpArray:
         for column in (first, far):
             x, _ = centre(column, first)
             drawing.paint("met2", Rect(x - half, y_first - half, x + half, y_far + half))
-        drawing.paint("met2", Rect(x_first - half, y_far, x_first + half, outer.y1))
+        for x in (x_first, x_far):
+            drawing.paint("met2", Rect(x - half, y_far, x + half, outer.y1))
+            drawing.paint("met2", Rect(x - half, outer.y0, x + half, y_first))
         for (column, row), role in sorted(roles.items()):
             if role == "e8":
                 drawing.paint("via1", centred(*centre(column, row), WIRE_NM, WIRE_NM))
 
-        # e1: via 1 and via 2 side by side on the unit's emitter, metal 3 out at the top
+        # e1: via 1 and via 2 side by side on the unit's emitter, metal 3 out at the top, and stubs of the same
+        # length over the other three edge units of Q8
         x, y = centre(middle, middle)
         drawing.paint("met2", Rect(x - half, y - 1200, x + half, y + 1200))
         drawing.paint("via1", Rect(x - half, y - 1200, x + half, y - 200))
         drawing.paint("via2", Rect(x - half, y + 200, x + half, y + 1200))
         drawing.paint("met3", Rect(x - half, y + 200, x + half, outer.y1))
+        drawing.paint("met3", Rect(x - half, outer.y0, x + half, y - 200))
+        drawing.paint("met3", Rect(outer.x0, y - half, x - 200, y + half))
+        drawing.paint("met3", Rect(x + 200, y - half, outer.x1, y + half))
 
         drawing.port("e1", "met3", Rect(x - half, outer.y1 - WIRE_NM, x + half, outer.y1))
         drawing.port("e8", "met2", Rect(x_first - half, outer.y1 - WIRE_NM, x_first + half, outer.y1))
