@@ -138,10 +138,8 @@ class PnpArray:
         drawing.paint("met2", Rect(x - half, y - 1200, x + half, y + 1200))
         drawing.paint("via1", Rect(x - half, y - 1200, x + half, y - 200))
         drawing.paint("via2", Rect(x - half, y + 200, x + half, y + 1200))
-        drawing.paint("met3", Rect(x - half, y + 200, x + half, outer.y1))
-        drawing.paint("met3", Rect(x - half, outer.y0, x + half, y - 200))
-        drawing.paint("met3", Rect(outer.x0, y - half, x - 200, y + half))
-        drawing.paint("met3", Rect(x + 200, y - half, outer.x1, y + half))
+        drawing.paint("met3", Rect(x - half, outer.y0, x + half, outer.y1))
+        drawing.paint("met3", Rect(outer.x0, y - half, outer.x1, y + half))
 
         drawing.port("e1", "met3", Rect(x - half, outer.y1 - WIRE_NM, x + half, outer.y1))
         drawing.port("e8", "met2", Rect(x_first - half, outer.y1 - WIRE_NM, x_first + half, outer.y1))
