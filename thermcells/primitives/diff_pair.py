@@ -33,6 +33,18 @@ def check_size(owner: str, kind: str, w, l, fingers) -> int:
     return fingers
 
 
+class PairRow(mos.Row):
+    """A row whose metal 2 lines stand in the order given, centred on the channel."""
+
+    def __init__(self, kind: str, width_nm: int, length_nm: int, fingers: list[mos.Finger], x0: int, y: int,
+                 gate_sides: dict[str, str], lines: list[str]):
+        super().__init__(kind, width_nm, length_nm, fingers, x0, y, gate_sides)
+        if sorted(lines) != sorted(self.line_y):
+            raise ParameterError(f"a pair row has lines for {sorted(self.line_y)}, not {sorted(lines)}")
+        top = y + (len(lines) - 1) * mos.LINE_PITCH_NM // 2
+        self.line_y = {net: top - index * mos.LINE_PITCH_NM for index, net in enumerate(lines)}
+
+
 @dataclass(frozen=True)
 class PairSize:
     """A further pair in the same ring, whose ports are prefixed with its name (null_ga, null_da, ...)."""
@@ -121,29 +133,47 @@ class DiffPair:
             add_fingers(circuit, self.rows(prefix, size), p.kind, self.supply, size.w, [size.l, size.l])
         return circuit
 
-    def drawing(self) -> Drawing:
-        p = self.parameters
-        drawing = Drawing(self.name)
+    def block(self, dx: int = 0, dy: int = 0) -> mos.Block:
+        """The rows and trunks of every pair, the widest row's left end at dx and the first row's centre at dy.
+
+        Each pair's two rows stand below the last, with a well tie between pairs, because the latch-up rule
+        wants every diffusion within 15 um of an N-tap. A's gates are on a bus above each row and B's below.
+        A's nets leave on the left and B's on the right, as mirror images, and the common source has a trunk
+        on both sides, so that each gate trunk has the same neighbours as its twin. For the same reason the
+        lines are centred on the channel, and the second row's lines read as the first row's upside down with
+        A and B exchanged, so that A's buses and B's see the same lines and each drain line has the same
+        neighbours as its twin.
+        """
+        p, supply = self.parameters, self.supply
         left = [prefix + net for prefix, _ in p.sizes for net in ("ga", "da", "s")]
-        right = [prefix + net for prefix, _ in p.sizes for net in ("gb", "db")]
+        right = [prefix + net for prefix, _ in p.sizes for net in ("gb", "db", "s")]
 
-        # Each pair's two rows stand below the last, with a well tie between pairs, because the latch-up
-        # rule wants every diffusion within 15 um of an N-tap. A's gates are on a bus above each row and
-        # B's below, A's nets leave on the left and B's on the right.
-        def block(dx: int, dy: int) -> mos.Block:
-            rows, ties, y, above = [], [], dy, 0
-            for number, (prefix, size) in enumerate(p.sizes):
-                reach = mos.Row.reach_of(p.kind, nm(size.w))
-                for index, fingers in enumerate(self.rows(prefix, size)):
-                    if rows:
-                        gap = mos.TIE_GAP_NM if index == 0 else ROW_GAP_NM
-                        if index == 0:
-                            ties.append(snap(y - above - gap // 2))
-                        y -= above + gap + reach
-                    sides = {f"{prefix}ga": "top", f"{prefix}gb": "bottom"}
-                    rows.append(mos.Row(p.kind, nm(size.w), nm(size.l), fingers, dx, y, sides))
-                    above = reach
-            return mos.Block(rows, left, right, self.supply, self.ports(), tuple(ties))
+        # every pair centred under the widest
+        ends = []
+        for prefix, size in p.sizes:
+            row = mos.Row(p.kind, nm(size.w), nm(size.l), self.rows(prefix, size)[0], 0, 0, {})
+            ends.append((row.left, row.right))
+        widest = max(end - start for start, end in ends)
 
-        draw_in_ring(drawing, block, self.ring_style, self.supply, p.ring_width)
+        rows, ties, y, above = [], [], dy, 0
+        for (prefix, size), (start, end) in zip(p.sizes, ends):
+            reach = mos.Row.reach_of(p.kind, nm(size.w))
+            x0 = dx - start + snap((widest - end + start) // 2)
+            for index, fingers in enumerate(self.rows(prefix, size)):
+                if rows:
+                    gap = mos.TIE_GAP_NM if index == 0 else ROW_GAP_NM
+                    if index == 0:
+                        ties.append(snap(y - above - gap // 2))
+                    y -= above + gap + reach
+                sides = {f"{prefix}ga": "top", f"{prefix}gb": "bottom"}
+                lines = [supply, f"{prefix}s", f"{prefix}da", f"{prefix}db"]
+                if index == 1:
+                    lines = [f"{prefix}da", f"{prefix}db", f"{prefix}s", supply]
+                rows.append(PairRow(p.kind, nm(size.w), nm(size.l), fingers, x0, y, sides, lines))
+                above = reach
+        return mos.Block(rows, left, right, self.supply, self.ports(), tuple(ties), mirrored=True)
+
+    def drawing(self) -> Drawing:
+        drawing = Drawing(self.name)
+        draw_in_ring(drawing, self.block, self.ring_style, self.supply, self.parameters.ring_width)
         return drawing

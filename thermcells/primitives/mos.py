@@ -156,18 +156,64 @@ class Block:
 
     Every row's lines and buses run across all trunks, and meet their own trunk through a via. The supply
     lines run on to the ring and drop onto its metal 1.
+
+    A net may be listed on both sides, and then has a trunk on each, joined through the rows. With mirrored
+    set, the trunks at the same place out from the array on either side run over the same height, so that
+    each net of a pair sees what its twin sees.
     """
 
     def __init__(self, rows: list[Row], left: list[str], right: list[str], supply: str, ports: list[str],
-                 ties: tuple[int, ...] = ()):
+                 ties: tuple[int, ...] = (), mirrored: bool = False):
         self.rows, self.supply, self.ports, self.ties = rows, supply, ports, ties
-        array_left, array_right = min(row.left for row in rows), max(row.right for row in rows)
-        self.trunk_x = {net: array_left - TRUNK_GAP_NM - index * TRUNK_PITCH_NM for index, net in enumerate(left)}
-        self.trunk_x |= {net: array_right + TRUNK_GAP_NM + index * TRUNK_PITCH_NM for index, net in enumerate(right)}
-        xs = [*self.trunk_x.values(), array_left, array_right]
+        if mirrored and len(left) != len(right):
+            raise ParameterError(f"mirrored trunks need as many on the right as on the left, not {right} against {left}")
+        self.array_left, self.array_right = min(row.left for row in rows), max(row.right for row in rows)
+        self.trunks = [(net, self.array_left - TRUNK_GAP_NM - index * TRUNK_PITCH_NM) for index, net in enumerate(left)]
+        self.trunks += [(net, self.array_right + TRUNK_GAP_NM + index * TRUNK_PITCH_NM) for index, net in enumerate(right)]
+
+        # the twin net of each trunk, by the trunk's x
+        self.twin = {}
+        if mirrored:
+            for index, (a, b) in enumerate(zip(left, right)):
+                self.twin[self.trunks[index][1]] = b
+                self.twin[self.trunks[len(left) + index][1]] = a
+
+        # a net on both sides takes its port on its first trunk
+        self.trunk_x = {}
+        for net, x in self.trunks:
+            self.trunk_x.setdefault(net, x)
+        xs = [x for _, x in self.trunks] + [self.array_left, self.array_right]
         self.reach = (min(xs) - TRUNK_NM, max(xs) + TRUNK_NM)
         self.bottom = min(row.bottom for row in rows)
         self.top = max(row.top for row in rows)
+
+    @staticmethod
+    def bus_landings(row: Row, net: str) -> list[tuple[int, int]]:
+        """(bus y, step to the via2) where a trunk of `net` meets the row's gate bus; the step leads away from the row."""
+        landings = []
+        for gate, side in row.gate_sides.items():
+            if gate == net and any(finger.gate == gate and not finger.dummy for finger in row.fingers):
+                landings.append((row.bus_y[side], VIA_PAD_NM + 200 if side == "top" else -(VIA_PAD_NM + 200)))
+        return landings
+
+    def own_span(self, net: str, top: int) -> tuple[int, int]:
+        """Bottom and top of a trunk of `net` from its own vias, up to `top` for a port."""
+        ys = []
+        for row in self.rows:
+            if net in row.line_y:
+                ys.append(row.line_y[net])
+            ys += [y + step for y, step in self.bus_landings(row, net)]
+        if not ys:
+            raise ParameterError(f"no row holds net {net}, so its trunk meets nothing")
+        low, high = min(ys) - VIA2_NM // 2, max(ys) + VIA2_NM // 2
+        return low, top if net in self.ports else high
+
+    def span(self, net: str, x: int, top: int) -> tuple[int, int]:
+        """Bottom and top of the trunk of `net` at x, stretched to its twin's when the block is mirrored."""
+        spans = [self.own_span(net, top)]
+        if x in self.twin:
+            spans.append(self.own_span(self.twin[x], top))
+        return min(low for low, _ in spans), max(high for _, high in spans)
 
     def inner(self) -> Rect:
         """The ring's inner box."""
@@ -201,27 +247,16 @@ class Block:
                 drawing.paint(layer, Rect(inner.x0, y - TIE_NM // 2, inner.x1, y + TIE_NM // 2))
 
         # trunks, with a via from each row's line or bus of the same net
-        for net, x in self.trunk_x.items():
-            ys = []
+        for net, x in self.trunks:
             for row in self.rows:
                 if net in row.line_y:
-                    y = row.line_y[net]
-                    drawing.paint("via2", centred(x, y, VIA2_NM, VIA2_NM))
-                    ys.append(y)
-                for gate, side in row.gate_sides.items():
-                    if gate == net and any(finger.gate == gate and not finger.dummy for finger in row.fingers):
-                        y = row.bus_y[side]
-                        step = VIA_PAD_NM + 200 if side == "top" else -(VIA_PAD_NM + 200)
-                        drawing.paint("via1", centred(x, y, VIA_PAD_NM, VIA_PAD_NM))
-                        drawing.paint("met2", Rect(x - VIA2_NM // 2, min(y, y + step) - VIA2_NM // 2,
-                                                   x + VIA2_NM // 2, max(y, y + step) + VIA2_NM // 2))
-                        drawing.paint("via2", centred(x, y + step, VIA2_NM, VIA2_NM))
-                        ys.append(y + step)
-            if not ys:
-                raise ParameterError(f"no row holds net {net}, so its trunk meets nothing")
-            low, high = min(ys) - VIA2_NM // 2, max(ys) + VIA2_NM // 2
-            if net in self.ports:
-                high = outer.y1
+                    drawing.paint("via2", centred(x, row.line_y[net], VIA2_NM, VIA2_NM))
+                for y, step in self.bus_landings(row, net):
+                    drawing.paint("via1", centred(x, y, VIA_PAD_NM, VIA_PAD_NM))
+                    drawing.paint("met2", Rect(x - VIA2_NM // 2, min(y, y + step) - VIA2_NM // 2,
+                                               x + VIA2_NM // 2, max(y, y + step) + VIA2_NM // 2))
+                    drawing.paint("via2", centred(x, y + step, VIA2_NM, VIA2_NM))
+            low, high = self.span(net, x, outer.y1)
             drawing.paint("met3", Rect(x - TRUNK_NM // 2, low, x + TRUNK_NM // 2, high))
 
         # ports in the order the subcircuit lists them
