@@ -231,12 +231,13 @@ from a .noise run of one side at 1.2 uA (``make study-pair-noise``, reported in 
 1/f noise from 10 Hz to 4 kHz comes to about 1.0 uVrms per side, 1.4 uVrms for the pair and 13.6 uVrms
 at VREF after K, inside the 15 uVrms of the noise budget.
 
-The ring can hold further pairs of their own sizes, as the amplifier's nulling and auxiliary pairs
-will need. Each further pair has a name, and its ports carry it as a prefix (null_ga, null_da and so
-on). Its two rows stand below the pair before it, with an N-tap well tie across the block between
-pairs, in li and metal 1 to the ring, since a stack of rows would otherwise leave its middle rows more
-than 15 um from any N-tap. The cell diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2 holds the main
-pair with first sizes for the other two, and is signed off for DRC, LVS and extraction only.
+The ring can hold further pairs of their own sizes, as the amplifier's nulling and auxiliary pairs will
+need. Each further pair has a name, and its ports carry it as a prefix (null_ga, null_da and so on). Its
+two rows stand below the pair before it, centred under the widest pair, with an N-tap well tie across
+the block between pairs, in li and metal 1 to the ring, since a stack of rows would otherwise leave its
+middle rows more than 15 um from any N-tap. The cell diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2
+holds the main pair with first sizes for the other two, and is signed off for DRC, LVS and extraction
+only.
 
 .. list-table::
    :header-rows: 1
@@ -248,9 +249,94 @@ pair with first sizes for the other two, and is signed off for DRC, LVS and extr
    * - da, db
      - drains of A and B (metal 3)
    * - s
-     - the common source (metal 3)
+     - the common source (metal 3, on its left trunk)
    * - vdd
      - bodies, dummies and the N-well ring (metal 1)
+
+The two sides of every pair are wired as mirror images. This matters most for the nulling pair, whose
+gates are the 5 pF hold nodes, because a coupling that one gate has and its twin lacks turns a step on
+that net into a differential error. A's trunks stand on the left, ga, da and s going out from the rows,
+and B's stand on the right, gb, db and s, at the same distances. The common source therefore has a
+trunk on each side, joined through the rows' s lines, and only the left one carries the port label.
+Twin trunks run over the same height, from the lower of their two ends up to the ports at the top edge.
+
+We give B's side a second s trunk rather than a vdd shield, because that gives each hold node the same
+neighbour nets as its twin and not only the same total. In a trial build with a vdd shield in its
+place, null_ga saw 2.07 fF to s against 0.10 fF for null_gb, which had the difference to vdd instead.
+
+The rows' metal 2 lines are centred on the channel. The first row's lines read vdd, s, da, db from the
+top and the second row's da, db, s, vdd, so the second row reads as the first one upside down with A
+and B exchanged. The lines used to stand at the top of the channel, next to A's gate bus
+in both rows, and a trial build with mirrored trunks and those lines left every A gate 0.8 to 1.0 fF
+more to vdd than its B twin.
+
+The table gives, for the three-pair cell, the coupling of an A net and of its B twin to the same
+neighbour (s or vdd) or to each other's twins. Each figure is the sum of every capacitor between the
+two nets, pieces of a net included, in the netlist that ``signoff extract signoff/ptat_ref.toml
+diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2`` writes. The figures before are from commit
+95d422f and those after from commit 44fede8, which brought in the mirrored floor plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Couplings
+     - Before, A / B (fF)
+     - After, A / B (fF)
+   * - null_ga, null_gb to s
+     - 1.59 / 0.07
+     - 1.99 / 1.99
+   * - null_ga to null_da, null_gb to null_db
+     - 5.25 / 5.55
+     - 5.67 / 5.64
+   * - null_ga to null_db, null_gb to null_da
+     - 0.66 / 0.69
+     - 0.69 / 0.67
+   * - null_ga, null_gb to null_s
+     - 1.94 / 1.86
+     - 1.95 / 1.91
+   * - null_ga, null_gb to vdd
+     - 17.61 / 16.75
+     - 17.04 / 17.01
+   * - ga to null_ga, gb to null_gb
+     - 0.05 / 0.52
+     - 0.28 / 0.28
+   * - da to null_ga, db to null_gb
+     - 0.14 / 1.65
+     - 0.08 / 0.08
+   * - ga to da, gb to db
+     - 9.14 / 9.37
+     - 9.63 / 9.61
+   * - ga, gb to s
+     - 7.52 / 7.46
+     - 7.45 / 7.40
+   * - ga, gb to vdd
+     - 22.49 / 22.43
+     - 22.74 / 22.69
+   * - da, db to s
+     - 17.28 / 15.77
+     - 17.97 / 17.97
+   * - null_da, null_db to null_s
+     - 12.26 / 8.78
+     - 12.67 / 12.67
+   * - null_da to aux_ga, null_db to aux_gb
+     - 0.15 / 3.61
+     - 0.08 / 0.08
+   * - aux_ga, aux_gb to null_s
+     - 3.55 / 0.07
+     - 3.68 / 3.68
+   * - aux_ga, aux_gb to vdd
+     - 13.29 / 12.62
+     - 13.06 / 12.98
+   * - aux_da, aux_db to aux_s
+     - 12.58 / 7.68
+     - 12.99 / 12.99
+   * - aux_da, aux_db to vdd
+     - 4.62 / 5.96
+     - 4.60 / 4.60
+
+The largest A/B difference on a hold node fell from 1.52 fF (to s) to 0.04 fF (to null_s), and on any
+gate from 3.48 fF to 0.07 fF. In the plain main pair, da and db had 16.44 and 14.92 fF to s and now
+both have 16.96 fF. The second s trunk widens the block by 0.8 um for each pair.
 
 Results
 -------
@@ -384,10 +470,10 @@ list.
      - 5273.1 um2 (286.6 by 18.4 um)
      - pass (parasitics "rc")
    * - diff_pair_p_w10_l4_f8_d1_w0p5
-     - 1683.6 um2 (59.3 by 28.4 um)
+     - 1706.3 um2 (60.1 by 28.4 um)
      - pass (parasitics "rc")
    * - diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2
-     - 3961.4 um2
+     - 4102.8 um2 (69.7 by 58.9 um)
      - pass (parasitics "rc")
    * - guard_ring_psub_8x6_w0p5_vss_nfet
      - 67.1 um2
