@@ -398,19 +398,21 @@ class Links:
 
 
 def bands(units: list[Unit], indices: list[int], axis: str) -> list[list[int]]:
-    """Indices in rows (axis y) or columns (axis x): units whose extents across the line overlap."""
-    def extent(index: int) -> tuple[int, int]:
-        box = units[index].box
-        return (box.bottom, box.top) if axis == "y" else (box.left, box.right)
+    """Indices in rows (axis y) or columns (axis x): units whose centres lie within half a unit of the line's
+    first, so that a unit slightly off its line stays in it even where the units of an array abut."""
+    def centre(index: int) -> int:
+        return units[index].y2 if axis == "y" else units[index].x2
 
-    lines, reach = [], None
-    for index in sorted(indices, key=extent):
-        low, high = extent(index)
-        if reach is None or low >= reach:
-            lines.append([])
-            reach = high
-        lines[-1].append(index)
-        reach = max(reach, high)
+    def extent(index: int) -> int:
+        box = units[index].box
+        return box.height() if axis == "y" else box.width()
+
+    lines: list[list[int]] = []
+    for index in sorted(indices, key=centre):
+        if lines and centre(index) - centre(lines[-1][0]) < min(extent(index), extent(lines[-1][0])):
+            lines[-1].append(index)
+        else:
+            lines.append([index])
     return lines
 
 
