@@ -4,10 +4,11 @@ from dataclasses import replace
 import pytest
 
 from thermcells.primitives import CurrentMirror, CurrentMirrorParameters, DiffPair, DiffPairParameters, ParameterError
-from thermcells.primitives.current_mirror import spread
+from thermcells.primitives.centroid import arrange
 from thermcells.primitives.diff_pair import patterns
 
 CORE_MIRROR = CurrentMirrorParameters(ratio=(3, 3, 3, 2), w=5.0, l=20.0, cascode_l=5.0)
+CORE_GRID = replace(CORE_MIRROR, rows=5)
 INPUT_PAIR = DiffPairParameters(w=10.0, l=4.0, fingers=8)
 
 
@@ -23,6 +24,8 @@ def cards(text: str) -> list[list[str]]:
     ({"ratio": (3,)}, "ratio must list two or more whole numbers, one per output, not (3,)"),
     ({"fingers": 0}, "fingers must be at least 1, not 0"),
     ({"dummies": 0}, "dummies must be at least 1, not 0"),
+    ({"rows": 0}, "rows must be at least 1, not 0"),
+    ({"rows": 2.5}, "rows must be a whole number, not 2.5"),
     ({"kind": "nokit_fet"}, "thermcells draws pfet_g5v0d10v5, nfet_g5v0d10v5, not 'nokit_fet'"),
     ({"w": 0.41}, "w must be at least 0.42 um"),
     ({"l": 0.49}, "l must be at least 0.5 um"),
@@ -31,6 +34,8 @@ def cards(text: str) -> list[list[str]]:
     ({"l": 20.005}, "l = 20.005 um is not on the 10 nm grid"),
     ({"ratio": (3, 3, 3, 2), "w": 2.0}, "a row of W 2.0 um has room for 3 source and drain nets, not 5"),
     ({"ratio": (3, 3, 3, 2), "w": 3.0}, "a row of W 3.0 um has room for 5 source and drain nets, not 9"),
+    ({"ratio": (1, 1)}, "no order of counts 1:1 in 1 row puts every centroid on the middle"),
+    ({"ratio": (3, 3, 3, 2), "rows": 2}, "no order of counts 3:3:3:2 in 2 rows puts every centroid on the middle"),
 ])
 def test_mirror_refuses_bad_values(values, words):
     with pytest.raises(ParameterError, match=re.escape(f"current_mirror: {words}")):
@@ -60,12 +65,14 @@ def test_pair_refuses_bad_values(values, words):
 
 def test_core_cells_are_named_as_built():
     assert CORE_MIRROR.name == "current_mirror_p_w5_l20_3x3x3x2_f1_d1_c5_w0p5"
+    assert CORE_GRID.name == "current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5"
     assert INPUT_PAIR.name == "diff_pair_p_w10_l4_f8_d1_w0p5"
 
 
 def test_every_mirror_parameter_names_the_cell():
     changes = [{"ratio": (2, 3, 3, 3)}, {"ratio": (3, 3, 2)}, {"w": 5.5}, {"l": 10.0}, {"fingers": 2},
-               {"kind": "nfet_g5v0d10v5"}, {"dummies": 2}, {"cascode": False}, {"cascode_l": 4.0}, {"ring_width": 0.6}]
+               {"kind": "nfet_g5v0d10v5"}, {"dummies": 2}, {"cascode": False}, {"cascode_l": 4.0}, {"ring_width": 0.6},
+               {"rows": 3}]
     names = {CORE_MIRROR.name} | {replace(CORE_MIRROR, **change).name for change in changes}
     assert len(names) == len(changes) + 1
 
@@ -85,25 +92,120 @@ def test_mirror_without_cascode_keeps_one_layout_per_name():
 
 # finger order
 
-def test_spread_centres_every_output():
-    counts = [3, 3, 3, 2]
-    order = spread(counts)
-    middle = (len(order) - 1) / 2
-    for output, count in enumerate(counts):
-        places = [index for index, mark in enumerate(order) if mark == output]
-        assert len(places) == count
-        assert abs(sum(places) / count - middle) <= 1
+def places(grid, output) -> list[tuple[int, int]]:
+    return [(row, column) for row, marks in enumerate(grid) for column, mark in enumerate(marks) if mark == output]
 
 
-def test_spread_alternates_equal_outputs():
-    assert spread([1, 1]) == [0, 1]
-    order = spread([3, 3])
-    assert sorted(order) == [0, 0, 0, 1, 1, 1]
-    assert max(len(run) for run in re.findall(r"0+|1+", "".join(map(str, order)))) <= 2
+def equal_neighbours(grid) -> int:
+    across = sum(a == b for marks in grid for a, b in zip(marks, marks[1:]))
+    down = sum(a == b for upper, lower in zip(grid, grid[1:]) for a, b in zip(upper, lower))
+    return across + down
 
 
-def test_spread_puts_a_single_finger_in_the_middle():
-    assert spread([1, 4]) == [1, 1, 0, 1, 1]
+@pytest.mark.parametrize("counts, rows, shape", [
+    ((3, 3, 3, 2), 1, (1, 11)), ((3, 3, 3, 2), 3, (3, 5)), ((3, 3, 3, 2), 5, (5, 3)),
+    ((6, 6, 6, 4), 2, (2, 11)), ((6, 6, 6, 4), 4, (4, 6)), ((2, 2), 1, (1, 4)), ((2, 2), 2, (2, 2)),
+    ((12, 12, 12, 8), 5, (5, 9)), ((9, 9, 9, 6), 5, (5, 7)), ((1, 4), 1, (1, 5)),
+])
+def test_every_centroid_is_exactly_on_the_middle(counts, rows, shape):
+    grid = arrange(counts, rows)
+    assert (len(grid), len(grid[0])) == shape
+    assert all(len(marks) == shape[1] for marks in grid)
+    # twice the offset from the middle, so that every sum is a whole number
+    for output in [*range(len(counts)), None]:
+        found = places(grid, output)
+        assert len(found) == (counts[output] if output is not None else shape[0] * shape[1] - sum(counts))
+        assert sum(2 * column - (shape[1] - 1) for _, column in found) == 0
+        assert sum(2 * row - (shape[0] - 1) for row, _ in found) == 0
+
+
+def test_core_orders_have_no_equal_neighbours():
+    for rows in (1, 3, 5):
+        assert equal_neighbours(arrange((3, 3, 3, 2), rows)) == 0
+
+
+def test_even_counts_take_places_in_turned_pairs():
+    for counts, rows in (((6, 6, 6, 4), 2), ((6, 6, 6, 4), 4), ((12, 12, 12, 8), 5)):
+        grid = arrange(counts, rows)
+        assert all(grid[row][column] == grid[-1 - row][-1 - column]
+                   for row in range(len(grid)) for column in range(len(grid[0])))
+
+
+def test_a_single_odd_output_takes_the_middle():
+    assert arrange((1, 4), 1) == ((1, 1, 0, 1, 1),)
+    grid = arrange((8, 1), 3)
+    assert grid[1][1] == 1 and places(grid, 1) == [(1, 1)]
+
+
+@pytest.mark.parametrize("counts, rows, words", [
+    ((1, 1), 1, "no order of counts 1:1 in 1 row"),
+    ((1, 1), 3, "no order of counts 1:1 in 3 rows"),
+    ((3, 3, 3, 2), 2, "no order of counts 3:3:3:2 in 2 rows"),
+    ((3, 3, 3, 2), 4, "no order of counts 3:3:3:2 in 4 rows"),
+])
+def test_an_order_that_cannot_centre_is_refused(counts, rows, words):
+    with pytest.raises(ParameterError, match=words):
+        arrange(counts, rows)
+
+
+def test_one_row_core_mirror_is_the_reviewed_order():
+    mirror = CurrentMirror(CORE_MIRROR)
+    assert mirror.main_order == mirror.cascode_order == ((0, 1, 2, 3, 1, 2, 0, 3, 2, 0, 1),)
+
+
+def test_core_grid_and_its_cascode():
+    mirror = CurrentMirror(CORE_GRID)
+    letters = ["".join("." if mark is None else "ABCD"[mark] for mark in marks) for marks in mirror.main_order]
+    assert letters == ["ABC", ".D.", "BCA", ".D.", "CAB"]
+    assert mirror.cascode_order == ((0, 1, 2, 3, 1, 2, 0, 3, 2, 0, 1),)
+
+
+def device_places(drawing) -> dict[str, tuple[int, int]]:
+    """Centre of every kit device in a drawing, in nm, by instance name."""
+    found = {}
+    for index, command in enumerate(drawing.commands):
+        match = re.match(r"magic::gencell sky130::\S+ (\S+)", command)
+        if match:
+            x, y = re.findall(r"\{(-?[\d.]+) -", drawing.commands[index + 3])
+            found[match.group(1)] = (round(float(x) * 1000), round(float(y) * 1000))
+    return found
+
+
+@pytest.mark.parametrize("parameters", [CORE_MIRROR, CORE_GRID, replace(CORE_GRID, fingers=2, rows=4, dummies=2),
+                                        replace(CORE_GRID, cascode=False)])
+def test_drawing_places_each_finger_where_the_order_says(parameters):
+    mirror = CurrentMirror(parameters)
+    at = device_places(mirror.drawing())
+    rows = mirror.rows()
+    assert sorted(at) == sorted(finger.name for row in rows for finger in row)
+    arrays = [(mirror.main_order, rows[:len(mirror.main_order)]), (mirror.cascode_order, rows[len(mirror.main_order):])]
+    centres = []
+    for grid, drawn in arrays:
+        if not grid:
+            continue
+        # rows are drawn bottom up and the order lists them from the top, all on one grid of columns
+        heights = [at[row[0].name][1] for row in drawn]
+        assert heights == sorted(heights) and len({b - a for a, b in zip(heights, heights[1:])}) <= 1
+        assert len({tuple(at[finger.name][0] for finger in row) for row in drawn}) == 1
+        for marks, fingers in zip(reversed(grid), drawn):
+            xs = [at[finger.name][0] for finger in fingers]
+            assert xs == sorted(xs) and len({b - a for a, b in zip(xs, xs[1:])}) == 1
+            assert len({at[finger.name][1] for finger in fingers}) == 1
+            ends = fingers[:parameters.dummies] + fingers[len(fingers) - parameters.dummies:]
+            assert all(finger.dummy for finger in ends)
+            inner = fingers[parameters.dummies:len(fingers) - parameters.dummies]
+            outputs = [None if finger.dummy else int(finger.drain[-1]) - 1 for finger in inner]
+            assert outputs == list(marks)
+        everything = [at[finger.name] for row in drawn for finger in row]
+        middle = (min(x for x, _ in everything) + max(x for x, _ in everything),
+                  min(y for _, y in everything) + max(y for _, y in everything))
+        centres.append(middle[0])
+        for output in range(len(parameters.ratio)):
+            mine = [at[finger.name] for row in drawn for finger in row if not finger.dummy and finger.drain.endswith(str(output + 1))]
+            assert len(mine) == parameters.counts[output]
+            assert sum(2 * x for x, _ in mine) == middle[0] * len(mine)
+            assert sum(2 * y for _, y in mine) == middle[1] * len(mine)
+    assert len(set(centres)) == 1
 
 
 def test_pair_rows_are_abba_over_baab():
@@ -117,25 +219,24 @@ def test_pair_rows_are_abba_over_baab():
 # netlists
 
 def test_mirror_netlist_has_each_output_and_its_cascode():
-    mirror = CurrentMirror(CORE_MIRROR)
+    mirror = CurrentMirror(CORE_GRID)
     text = mirror.subcircuit().text()
-    assert text.startswith(f".subckt {CORE_MIRROR.name} g cas out1 out2 out3 out4 vdd\n")
+    assert text.startswith(f".subckt {CORE_GRID.name} g cas out1 out2 out3 out4 vdd\n")
     assert " m=" not in text and "mult=" not in text
     instances = cards(text)
     assert all(card[4] == "vdd" and card[5] == "sky130_fd_pr__pfet_g5v0d10v5" for card in instances)
 
+    # 5 rows of 3 places and a dummy at each end, then 11 cascode fingers in one row between two dummies
     dummies = [card[0] for card in instances if card[1:5] == ["vdd"] * 4]
-    assert dummies == ["XD_0", "XD_12", "XDC_0", "XDC_12"]
-    main = {card[0].split("_")[1]: card for card in instances if card[2] == "g"}
-    upper = {card[0].split("_")[1]: card for card in instances if card[2] == "cas"}
-    assert main.keys() == upper.keys()
-    for place, below in main.items():
-        assert below[1] == upper[place][3]
-        assert below[3] == "vdd" and below[6:] == ["w=5", "l=20"]
-        assert upper[place][6:] == ["w=5", "l=5"]
-    for output, count in enumerate(CORE_MIRROR.ratio, 1):
-        assert sum(card[1] == f"mid{output}" for card in main.values()) == count
-        assert sum(card[1] == f"out{output}" for card in upper.values()) == count
+    assert len(instances) == 25 + 13 and len(dummies) == 14 + 2
+    assert {name for name in dummies if name.startswith("XDC_")} == {"XDC_0_0", "XDC_0_12"}
+    main = [card for card in instances if card[2] == "g"]
+    upper = [card for card in instances if card[2] == "cas"]
+    assert all(card[3] == "vdd" and card[6:] == ["w=5", "l=20"] for card in main)
+    assert all(card[6:] == ["w=5", "l=5"] for card in upper)
+    for output, count in enumerate(CORE_GRID.ratio, 1):
+        assert sum(card[1] == f"mid{output}" for card in main) == count
+        assert sum(card[1:4] == [f"out{output}", "cas", f"mid{output}"] for card in upper) == count
 
     assert mirror.drawing().ports == mirror.ports() == ["g", "cas", "out1", "out2", "out3", "out4", "vdd"]
 

@@ -1,19 +1,22 @@
-"""Current mirror: the fingers of several outputs interleaved in one row, an optional cascode row above, in a ring."""
+"""Current mirror: the outputs' fingers on a common-centroid grid of rows, a cascode array above it, in a ring."""
 
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..geometry import Rect, nm
+from ..geometry import Rect, nm, snap
 from ..magic import Drawing
 from ..spice import KIT_PREFIX, Subcircuit
 from . import mos
+from .centroid import arrange
 from .common import ParameterError, claim, length, tag, whole
 from .guard_ring import GuardRing, GuardRingParameters
 
 # the ring and the net that sources, bodies and dummies sit on, for each kind
 SUPPLIES = {"pfet_g5v0d10v5": ("nwell", "vdd"), "nfet_g5v0d10v5": ("psub", "vss")}
 ROW_GAP_NM = 1000
+# latch-up rule LU.3: every diffusion within 15 um of a tap
+LATCH_UP_NM = 15000
 CASCODE_L_UNUSED = 2.0
 
 
@@ -37,26 +40,39 @@ def draw_in_ring(drawing: Drawing, make_block, style: str, supply: str, ring_wid
     drawing.port(supply, "met1", Rect(outer.x0, outer.y0, outer.x0 + ring_width, outer.y0 + ring_width))
 
 
-def spread(counts: list[int]) -> list[int]:
-    """Output indices in row order, each output's fingers spread evenly along the row.
+def row_span(fingers: int, pitch_nm: int, length_nm: int) -> int:
+    """Width of a row of fingers from the outer edge of its first source strip to that of its last drain strip."""
+    return (fingers - 1) * pitch_nm + length_nm + 2 * (mos.STRIP_GAP_NM + mos.STRIP_NM)
 
-    Each finger has an ideal place, (j + 1/2) N / n for its output's n of N fingers. Ties go in output
-    order on the left half and in reverse order on the right half, so that the row is close to mirror
-    symmetric.
+
+def well_ties(rows: list[mos.Row], inner: Rect, ring_width_nm: int, images: dict[int, int]) -> tuple[int, ...]:
+    """Well ties in the gaps between rows, bottom up, until every diffusion lies within LATCH_UP_NM of a tap.
+
+    Magic measures LU.3 to the tap's contacts, which run along the middle of the ring and of each tie. Gap i
+    lies above rows[i], and a tie in a gap that `images` maps to another gap goes in both, so that the ties
+    keep to the array's symmetry.
     """
-    total = sum(counts)
-    places = []
-    for output, count in enumerate(counts):
-        for j in range(count):
-            ideal = (j + 0.5) * total / count
-            side = -1 if ideal > total / 2 else 1
-            places.append((round(ideal, 9), side * output, output))
-    return [output for *_, output in sorted(places)]
+    gaps = [snap((low.top + high.bottom) // 2) for low, high in zip(rows, rows[1:])]
+    chosen: set[int] = set()
+
+    def distance(y: int) -> int:
+        taps = [inner.y0 - ring_width_nm // 2, inner.y1 + ring_width_nm // 2] + [gaps[gap] for gap in chosen]
+        return min(abs(y - tap) for tap in taps)
+
+    while True:
+        far = next((index for index, row in enumerate(rows)
+                    if max(distance(row.y - row.width // 2), distance(row.y + row.width // 2)) > LATCH_UP_NM), None)
+        if far is None:
+            return tuple(sorted(gaps[gap] for gap in chosen))
+        gap = far - 1 if far else 0
+        if gap in chosen:
+            raise ParameterError(f"row {far} stands more than {LATCH_UP_NM / 1000:g} um from any tap, even with a well tie beside it")
+        chosen |= {gap, images.get(gap, gap)}
 
 
 @dataclass(frozen=True)
 class CurrentMirrorParameters:
-    ratio: tuple = (1, 1)
+    ratio: tuple = (2, 2)
     w: float = 5.0
     l: float = 20.0
     fingers: int = 1
@@ -65,6 +81,7 @@ class CurrentMirrorParameters:
     cascode: bool = True
     cascode_l: float = 2.0
     ring_width: float = 0.5
+    rows: int = 1
 
     def __post_init__(self):
         owner = "current_mirror"
@@ -73,6 +90,7 @@ class CurrentMirrorParameters:
         object.__setattr__(self, "ratio", tuple(whole(owner, "each term of the ratio", term, 1) for term in self.ratio))
         object.__setattr__(self, "fingers", whole(owner, "fingers", self.fingers, 1))
         object.__setattr__(self, "dummies", whole(owner, "dummies", self.dummies, 1))
+        object.__setattr__(self, "rows", whole(owner, "rows", self.rows, 1))
         if self.kind not in SUPPLIES:
             raise ParameterError(f"{owner}: thermcells draws {', '.join(SUPPLIES)}, not {self.kind!r}")
         for name in ("w", "l", "cascode_l"):
@@ -84,20 +102,30 @@ class CurrentMirrorParameters:
         if not self.cascode:
             object.__setattr__(self, "cascode_l", CASCODE_L_UNUSED)
         length(owner, "ring_width", self.ring_width, 0.41, step_nm=10)
-        # the rows must have room for a line per source and drain net
+        # a row that holds every output needs a line per source and drain net
         outputs = len(self.ratio)
         for nets in ([outputs + 1] + ([2 * outputs + 1] if self.cascode else [])):
             room = (nm(self.w) - 2 * mos.LINE_MARGIN_NM - mos.LINE_NM) // mos.LINE_PITCH_NM + 1
             if nets > room:
                 raise ParameterError(f"{owner}: a row of W {self.w} um has room for {room} source and drain nets, not {nets}")
+        try:
+            arrange(self.counts, self.rows)
+        except ParameterError as error:
+            raise ParameterError(f"{owner}: {error}") from None
+
+    @property
+    def counts(self) -> tuple[int, ...]:
+        """Fingers of each output."""
+        return tuple(term * self.fingers for term in self.ratio)
 
     @property
     def name(self) -> str:
         kind = self.kind[0]
+        rows = f"_r{self.rows}" if self.rows != 1 else ""
         cascode = f"_c{tag(self.cascode_l)}" if self.cascode else ""
         ratio = "x".join(str(term) for term in self.ratio)
         return (f"current_mirror_{kind}_w{tag(self.w)}_l{tag(self.l)}_{ratio}_f{self.fingers}_d{self.dummies}"
-                f"{cascode}_w{tag(self.ring_width)}")
+                f"{rows}{cascode}_w{tag(self.ring_width)}")
 
 
 class CurrentMirror:
@@ -105,12 +133,30 @@ class CurrentMirror:
         self.parameters = parameters
         self.name = claim(parameters)
         self.ring_style, self.supply = SUPPLIES[parameters.kind]
+        self.main_order = arrange(parameters.counts, parameters.rows)
+        self.cascode_order = self.fit_cascode() if parameters.cascode else ()
 
-    def order(self) -> list[int | None]:
-        """Output index of each finger along the row, None for a dummy."""
+    def pitches(self) -> tuple[int, int]:
         p = self.parameters
-        ends = [None] * p.dummies
-        return ends + spread([term * p.fingers for term in p.ratio]) + ends
+        return nm(p.l) + mos.FINGER_SPACE_NM, nm(p.cascode_l) + mos.FINGER_SPACE_NM
+
+    def fit_cascode(self) -> tuple[tuple[int | None, ...], ...]:
+        """The cascode grid of fewest rows that is no wider than the main array, or else the narrowest."""
+        p = self.parameters
+        main_pitch, cascode_pitch = self.pitches()
+        room = row_span(len(self.main_order[0]) + 2 * p.dummies, main_pitch, nm(p.l))
+        narrowest, narrowest_span = None, None
+        for rows in range(1, sum(p.counts) + 1):
+            try:
+                grid = arrange(p.counts, rows)
+            except ParameterError:
+                continue
+            span = row_span(len(grid[0]) + 2 * p.dummies, cascode_pitch, nm(p.cascode_l))
+            if span <= room:
+                return grid
+            if narrowest_span is None or span < narrowest_span:
+                narrowest, narrowest_span = grid, span
+        return narrowest
 
     def outputs(self) -> list[str]:
         return [f"out{index + 1}" for index in range(len(self.parameters.ratio))]
@@ -118,45 +164,71 @@ class CurrentMirror:
     def ports(self) -> list[str]:
         return ["g"] + (["cas"] if self.parameters.cascode else []) + self.outputs() + [self.supply]
 
+    def grid_rows(self, grid, prefix: str, gate: str, source, drain) -> list[list[mos.Finger]]:
+        """The fingers of one array, bottom row first, with the end dummies; source and drain map an output to its nets."""
+        supply, ends = self.supply, self.parameters.dummies
+        rows = []
+        for number in reversed(range(len(grid))):
+            marks = [None] * ends + list(grid[number]) + [None] * ends
+            fingers = []
+            for column, output in enumerate(marks):
+                if output is None:
+                    fingers.append(mos.Finger(f"D{prefix}_{number}_{column}", supply, supply, supply, dummy=True))
+                else:
+                    fingers.append(mos.Finger(f"{prefix or 'M'}{output + 1}_{number}_{column}", gate,
+                                              source(output), drain(output)))
+            rows.append(fingers)
+        return rows
+
     def rows(self) -> list[list[mos.Finger]]:
-        p, supply = self.parameters, self.supply
-        main, upper = [], []
-        for index, output in enumerate(self.order()):
-            if output is None:
-                main.append(mos.Finger(f"D_{index}", supply, supply, supply, dummy=True))
-                upper.append(mos.Finger(f"DC_{index}", supply, supply, supply, dummy=True))
-                continue
-            middle = f"mid{output + 1}" if p.cascode else f"out{output + 1}"
-            main.append(mos.Finger(f"M{output + 1}_{index}", "g", supply, middle))
-            upper.append(mos.Finger(f"C{output + 1}_{index}", "cas", middle, f"out{output + 1}"))
-        return [main, upper] if p.cascode else [main]
+        """Every row of fingers, bottom up: the main array, then the cascode array above it."""
+        p = self.parameters
+        if not p.cascode:
+            return self.grid_rows(self.main_order, "", "g", lambda output: self.supply, lambda output: f"out{output + 1}")
+        main = self.grid_rows(self.main_order, "", "g", lambda output: self.supply, lambda output: f"mid{output + 1}")
+        upper = self.grid_rows(self.cascode_order, "C", "cas", lambda output: f"mid{output + 1}",
+                               lambda output: f"out{output + 1}")
+        return main + upper
+
+    def lengths(self) -> list[float]:
+        p = self.parameters
+        return [p.l] * len(self.main_order) + [p.cascode_l] * len(self.cascode_order)
 
     def subcircuit(self) -> Subcircuit:
         p = self.parameters
         circuit = Subcircuit(self.name, self.ports())
-        add_fingers(circuit, self.rows(), p.kind, self.supply, p.w, [p.l, p.cascode_l])
+        add_fingers(circuit, self.rows(), p.kind, self.supply, p.w, self.lengths())
         return circuit
 
     def drawing(self) -> Drawing:
         p = self.parameters
         drawing = Drawing(self.name)
         width = nm(p.w)
-        lengths = [nm(p.l), nm(p.cascode_l)]
-        pitch = max(lengths[: len(self.rows())]) + mos.FINGER_SPACE_NM
-        reach = mos.Row.reach_of(p.kind, width)
+        step = 2 * mos.Row.reach_of(p.kind, width) + ROW_GAP_NM
+        main_pitch, cascode_pitch = self.pitches()
         outputs = self.outputs()
         middles = [f"mid{index + 1}" for index in range(len(p.ratio))] if p.cascode else []
         left = ["g"] + outputs[0::2] + middles[0::2]
         right = (["cas"] if p.cascode else []) + outputs[1::2] + middles[1::2]
+        fingers = self.rows()
+        lengths = [nm(length) for length in self.lengths()]
+        main_rows = len(self.main_order)
 
-        # the main row's gate bus below it and the cascode's above, so that nothing crosses between the rows
+        # Main gate buses below their rows and cascode ones above, so no bus runs between the two arrays.
+        # The cascode array is centred on the main one, and ties keep to the main array's mirror image.
         def block(dx: int, dy: int) -> mos.Block:
+            centre_twice = 2 * dx + (len(fingers[0]) - 1) * main_pitch
             rows = []
-            for index, fingers in enumerate(self.rows()):
-                gate, side = ("g", "bottom") if index == 0 else ("cas", "top")
-                y = dy + index * (2 * reach + ROW_GAP_NM)
-                rows.append(mos.Row(p.kind, width, lengths[index], fingers, dx, y, {gate: side}, pitch))
-            return mos.Block(rows, left, right, self.supply, ["g", "cas", *outputs])
+            for index, row in enumerate(fingers):
+                pitch = main_pitch if index < main_rows else cascode_pitch
+                x0 = (centre_twice - (len(row) - 1) * pitch) // 2
+                sides = {"g": "bottom"} if index < main_rows else {"cas": "top"}
+                rows.append(mos.Row(p.kind, width, lengths[index], row, x0, dy + index * step, sides, pitch))
+            ports = ["g", "cas", *outputs]
+            inner = mos.Block(rows, left, right, self.supply, ports).inner()
+            images = {gap: main_rows - 2 - gap for gap in range(main_rows - 1)}
+            ties = well_ties(rows, inner, nm(p.ring_width), images)
+            return mos.Block(rows, left, right, self.supply, ports, ties)
 
         draw_in_ring(drawing, block, self.ring_style, self.supply, p.ring_width)
         return drawing
