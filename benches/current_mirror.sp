@@ -1,11 +1,11 @@
 * current_mirror: ratio error of the core's 3:3:3:2 mirror with its outputs held where the core holds them
 * The gate is swept to find where out1 carries 1.5 uA, and the cascode gate follows 1.0 V below it, which
-* leaves the main row about 1 V of source-drain voltage at every corner. out1 and out2 sit at VBE of Q1
+* leaves the main array about 1 V of source-drain voltage at every corner. out1 and out2 sit at VBE of Q1
 * (about -1.95 mV/C from 0.69 V at 27 C), out3 at VREF and out4 at the IPTAT bench's 1.0 V.
 * mirror_hand_sigma_pct is Pelgrom's estimate for out3 against out1 (3 fingers of 5 by 20 um each), from
 * the kit's threshold mismatch coefficient and the gm/Id found here.
 
-Xdut g cas out1 out2 out3 out4 vdd current_mirror_p_w5_l20_3x3x3x2_f1_d1_c5_w0p5
+Xdut g cas out1 out2 out3 out4 vdd current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5
 Vdd vdd 0 {vdd}
 Vg g 0 {vdd - 1.3}
 Bcas cas 0 V = v(g) - 1.0

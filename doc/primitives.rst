@@ -200,11 +200,72 @@ bodies.
 Current mirror
 ~~~~~~~~~~~~~~
 
-The mirror takes a whole-number ratio, one term per output, and a number of fingers per unit. The
-fingers of the outputs are spread evenly along one row, with a dummy at both ends, and the optional
-cascode row above repeats the same order, so every cascode finger stands over the main finger that
-feeds it. The core's mirror is 3:3:3:2 (the Q1, Q8 and VREF branches and IPTAT), W 5 um and L 20 um in
-the main row and L 5 um in the cascode row, in the order ``D 1 2 3 4 1 2 3 4 3 2 1 D``.
+The mirror takes a whole-number ratio, one term per output, a number of fingers per unit and a number
+of rows. The main fingers stand on a grid of ``rows`` rows at one pitch, with a dummy at both ends of
+every row, and every output's fingers have their centroid exactly on the middle of the grid, across and
+down. A place that no output needs holds a dummy, so every row has a finger at every column. Since the
+outputs' centroids are on the middle, so is the dummies'.
+
+The generator takes the fewest columns for which such an order exists. When every count is even, each
+output takes places in pairs, a place and its image turned 180 degrees about the middle. When one count
+alone is odd and the grid has an odd number of places, that output also takes the middle place. Any
+other case goes to a branch-and-bound search over the grid, which stops after 200,000 nodes. In every
+case we keep the order with the fewest equal neighbours across or down that the search finds. An odd
+count centres only on an odd number of rows and of columns, so 3:3:3:2 can be drawn in 1, 3 or 5 rows
+(11, 5 or 3 columns), and 2 or 4 rows are refused. So is a ratio that no grid of up to twice its
+fingers can centre, such as 1:1 with one finger a unit.
+
+The cascode fingers form an array of their own above the main one, at their own pitch (L plus 1.1 um),
+centred on the main array and ordered in the same way. It takes the fewest rows that keep it no wider
+than the main array, or else the rows that make it narrowest. Each cascode finger's source meets the drains of its output's main fingers on the
+mid trunk at the side, so a cascode finger does not have to stand over a main finger of its output.
+A row carries metal 2 lines only for the nets of its own fingers. The main rows have their gate bus
+below them and the cascode rows above them, so no bus runs between the two arrays. Where a row would
+stand more than 15 um from the ring's tap contacts (LU.3, as Magic measures it), a well tie runs through
+the gap beside it, and through the mirrored gap of the main array too.
+
+The core's mirror is 3:3:3:2 (the Q1, Q8 and VREF branches and IPTAT), W 5 um and L 20 um in the main
+array and L 5 um in the cascode array, in 5 rows. With A to D for the outputs and a dot for a dummy in
+the grid, leaving out the end dummies, the main array and the cascode row above it are::
+
+    cascode   A B C D B C A D C A B
+
+    main      A B C
+              . D .
+              B C A
+              . D .
+              C A B
+
+Two well ties run across the main array, between its first and second rows and between its fourth and
+fifth. We built the mirror in 1, 3 and 5 rows and kept 5, the only one within an aspect ratio of 3:1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Main array
+     - Cell
+     - Area
+   * - 1
+     - 1 by 11
+     - 286.6 by 18.4 um
+     - 5,273 um2
+   * - 3
+     - 3 by 5, 4 inner dummies
+     - 160.0 by 34.1 um
+     - 5,462 um2
+   * - 5
+     - 5 by 3, 4 inner dummies
+     - 117.8 by 49.9 um
+     - 5,875 um2
+
+The one-row form, ``current_mirror_p_w5_l20_3x3x3x2_f1_d1_c5_w0p5``, is still built and signed off for
+DRC, LVS and extraction. Its order is ``A B C D B C A D C A B`` in both rows. A name carries the rows
+as ``_r5`` and leaves them out for one row, so one-row mirrors keep the names they had. Other sets were
+built once outside CI (4 fingers a unit on 5 rows, 2 fingers a unit on 4 rows, an NMOS mirror on 3 rows
+with no cascode and two end dummies, and 1:2:4 on 2 rows with a cascode longer than the main fingers),
+and passed signoff's DRC, LVS and extraction and the structure check. A reading of each GDS by net found
+every output's centroid on the middle of its array.
 
 .. list-table::
    :header-rows: 1
@@ -212,9 +273,9 @@ the main row and L 5 um in the cascode row, in the order ``D 1 2 3 4 1 2 3 4 3 2
    * - Port
      - Meaning
    * - g
-     - gate of the main row (metal 3)
+     - gate of the main array (metal 3)
    * - cas
-     - gate of the cascode row (metal 3)
+     - gate of the cascode array (metal 3)
    * - out1 to out4
      - the outputs, in the order of the ratio (metal 3)
    * - vdd
@@ -320,24 +381,28 @@ The errors are each branch against its share of out1.
      - VREF branch
      - IPTAT branch
    * - tt, 27 C
-     - -0.011 %
-     - -0.020 %
-     - -0.022 %
+     - -0.0001 %
+     - -0.0013 %
+     - +0.0047 %
    * - ss_cold_low, -40 C
-     - -0.012 %
-     - -0.022 %
-     - -0.024 %
+     - -0.0001 %
+     - -0.0011 %
+     - +0.0058 %
    * - ff_hot_high, 125 C
-     - -0.009 %
-     - -0.018 %
-     - -0.020 %
+     - -0.0001 %
+     - -0.0016 %
+     - +0.0037 %
 
-A first cascode of L 2 um left the VREF branch 1.4 % low at ss_cold_low, where the main row sits closer
+The schematic gives -0.0016 % for the VREF branch at tt, so most of what is left comes from the outputs'
+different voltages. The first drawing, one row in the order ``D 1 2 3 4 1 2 3 4 3 2 1 D``, read -0.009 % to -0.024 % on the
+same bench.
+
+A first cascode of L 2 um left the VREF branch 1.4 % low at ss_cold_low, where the main array sits closer
 to the edge of saturation. L 5 um brought it to the figures above.
 
 The mismatch rows run 30 samples at tt. The hand figures are Pelgrom's, from the kit's threshold
 mismatch coefficient for pfet_g5v0d10v5 (12 mV um), sqrt(2) A_VT / sqrt(W L n) for n fingers a side,
-and for the mirror times the gm/Id that its bench measures (5.57 per volt at tt).
+and for the mirror times the gm/Id that its bench measures (5.51 per volt at tt).
 
 .. list-table::
    :header-rows: 1
@@ -347,19 +412,19 @@ and for the mirror times the gm/Id that its bench measures (5.57 per volt at tt)
      - By hand
      - Row
    * - mirror, VREF branch against Q1, sigma
-     - 0.430 %
-     - 0.545 %
+     - 0.524 %
+     - 0.540 %
      - 0.27 %, missed
    * - mirror, Q8 branch against Q1, sigma
-     - 0.549 %
-     - 0.545 %
+     - 0.511 %
+     - 0.540 %
      - 0.27 %, missed
    * - pair offset, abs(mean) + 3 sigma
      - 3.01 mV
      - 2.85 mV (3 sigma)
      - 4.2 mV
 
-The goals ``mirror_spread_over_hand`` (0.79) and ``pair_offset_over_hand`` (1.06) hold each Monte
+The goals ``mirror_spread_over_hand`` (0.97) and ``pair_offset_over_hand`` (1.06) hold each Monte
 Carlo figure within 0.6 to 1.6 of the hand one, so a factor of 2 on either side fails the run. The
 mirror misses the spread that the tempco budget allows by a factor of about 2, which would take four
 times the gate area. The core will need source degeneration instead, and the miss stands on the open
@@ -380,9 +445,12 @@ list.
    * - mim_array_17p49_2x8_601ec4eac9_w0p5
      - 10,700 um2 (134.75 by 79.41 um)
      - pass
+   * - current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5
+     - 5874.9 um2 (117.8 by 49.9 um)
+     - pass (parasitics "rc")
    * - current_mirror_p_w5_l20_3x3x3x2_f1_d1_c5_w0p5
      - 5273.1 um2 (286.6 by 18.4 um)
-     - pass (parasitics "rc")
+     - pass
    * - diff_pair_p_w10_l4_f8_d1_w0p5
      - 1683.6 um2 (59.3 by 28.4 um)
      - pass (parasitics "rc")
