@@ -223,3 +223,125 @@ list until its part is built and keeps the rule below.
        ``thermcells:miss:review2_phase_period`` until the sequencer is built.
      - Not built yet. Pending row
        ``thermcells:miss:review2_phase_period``.
+
+A review of the drawn primitives read every layout as a picture, planted a
+seeded draw of twelve layout faults in copies, and read the code against its
+tests. Every cell was clean in DRC, LVS and extraction, but LVS merges parallel
+fingers and series units before it compares and allows 1 % on the sum, and the
+structure check then looked only at closed rings and at a dummy-like device at
+each row end. Each case below is a test case under ``tests/`` or a planted fault
+that failed on the cells and check as they were and passes now.
+
+.. list-table:: Review of the drawn cells
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Case
+     - What was done
+     - Covered by
+   * - 1
+     - A resistor array drawn sorted (D AAAA B...B D) under the same name
+       passed make and the structure check, with R1's centroid 37 um off the
+       row's centre.
+     - The check finds the units of each set of signal nets (a resistor
+       through its series nodes, a mirror output, a pair side) and proves
+       their centroid on the centre of their matched group within 5 nm, in
+       rows, columns and 2D arrays alike.
+     - The units_sorted fault (``tests/faults/units_sorted.patch``, caught by
+       ``make check-structure``), ``test_sorted_resistor_row_fails``,
+       ``test_unit_off_the_middle_fails`` and
+       ``test_two_rows_off_centre_in_y_fail``.
+   * - 2
+     - The core mirror was not common-centroid (out1 and out3 14 um apart) and
+       was one row of 16:1.
+     - The mirror takes a number of rows, and its order generator
+       (``thermcells/primitives/centroid.py``) puts every output's centroid
+       exactly on the middle of the grid in both directions, with dummies at
+       both ends of every row and in any place no output needs. The cascode
+       fingers form an array of their own at their own pitch. The core's
+       mirror is drawn in 5 rows of 3 places, 117.8 by 49.9 um (2.4:1) against
+       286.6 by 18.4 um before, and its ratio rows stay met (within 0.006 % at
+       the three corners in ``signoff run``).
+     - The structure check on the built mirror (8 of 8 groups centred) in
+       ``tests/test_built_cells.py``, the order tests in
+       ``tests/test_mos_primitives.py`` (3:3:3:2 in 1, 3 and 5 rows, 6:6:6:4 in
+       2 and 4, and refused sets), and the mirror_ratio rows.
+   * - 3
+     - One pair finger at W 9.9 um, one R2 unit at l 5.96 um or one MIM unit
+       at 17.39 um passed LVS and the check.
+     - Every unit of a matched group, dummies included, must have the size of
+       the group's signal units, and stand on its line at its pitch. A unit
+       slightly off its line is reported and stays in its row.
+     - The finger_narrow fault, ``test_one_narrow_finger_fails``,
+       ``test_narrow_finger_fails_at_either_end``,
+       ``test_short_resistor_unit_fails``, ``test_small_unit_fails``,
+       ``test_finger_off_its_line_is_reported`` and the grid-step cases beside
+       it.
+   * - 4
+     - Dummies at L 0.5 um in L 4 and L 20 rows, or 20 um off the row's end,
+       passed, and floating terminals counted as a dummy.
+     - Dummies fall under the size and pitch rules, and every terminal must be
+       on a signal net or a tapped one.
+     - ``test_short_dummies_fail``, ``test_far_dummy_fails``,
+       ``test_floating_emitters_fail`` and ``test_dummy_of_another_size_fails``.
+   * - 5
+     - An inner ring broken by 2 um passed as a well tie, and the N-well of an
+       nwell ring was never read.
+     - A well tie is a plain box of tap on its ring's net. An n-tap ring must
+       lie on N-well along its whole length, a p-tap ring on none, and a ring
+       without a tap implant fails.
+     - ``test_broken_ring_inside_a_ring_is_no_well_tie``,
+       ``test_untied_box_inside_a_ring_fails``,
+       ``test_tap_that_is_no_box_is_no_well_tie`` and
+       ``test_nwell_ring_off_its_well_fails`` (whole and partial loss).
+   * - 6
+     - A diff pair flattened, or with its device cells renamed, passed with
+       0 devices.
+     - A cell with no kit device fails, and so do a kit device that yields no
+       unit, diffusion or poly outside every kit device, and a cell without the
+       kind of device its name promises. Every built cell is checked against
+       the device and dummy counts of its own netlist.
+     - ``tests/test_built_cells.py``: the flattened, renamed and unknown-device
+       copies of the built pair, and one test per cell in ``designs/``.
+   * - 7
+     - CUT_REACH_NM could be set to 240, 260 or 420, the dvbe post script had
+       no case below -3 % or just inside, and two equal dvbe_mv lines were
+       read as one.
+     - A 0.49 um gap between cuts passes and one missing cut fails, for licon
+       and mcon. A log must hold exactly one reading.
+     - ``test_gap_just_inside_the_reach_passes``, ``test_one_missing_cut_fails``
+       (each fails at 240, 260 or 420), ``test_error_near_the_bounds`` and
+       ``test_garbled_logs_fail`` in ``tests/test_post.py``.
+   * - 8
+     - The three-pair amplifier cell's trunks were not drawn alike on both
+       sides, so the nulling gates (the hold nodes) saw different neighbours.
+     - Each side's trunks read gate, drain and s going out from the rows, at
+       the same distances, with a second s trunk on B's side, and twin trunks
+       run over the same height. The rows' lines are centred on the channel,
+       and the second row's read as the first's upside down with A and B
+       exchanged. In the extracted three-pair cell the largest A/B difference
+       of the hold nodes' couplings fell from 1.52 fF to 0.04 fF (null_ga to s
+       1.59 against null_gb to s 0.07 fF before, 1.99 and 1.99 fF after), as
+       tabulated in ``doc/primitives.rst``.
+     - ``tests/test_pair_symmetry.py``, which holds the trunk distances, each
+       gate trunk's neighbours, the trunk heights, the rows' line orders and
+       the pairs' centring to their mirror images.
+   * - 9
+     - e1 left the PNP array on metal 3 over the top Q8 unit only, and e8's
+       metal 2 lead ran over one dummy only.
+     - e1's metal 3 is a cross over all four edge units of Q8, and e8 has the
+       same stub at all four corners.
+     - ``test_pnp_leads_are_mirror_images`` (metal 2 and metal 3, mirrored
+       about both centre lines).
+   * - 10
+     - guard_ring and mos imported each other, a ring's name left out its net,
+       the pattern tag was a 16-bit CRC that collided after 261 orders, and
+       duplicate names were caught only within ``designs/``.
+     - The tap styles have a module of their own, a ring is named by its net,
+       a pattern enters a name as ten hex digits of its SHA-256, and every
+       primitive claims its name from a registry that refuses an unequal
+       parameter set under a taken name.
+     - ``tests/test_names.py``: the import graph has no circle, the registry
+       refuses, 20,000 seeded orders give 20,000 tags, and every field that
+       changes a cell's netlist or drawing changes its name.

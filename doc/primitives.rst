@@ -259,9 +259,8 @@ fifth. We built the mirror in 1, 3 and 5 rows and kept 5, the only one within an
      - 117.8 by 49.9 um
      - 5,875 um2
 
-The one-row form, ``current_mirror_p_w5_l20_3x3x3x2_f1_d1_c5_w0p5``, is still built and signed off for
-DRC, LVS and extraction. Its order is ``A B C D B C A D C A B`` in both rows. A name carries the rows
-as ``_r5`` and leaves them out for one row, so one-row mirrors keep the names they had. Other sets were
+A name carries the rows as ``_r5`` and leaves them out for one row, so one-row mirrors keep the names
+they had. Other sets were
 built once outside CI (4 fingers a unit on 5 rows, 2 fingers a unit on 4 rows, an NMOS mirror on 3 rows
 with no cascode and two end dummies, and 1:2:4 on 2 rows with a cascode longer than the main fingers),
 and passed signoff's DRC, LVS and extraction and the structure check. A reading of each GDS by net found
@@ -534,9 +533,6 @@ list.
    * - current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5
      - 5874.9 um2 (117.8 by 49.9 um)
      - pass (parasitics "rc")
-   * - current_mirror_p_w5_l20_3x3x3x2_f1_d1_c5_w0p5
-     - 5273.1 um2 (286.6 by 18.4 um)
-     - pass
    * - diff_pair_p_w10_l4_f8_d1_w0p5
      - 1706.3 um2 (60.1 by 28.4 um)
      - pass (parasitics "rc")
