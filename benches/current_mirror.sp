@@ -21,7 +21,12 @@ Vsense4 out4 0 1.0
 op
 let low = v(vdd) - 2.4
 let high = v(vdd) - 0.6
-dc Vg $&low $&high 1m
+* a coarse sweep and then a fine one about the crossing, because the extracted rc netlist is slow to sweep
+dc Vg $&low $&high 20m
+meas dc vg_coarse find v(g) when i(vsense1)=1.5u
+let low = vg_coarse - 20m
+let high = vg_coarse + 20m
+dc Vg $&low $&high 0.5m
 meas dc vg_set find v(g) when i(vsense1)=1.5u
 let vg_step = vg_set - 1m
 set gate = $&vg_set
