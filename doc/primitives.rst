@@ -63,7 +63,9 @@ The kit steps its device at 6.44 um, so neighbouring collector taps abut and eve
 one net. Each device has li straps from its base ring to its collector ring on both sides, and a
 dummy has two more from its emitter to its base, so every terminal of a dummy is on vss. The e8
 emitters are joined by a metal 2 loop through the eight neighbours, and Q1 leaves on metal 3,
-both at the top edge.
+both at the top edge. Each lead has its mirror images about both centre lines of the array, so
+that every unit of a group sees the same metal over it. e1's metal 3 is a cross over the four edge
+units of Q8 out to the ring, and e8's lead at the top left corner has a twin at each other corner.
 
 .. list-table::
    :header-rows: 1
