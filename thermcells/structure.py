@@ -158,6 +158,11 @@ class Sheet:
         return f"{self.um(size[0])} by {self.um(size[1])} um"
 
 
+def opening(ring: db.Polygon) -> db.Polygon:
+    """The inside of a closed ring."""
+    return db.Polygon(list(ring.each_point_hole(0)))
+
+
 def is_loop(region: db.Region) -> bool:
     pieces = list(region.merged().each())
     return len(pieces) == 1 and pieces[0].holes() == 1
@@ -319,7 +324,7 @@ def check_rings(sheet: Sheet, nets: Nets, failures: list[str]) -> list[db.Polygo
         check_well(sheet, band, f"ring {where}", failures)
 
     # A well tie between rows is a box of tap inside a closed ring and on its net; anything else is broken.
-    holes = [(db.Region(db.Polygon(list(ring.each_point_hole(0)))), ring) for ring in closed]
+    holes = [(db.Region(opening(ring)), ring) for ring in closed]
     for piece in open_pieces:
         where = sheet.span(piece.bbox())
         around = [ring for hole, ring in holes if (db.Region(piece) - hole).is_empty()]
@@ -362,7 +367,7 @@ def check_enclosure(sheet: Sheet, rings: list[db.Polygon], failures: list[str]) 
     if sheet.devices and not rings:
         failures.append(f"{plural(len(sheet.devices), 'kit device')} and no closed ring around them")
         return 0
-    holes = [db.Region(db.Polygon(list(ring.each_point_hole(0)))) for ring in rings]
+    holes = [db.Region(opening(ring)) for ring in rings]
     enclosed = 0
     for device in sheet.devices:
         body = sheet.body(device)
@@ -436,14 +441,13 @@ def check_arrays(sheet: Sheet, nets: Nets, units: list[Unit], rings: list[db.Pol
     cascode row is judged apart from the mirror under it.
     """
     tally = Tally()
-    openings = [db.Polygon(list(ring.each_point_hole(0))) for ring in rings]
-    holes = [(db.Region(opening), opening.area()) for opening in openings]
+    holes = [(db.Region(opening(ring)), opening(ring).area()) for ring in rings]
     places: dict[tuple[str, int | None], list[int]] = {}
     for index, unit in enumerate(units):
         places.setdefault((unit.kind, hole_of(holes, unit.box)), []).append(index)
 
     links = Links(len(units))
-    for (kind, _), indices in sorted(places.items(), key=lambda item: (item[0][0], item[0][1] is None, item[0][1] or 0)):
+    for (kind, _), indices in places.items():
         for axis in ("y", "x") if kind in GRIDS else ("y",):
             for line in bands(units, indices, axis):
                 for index in line[1:]:
@@ -553,8 +557,6 @@ def check_ends(sheet: Sheet, units: list[Unit], kind: str, lines: dict[str, list
             line = min(judged, key=lambda name: len(judged[name][0]))
         else:
             line = rule[:-1]
-        if line not in judged:
-            continue
         reasons, good, count = judged[line]
         failures += reasons
         count_of = tally.rows if line == "row" else tally.columns
@@ -578,11 +580,10 @@ def check_centroids(sheet: Sheet, nets: Nets, units: list[Unit], kind: str, memb
     centre = ((min(columns) + max(columns)) / 2, (min(rows) + max(rows)) / 2)
 
     links = Links(len(units))
-    first: dict[frozenset, int] = {}
+    leaders: dict[frozenset, int] = {}
     signal = [index for index in members if not units[index].dummy]
     for index in signal:
-        key = units[index].signal
-        links.join(first.setdefault(key, index), index)
+        links.join(leaders.setdefault(units[index].signal, index), index)
     by_node: dict[int, int] = {}
     for index in signal:
         for net in units[index].signal:
