@@ -67,6 +67,12 @@ both at the top edge. Each lead has its mirror images about both centre lines of
 that every unit of a group sees the same metal over it. e1's metal 3 is a cross over the four edge
 units of Q8 out to the ring, and e8's lead at the top left corner has a twin at each other corner.
 
+A ratio of 0 draws one unit alone, with no Q8, in the middle of its rings of dummies, so one ring
+gives 3x3 devices in all. The core's Q3, which carries the VREF branch's current and is matched to
+neither Q1 nor Q8, is such a cell (``pnp_array_w3p40l3p40_single_d1_w0p5``). Its e1 leaves on a
+single metal 3 lead up to the top edge, with no mirror images, because there is no group to match.
+Its ports are e1 and vss.
+
 .. list-table::
    :header-rows: 1
 
@@ -75,7 +81,7 @@ units of Q8 out to the ring, and e8's lead at the top left corner has a twin at 
    * - e1
      - emitter of Q1 (metal 3, top edge)
    * - e8
-     - emitters of the eight Q8 units (metal 2, top edge)
+     - emitters of the Q8 units (metal 2, top edge), absent for a ratio of 0
    * - vss
      - bases, collectors, dummies and the guard ring (metal 1 ring)
 
@@ -525,6 +531,9 @@ list.
      - DRC, LVS, extraction
    * - pnp_array_w3p40l3p40_1to8_d1_w0p5
      - 1118.9 um2 (33.45 um a side)
+     - pass
+   * - pnp_array_w3p40l3p40_single_d1_w0p5
+     - 423.1 um2 (20.57 um a side)
      - pass
    * - res_array_l6p06_a4b39_5c51e51893_w0p5
      - 1500.6 um2 (88.1 by 17.0 um)

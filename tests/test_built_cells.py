@@ -94,3 +94,21 @@ def test_pnp_leads_are_mirror_images(layer):
     centre = area.center()
     for mirror in (db.Trans(db.Trans.M0, 0, 2 * centre.y), db.Trans(db.Trans.M90, 2 * centre.x, 0)):
         assert (metal.transformed(mirror) ^ metal).is_empty()
+
+
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell.name.startswith("pnp_array")], ids=lambda cell: cell.name)
+def test_pnp_emitter_ports_reach_the_top_edge(cell):
+    layout = db.Layout()
+    layout.read(str(built(cell.name)))
+    top = layout.top_cells()[0]
+    sheet = structure.Sheet(layout, top)
+    ring = sheet.outside(structure.TAP).bbox()
+    layers = {"e1": structure.MET3, "e8": structure.MET2}
+    emitters = [port for port in cell.subcircuit().ports if port != "vss"]
+    assert emitters and set(emitters) <= set(layers)
+    for port in emitters:
+        labels = [text for text in sheet.labels(structure.LABELS[layers[port]]).each() if text.string == port]
+        assert len(labels) == 1, port
+        under = sheet.outside(layers[port]).interacting(db.Region(labels[0].bbox().enlarged(1)))
+        assert under.bbox().top == ring.top, port
+        assert under.bbox().bottom < ring.center().y, port

@@ -1,4 +1,4 @@
-"""PNP array: one unit in the middle of a 3x3 common centroid, a ring of dummies, a psub guard ring."""
+"""PNP array: one unit in the middle of a 3x3 common centroid (or alone), a ring of dummies, a psub guard ring."""
 
 from __future__ import annotations
 
@@ -35,7 +35,7 @@ class PnpArrayParameters:
             raise ParameterError(f"{owner}: sky130 has no pnp_05v5 of size {self.unit!r}; it has {', '.join(KIT_SIZES)}")
         if self.unit not in UNITS:
             raise ParameterError(f"{owner}: thermcells draws only the {', '.join(UNITS)} unit, not {self.unit}")
-        ratio = whole(owner, "ratio", self.ratio, 1)
+        ratio = whole(owner, "ratio", self.ratio, 0)
         if ratio > len(NEIGHBOURS):
             raise ParameterError(f"{owner}: ratio 1:{ratio} does not fit around one unit in a 3x3 centroid (at most 1:8)")
         object.__setattr__(self, "ratio", ratio)
@@ -44,7 +44,8 @@ class PnpArrayParameters:
 
     @property
     def name(self) -> str:
-        return f"pnp_array_{self.unit.lower()}_1to{self.ratio}_d{self.dummies}_w{tag(self.ring_width)}"
+        ratio = f"1to{self.ratio}" if self.ratio else "single"
+        return f"pnp_array_{self.unit.lower()}_{ratio}_d{self.dummies}_w{tag(self.ring_width)}"
 
     @property
     def device(self) -> str:
@@ -55,11 +56,13 @@ class PnpArray:
     def __init__(self, parameters: PnpArrayParameters):
         self.parameters = parameters
         self.name = claim(parameters)
-        self.side = CORE + 2 * parameters.dummies
+        self.core = CORE if parameters.ratio else 1
+        self.side = self.core + 2 * parameters.dummies
+        self.ports = ["e1", "e8", "vss"] if parameters.ratio else ["e1", "vss"]
 
     def roles(self) -> dict[tuple[int, int], str]:
         """e1, e8 or dummy for every (column, row) of the grid."""
-        middle = self.parameters.dummies + CORE // 2
+        middle = self.parameters.dummies + self.core // 2
         roles = {(column, row): "dummy" for column in range(self.side) for row in range(self.side)}
         roles[middle, middle] = "e1"
         for dx, dy in NEIGHBOURS[: self.parameters.ratio]:
@@ -67,7 +70,7 @@ class PnpArray:
         return roles
 
     def subcircuit(self) -> Subcircuit:
-        circuit = Subcircuit(self.name, ["e1", "e8", "vss"])
+        circuit = Subcircuit(self.name, self.ports)
         device = KIT_PREFIX + self.parameters.device
         for (column, row), role in sorted(self.roles().items(), key=lambda item: (item[0][1], item[0][0])):
             emitter = "vss" if role == "dummy" else role
@@ -114,6 +117,15 @@ class PnpArray:
         ring = GuardRing(GuardRingParameters("psub", inner.width / 1000, inner.height / 1000, p.ring_width, "vss"))
         outer = ring.paint(drawing, inner)
 
+        if p.ratio:
+            self._pair_leads(drawing, centre, outer)
+        else:
+            self._single_lead(drawing, centre, outer)
+        drawing.port("vss", "met1", Rect(outer.x0, outer.y0, outer.x0 + ring_width, outer.y0 + ring_width))
+        return drawing
+
+    def _pair_leads(self, drawing: Drawing, centre, outer: Rect) -> None:
+        p = self.parameters
         # e8: a metal 2 loop through the eight neighbours, led out at the top left corner. The other three
         # corners get the same stub out over their dummies, so that every corner unit sees the same metal.
         first, middle, far = p.dummies, p.dummies + 1, p.dummies + 2
@@ -128,20 +140,32 @@ class PnpArray:
         for x in (x_first, x_far):
             drawing.paint("met2", Rect(x - half, y_far, x + half, outer.y1))
             drawing.paint("met2", Rect(x - half, outer.y0, x + half, y_first))
-        for (column, row), role in sorted(roles.items()):
+        for (column, row), role in sorted(self.roles().items()):
             if role == "e8":
                 drawing.paint("via1", centred(*centre(column, row), WIRE_NM, WIRE_NM))
 
         # e1: via 1 and via 2 side by side on the unit's emitter, metal 3 out at the top, and stubs of the same
         # length over the other three edge units of Q8
         x, y = centre(middle, middle)
-        drawing.paint("met2", Rect(x - half, y - 1200, x + half, y + 1200))
-        drawing.paint("via1", Rect(x - half, y - 1200, x + half, y - 200))
-        drawing.paint("via2", Rect(x - half, y + 200, x + half, y + 1200))
+        self._emitter_stack(drawing, x, y)
         drawing.paint("met3", Rect(x - half, outer.y0, x + half, outer.y1))
         drawing.paint("met3", Rect(outer.x0, y - half, outer.x1, y + half))
 
         drawing.port("e1", "met3", Rect(x - half, outer.y1 - WIRE_NM, x + half, outer.y1))
         drawing.port("e8", "met2", Rect(x_first - half, outer.y1 - WIRE_NM, x_first + half, outer.y1))
-        drawing.port("vss", "met1", Rect(outer.x0, outer.y0, outer.x0 + ring_width, outer.y0 + ring_width))
-        return drawing
+
+    def _single_lead(self, drawing: Drawing, centre, outer: Rect) -> None:
+        # e1 on metal 3 up to the top edge
+        half = WIRE_NM // 2
+        middle = self.parameters.dummies
+        x, y = centre(middle, middle)
+        self._emitter_stack(drawing, x, y)
+        drawing.paint("met3", Rect(x - half, y - 1200, x + half, outer.y1))
+        drawing.port("e1", "met3", Rect(x - half, outer.y1 - WIRE_NM, x + half, outer.y1))
+
+    @staticmethod
+    def _emitter_stack(drawing: Drawing, x: int, y: int) -> None:
+        half = WIRE_NM // 2
+        drawing.paint("met2", Rect(x - half, y - 1200, x + half, y + 1200))
+        drawing.paint("via1", Rect(x - half, y - 1200, x + half, y - 200))
+        drawing.paint("via2", Rect(x - half, y + 200, x + half, y + 1200))

@@ -29,6 +29,7 @@ on the open list, `signoff/pending`, which CI prints on every run.
 | Cell | Primitive | Ports |
 |---|---|---|
 | pnp_array_w3p40l3p40_1to8_d1_w0p5 | 1:8 PNP array, 5x5 with a dummy ring, in a psub guard ring | e1, e8, vss |
+| pnp_array_w3p40l3p40_single_d1_w0p5 | one PNP unit for the VREF branch (Q3), 3x3 with a dummy ring, in a psub guard ring | e1, vss |
 | res_array_l6p06_a4b39_5c51e51893_w0p5 | R1 (4 units) and R2 (39 units) of res_xhigh_po_1p41, interleaved, in a psub guard ring | a0, a1, b0, b1, vss |
 | mim_array_17p49_2x8_601ec4eac9_w0p5 | main hold pair, 2 x 5 pF of cap_mim_m3_1 in common centroid, in a psub guard ring | at, ab, bt, bb, vss |
 | current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5 | the core's cascoded PMOS mirror, outputs 3:3:3:2 in common centroid on 5 rows, in an N-well ring | g, cas, out1 to out4, vdd |
