@@ -297,9 +297,16 @@ The ring can hold further pairs of their own sizes, as the amplifier's nulling a
 need. Each further pair has a name, and its ports carry it as a prefix (null_ga, null_da and so on). Its
 two rows stand below the pair before it, centred under the widest pair, with an N-tap well tie across
 the block between pairs, in li and metal 1 to the ring, since a stack of rows would otherwise leave its
-middle rows more than 15 um from any N-tap. The cell diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2
-holds the main pair with first sizes for the other two, and is signed off for DRC, LVS and extraction
-only.
+middle rows more than 15 um from any N-tap.
+
+A further pair may set ``split_source = true``. Its A fingers then have their source on sa and its B
+fingers on sb, in place of the common s, so that a resistor between the two can degenerate the pair with
+a tail current source on each side. Its ports read ga, gb, da, db, sa, sb (null_sa and null_sb for the
+nulling pair), and the name carries ``ss`` after the pair's size, as in ``nullw4l4f4ss``. A split pair's
+rows need a fifth metal 2 line, which the line pitch fits from W 2.72 um up (W 4 um has room for 7, and
+no split pair under 4 um has been built); the main pair always has a common source. The cell diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw4l2f2
+holds the main pair with first sizes for the other two, the nulling pair's sources split, and is signed
+off for DRC, LVS and extraction only.
 
 .. list-table::
    :header-rows: 1
@@ -312,6 +319,9 @@ only.
      - drains of A and B (metal 3)
    * - s
      - the common source (metal 3, on its left trunk)
+   * - sa, sb
+     - in place of s in a pair with split sources: the sources of A and B (metal 3, sa on the left, sb on
+       the right)
    * - vdd
      - bodies, dummies and the N-well ring (metal 1)
 
@@ -321,6 +331,8 @@ that net into a differential error. A's trunks stand on the left, ga, da and s g
 and B's stand on the right, gb, db and s, at the same distances. The common source therefore has a
 trunk on each side, joined through the rows' s lines, and only the left one carries the port label.
 Twin trunks run over the same height, from the lower of their two ends up to the ports at the top edge.
+In a pair with split sources, sa takes the place of s's left trunk and sb that of its right one, so each
+side's source has its own trunk at the same distance out and needs no twin.
 
 We give B's side a second s trunk rather than a vdd shield, because that gives each hold node the same
 neighbour nets as its twin and not only the same total. In a trial build with a vdd shield in its
@@ -328,15 +340,17 @@ place, null_ga saw 2.07 fF to s against 0.10 fF for null_gb, which had the diffe
 
 The rows' metal 2 lines are centred on the channel. The first row's lines read vdd, s, da, db from the
 top and the second row's da, db, s, vdd, so the second row reads as the first one upside down with A
-and B exchanged. The lines used to stand at the top of the channel, next to A's gate bus
-in both rows, and a trial build with mirrored trunks and those lines left every A gate 0.8 to 1.0 fF
-more to vdd than its B twin.
+and B exchanged. A split pair's rows read vdd, sa, sb, da, db and da, db, sa, sb, vdd in the same way,
+so each drain line lies next to the other side's source line, in one row as in the other. The lines
+used to stand at the top of the channel, next to A's gate bus in both rows, and a trial build with
+mirrored trunks and those lines left every A gate 0.8 to 1.0 fF more to vdd than its B twin.
 
-The table gives, for the three-pair cell, the coupling of an A net and of its B twin to the same
-neighbour (s or vdd) or to each other's twins. Each figure is the sum of every capacitor between the
-two nets, pieces of a net included, in the netlist that ``signoff extract signoff/ptat_ref.toml
-diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2`` writes. The figures before are from commit
-95d422f and those after from commit 44fede8, which brought in the mirrored floor plan.
+The table gives, for the three-pair cell as it stood before the nulling pair's sources were split (then
+named diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2), the coupling of an A net and of its B twin to
+the same neighbour (s or vdd) or to each other's twins. Each figure is the sum of every capacitor between
+the two nets, pieces of a net included, in the netlist that ``signoff extract signoff/ptat_ref.toml
+CELL`` writes. The figures before are from commit 95d422f and those after from commit 44fede8, which
+brought in the mirrored floor plan.
 
 .. list-table::
    :header-rows: 1
@@ -399,6 +413,34 @@ diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2`` writes. The figures before 
 The largest A/B difference on a hold node fell from 1.52 fF (to s) to 0.04 fF (to null_s), and on any
 gate from 3.48 fF to 0.07 fF. In the plain main pair, da and db had 16.44 and 14.92 fF to s and now
 both have 16.96 fF. The second s trunk widens the block by 0.8 um for each pair.
+
+With the nulling pair's sources split, the cell keeps its size, since sa and sb stand where s's two
+trunks stood, and the couplings that do not involve the split sources keep the figures above to 0.01 fF.
+Those of the split sources, in the same kind of netlist of
+diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw4l2f2, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Couplings
+     - A / B (fF)
+   * - null_ga to null_sa, null_gb to null_sb
+     - 1.88 / 1.86
+   * - null_ga to null_sb, null_gb to null_sa
+     - 0.49 / 0.47
+   * - null_da to null_sa, null_db to null_sb
+     - 4.72 / 4.72
+   * - null_da to null_sb, null_db to null_sa
+     - 8.16 / 8.17
+   * - null_sa, null_sb to vdd
+     - 10.19 / 10.19
+   * - aux_ga to null_sa, aux_gb to null_sb
+     - 3.70 / 3.70
+   * - null_sa to null_sb
+     - 14.34
+
+The largest A/B difference on a hold node is 0.03 fF (to vdd and to the own drain). The 14.3 fF between
+null_sa and null_sb stands across the degeneration resistor.
 
 Results
 -------
@@ -538,7 +580,7 @@ list.
    * - diff_pair_p_w10_l4_f8_d1_w0p5
      - 1706.3 um2 (60.1 by 28.4 um)
      - pass (parasitics "rc")
-   * - diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2
+   * - diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw4l2f2
      - 4102.8 um2 (69.7 by 58.9 um)
      - pass (parasitics "rc")
    * - guard_ring_psub_8x6_w0p5_vss_nfet

@@ -1,3 +1,4 @@
+import hashlib
 import re
 from dataclasses import replace
 
@@ -5,6 +6,7 @@ import pytest
 
 from thermcells.primitives import CurrentMirror, CurrentMirrorParameters, DiffPair, DiffPairParameters, ParameterError
 from thermcells.primitives.centroid import arrange
+from thermcells.primitives.common import claim
 from thermcells.primitives.diff_pair import patterns
 
 CORE_MIRROR = CurrentMirrorParameters(ratio=(3, 3, 3, 2), w=5.0, l=20.0, cascode_l=5.0)
@@ -267,9 +269,81 @@ def test_further_pairs_take_prefixed_ports_and_their_own_sizes():
     assert group.drawing().ports == group.ports()
 
 
+SPLIT_NULL = {"name": "null", "w": 4.0, "l": 4.0, "fingers": 4, "split_source": True}
+
+
+def test_split_pair_has_a_source_for_each_side():
+    group = DiffPair(DiffPairParameters(w=10.0, l=4.0, fingers=8, also=(SPLIT_NULL,)))
+    assert group.name == "diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss"
+    assert group.ports() == ["ga", "gb", "da", "db", "s", "null_ga", "null_gb", "null_da", "null_db", "null_sa",
+                             "null_sb", "vdd"]
+    assert group.drawing().ports == group.ports()
+    null = [card for card in cards(group.subcircuit().text()) if card[0].startswith(("XANULL", "XBNULL", "XDNULL"))]
+    assert len(null) == 12
+    for side in "ab":
+        mine = [card for card in null if card[0].startswith(f"X{side.upper()}NULL")]
+        assert len(mine) == 4 and all(card[1:5] == [f"null_d{side}", f"null_g{side}", f"null_s{side}", "vdd"] for card in mine)
+    assert all(card[1:5] == ["vdd"] * 4 for card in null if card[0].startswith("XDNULL"))
+    # the main pair keeps its common source
+    assert all(card[3] == "s" for card in cards(group.subcircuit().text()) if card[2] in ("ga", "gb"))
+
+
+def test_unsplit_pairs_keep_their_names_and_netlists():
+    three = [{"name": "null", "w": 4.0, "l": 4.0, "fingers": 4}, {"name": "aux", "w": 4.0, "l": 2.0, "fingers": 2}]
+    common = DiffPairParameters(w=10.0, l=4.0, fingers=8, also=three)
+    assert common.name == "diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2"
+    unsplit = DiffPairParameters(w=10.0, l=4.0, fingers=8, also=[dict(three[0], split_source=False), three[1]])
+    assert unsplit == common and claim(unsplit) == claim(common)
+    text = DiffPair(common).subcircuit().text()
+    assert text.startswith(f".subckt {common.name} ga gb da db s null_ga null_gb null_da null_db null_s "
+                           f"aux_ga aux_gb aux_da aux_db aux_s vdd\n")
+    assert "null_sa" not in text and "null_sb" not in text
+    split = DiffPairParameters(w=10.0, l=4.0, fingers=8, also=[SPLIT_NULL, three[1]])
+    assert split.name == "diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw4l2f2" and split != common
+    # the aux pair after the split one is wired as before
+    aux = [card for card in cards(text) if "AUX" in card[0]]
+    assert aux == [card for card in cards(DiffPair(split).subcircuit().text()) if "AUX" in card[0]]
+
+
+@pytest.mark.parametrize("also, netlist, drawing", [
+    ((), "9bf1064b0e45596e", "f48262c81d237e2e"),
+    (({"name": "null", "w": 4.0, "l": 4.0, "fingers": 4}, {"name": "aux", "w": 4.0, "l": 2.0, "fingers": 2}),
+     "58bc5813937b159f", "62fb0ced31ec9f0a"),
+])
+def test_unsplit_cells_are_drawn_as_before_split_sources(also, netlist, drawing):
+    # SHA-256 of the netlist and the Magic commands as the code wrote them before split_source came in
+    pair = DiffPair(DiffPairParameters(w=10.0, l=4.0, fingers=8, also=also))
+    assert hashlib.sha256(pair.subcircuit().text().encode()).hexdigest()[:16] == netlist
+    assert hashlib.sha256("\n".join(pair.drawing().commands).encode()).hexdigest()[:16] == drawing
+
+
+def test_registry_tells_a_split_source_from_a_common_one(monkeypatch):
+    split = DiffPairParameters(w=10.0, l=4.0, fingers=8, also=(SPLIT_NULL,))
+    common = DiffPairParameters(w=10.0, l=4.0, fingers=8, also=(dict(SPLIT_NULL, split_source=False),))
+    # were split_source left out of the name, the registry would still refuse the second set
+    monkeypatch.setattr(DiffPairParameters, "name", property(lambda self: "diff_pair_forgetful_split"))
+    assert claim(split) == "diff_pair_forgetful_split"
+    with pytest.raises(ParameterError, match="diff_pair_forgetful_split already stands for"):
+        claim(common)
+
+
+@pytest.mark.parametrize("value", [1, 0, "true", None])
+def test_split_source_must_be_true_or_false(value):
+    with pytest.raises(ParameterError, match=re.escape(f"diff_pair null: split_source must be true or false, not {value!r}")):
+        DiffPairParameters(w=10.0, l=4.0, fingers=8, also=(dict(SPLIT_NULL, split_source=value),))
+
+
+def test_split_source_needs_room_for_five_lines():
+    assert DiffPairParameters(also=(dict(SPLIT_NULL, w=2.72),)).also[0].w == 2.72
+    assert DiffPairParameters(also=(dict(SPLIT_NULL, w=2.71, split_source=False),)).also[0].w == 2.71
+    with pytest.raises(ParameterError, match="a row of W 2.71 um has room for 4 source and drain nets, not 5"):
+        DiffPairParameters(also=(dict(SPLIT_NULL, w=2.71),))
+
+
 @pytest.mark.parametrize("also, words", [
     ({"name": "null", "w": 4.0, "l": 4.0, "fingers": 4}, "must list further pairs"),
-    (({"name": "null", "w": 4.0, "l": 4.0},), "takes name, w, l and fingers"),
+    (({"name": "null", "w": 4.0, "l": 4.0},), "takes name, w, l, fingers and optionally split_source"),
+    (({"name": "null", "w": 4.0, "l": 4.0, "fingers": 4, "split": True},), "optionally split_source"),
     (({"name": "null", "w": 4.0, "l": 4.0, "fingers": 3},), "multiple of 4"),
     (({"name": "two words", "w": 4.0, "l": 4.0, "fingers": 4},), "plain name"),
     (({"name": "null", "w": 4.0, "l": 4.0, "fingers": 4}, {"name": "null", "w": 4.0, "l": 2.0, "fingers": 2}), "of their own"),

@@ -115,3 +115,12 @@ def test_every_field_that_changes_the_cell_is_in_its_name(base):
         other = replace(base, **{field: value})
         if other.name == base.name:
             assert views(other) == views(base), f"{field} changes the cell but not its name"
+
+
+def test_every_field_of_a_further_pair_is_in_the_name():
+    base = PairSize("null", 4.0, 4.0, 4)
+    variants = {"name": "zero", "w": 5.0, "l": 5.0, "fingers": 8, "split_source": True}
+    assert {field.name for field in fields(base)} == set(variants), "every field needs a variant here"
+    main = DiffPairParameters(w=10.0, l=4.0, fingers=8)
+    names = {replace(main, also=(replace(base, **{field: value}),)).name for field, value in variants.items()}
+    assert len(names | {replace(main, also=(base,)).name}) == len(variants) + 1

@@ -8,12 +8,15 @@ from thermcells.primitives import mos
 MAIN = DiffPairParameters(w=10.0, l=4.0, fingers=8)
 THREE = DiffPairParameters(w=10.0, l=4.0, fingers=8, also=({"name": "null", "w": 4.0, "l": 4.0, "fingers": 4},
                                                             {"name": "aux", "w": 4.0, "l": 2.0, "fingers": 2}))
+SPLIT = DiffPairParameters(w=10.0, l=4.0, fingers=8, also=(
+    {"name": "null", "w": 4.0, "l": 4.0, "fingers": 4, "split_source": True},
+    {"name": "aux", "w": 4.0, "l": 2.0, "fingers": 2}))
 TOP = 10 ** 7
 
 
 def twin(net: str) -> str:
     """The B net of an A net and back; the common source and the supply are their own twins."""
-    return re.sub(r"([gd])([ab])$", lambda match: match[1] + {"a": "b", "b": "a"}[match[2]], net)
+    return re.sub(r"([gds])([ab])$", lambda match: match[1] + {"a": "b", "b": "a"}[match[2]], net)
 
 
 def sides(block: mos.Block) -> tuple[list, list]:
@@ -30,7 +33,7 @@ def neighbours(side: list, net: str) -> tuple[str | None, str | None]:
     return (nets[index - 1] if index else None), (nets[index + 1] if index + 1 < len(nets) else None)
 
 
-@pytest.fixture(params=[MAIN, THREE], ids=["main", "three"])
+@pytest.fixture(params=[MAIN, THREE, SPLIT], ids=["main", "three", "split"])
 def block(request):
     return DiffPair(request.param).block()
 
@@ -44,7 +47,7 @@ def test_each_trunk_stands_as_far_out_as_its_twin(block):
 def test_gate_trunks_have_mirrored_neighbours(block):
     left, right = sides(block)
     gates = [net for _, net, _ in left if net.endswith("ga")]
-    assert len(gates) == len(block.ports) // 5
+    assert len(gates) == sum(port.endswith("ga") for port in block.ports)
     for gate in gates:
         inner, outer = neighbours(left, gate)
         assert neighbours(right, twin(gate)) == (inner and twin(inner), outer and twin(outer))
@@ -74,3 +77,20 @@ def test_mirrored_block_needs_equal_sides():
     row = DiffPair(MAIN).block().rows[0]
     with pytest.raises(ParameterError, match="as many on the right as on the left"):
         mos.Block([row], ["ga", "da", "s"], ["gb", "db"], "vdd", ["ga", "gb", "da", "db", "s", "vdd"], mirrored=True)
+
+
+def test_split_sources_leave_on_their_own_sides():
+    # sa takes the place of s's left trunk and sb that of its right one, so no net of the pair has a twin trunk
+    split, common = sides(DiffPair(SPLIT).block()), sides(DiffPair(THREE).block())
+    renamed = {"null_s": ("null_sa", "null_sb")}
+    for side, (mine, theirs) in enumerate(zip(split, common)):
+        assert [(distance, net) for distance, net, _ in mine] == \
+            [(distance, renamed.get(net, (net, net))[side]) for distance, net, _ in theirs]
+    nets = [net for net, _ in DiffPair(SPLIT).block().trunks]
+    assert nets.count("null_sa") == nets.count("null_sb") == 1 and "null_s" not in nets
+
+
+def test_split_rows_have_a_line_for_each_source():
+    rows = DiffPair(SPLIT).block().rows[2:4]
+    orders = [sorted(row.line_y, key=row.line_y.get, reverse=True) for row in rows]
+    assert orders == [["vdd", "null_sa", "null_sb", "null_da", "null_db"], ["null_da", "null_db", "null_sa", "null_sb", "vdd"]]

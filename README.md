@@ -33,7 +33,7 @@ on the open list, `signoff/pending`, which CI prints on every run.
 | mim_array_17p49_2x8_601ec4eac9_w0p5 | main hold pair, 2 x 5 pF of cap_mim_m3_1 in common centroid, in a psub guard ring | at, ab, bt, bb, vss |
 | current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5 | the core's cascoded PMOS mirror, outputs 3:3:3:2 in common centroid on 5 rows, in an N-well ring | g, cas, out1 to out4, vdd |
 | diff_pair_p_w10_l4_f8_d1_w0p5 | the main input pair, ABBA over BAAB, in an N-well ring | ga, gb, da, db, s, vdd |
-| diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4_auxw4l2f2 | the main pair and first nulling and auxiliary pairs in one N-well ring | ga to s, null_ga to null_s, aux_ga to aux_s, vdd |
+| diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw4l2f2 | the main pair and first nulling and auxiliary pairs in one N-well ring, the nulling pair's sources split | ga to s, null_ga to null_db, null_sa, null_sb, aux_ga to aux_s, vdd |
 | guard_ring_psub_8x6_w0p5_vss_nfet | psub guard ring around one nfet_g5v0d10v5 (W 2 um, L 0.5 um) | d, g, s, vss |
 | guard_ring_nwell_8x6_w0p41_vdd_pfet | N-well guard ring around one pfet_g5v0d10v5 (W 2 um, L 0.5 um) | d, g, s, vdd |
 
