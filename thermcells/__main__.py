@@ -1,4 +1,4 @@
-"""python -m thermcells cells | write BUILD"""
+"""python -m thermcells cells | blocks | write BUILD"""
 
 from __future__ import annotations
 
@@ -21,6 +21,7 @@ def main(arguments: list[str]) -> int:
     root = Path.cwd()
     try:
         cells = designs.load(root / "designs")
+        blocks = designs.blocks(root / "designs")
     except ParameterError as error:
         print(f"thermcells: {error}", file=sys.stderr)
         return 1
@@ -28,13 +29,18 @@ def main(arguments: list[str]) -> int:
     if arguments == ["cells"]:
         print(" ".join(cell.name for cell in cells))
         return 0
+    if arguments == ["blocks"]:
+        print(" ".join(block.name for block in blocks))
+        return 0
     if len(arguments) == 2 and arguments[0] == "write":
         build = Path(arguments[1])
         for cell in cells:
             write_if_changed(build / "spice" / f"{cell.name}.spice", deck(cell.subcircuit()))
             write_if_changed(build / "tcl" / f"{cell.name}.tcl", cell.drawing().script(f"{build}/gds/{cell.name}.gds"))
+        for block in blocks:
+            write_if_changed(build / "spice" / f"{block.name}.spice", block.netlist())
         return 0
-    print("usage: python -m thermcells cells | write BUILD", file=sys.stderr)
+    print("usage: python -m thermcells cells | blocks | write BUILD", file=sys.stderr)
     return 2
 
 

@@ -1,25 +1,47 @@
-"""The committed parameter sets under designs/, one [[cell]] table each."""
+"""The committed parameter sets under designs/: [[cell]] tables of primitives and [block] tables of blocks."""
 
 from __future__ import annotations
 
 import tomllib
 from pathlib import Path
 
+from .blocks import BLOCKS
 from .primitives import PRIMITIVES, ParameterError
 
 
-def load(folder: Path) -> list:
-    """Every cell of every designs/*.toml, as primitive objects, in file order."""
-    cells, names = [], {}
+def read(folder: Path) -> list[tuple[Path, dict]]:
     files = sorted(Path(folder).glob("*.toml"))
     if not files:
         raise ParameterError(f"no parameter sets in {folder}")
+    tables = []
     for path in files:
         try:
-            tables = tomllib.loads(path.read_text()).get("cell", [])
+            tables.append((path, tomllib.loads(path.read_text())))
         except tomllib.TOMLDecodeError as error:
             raise ParameterError(f"{path}: {error}") from None
-        for table in tables:
+    return tables
+
+
+def blocks(folder: Path) -> list:
+    """Every block of designs/, as block objects."""
+    found = []
+    for path, document in read(folder):
+        if "block" not in document:
+            continue
+        table = dict(document["block"])
+        kind = table.pop("kind", None)
+        if kind not in BLOCKS:
+            raise ParameterError(f"{path}: unknown block {kind!r}")
+        block, parameters = BLOCKS[kind]
+        found.append(block(parameters.from_table(table)))
+    return found
+
+
+def load(folder: Path) -> list:
+    """Every drawn cell: the primitives of designs/ in file order, then any block subcell not among them."""
+    cells, names = [], {}
+    for path, document in read(folder):
+        for table in document.get("cell", []):
             table = dict(table)
             kind = table.pop("primitive", None)
             if kind not in PRIMITIVES:
@@ -33,4 +55,9 @@ def load(folder: Path) -> list:
                 raise ParameterError(f"{path}: cell {cell.name} is also in {names[cell.name]}")
             names[cell.name] = path
             cells.append(cell)
+    for block in blocks(folder):
+        for cell in block.subcells():
+            if cell.name not in names:
+                names[cell.name] = block.name
+                cells.append(cell)
     return cells

@@ -5,6 +5,9 @@ make never runs this, so a planted fault is built with the committed sizes and i
 
 from __future__ import annotations
 
+import dataclasses
+import functools
+import math
 import os
 import re
 import subprocess
@@ -38,6 +41,7 @@ def run_ngspice(deck: str) -> str:
     return done.stdout
 
 
+@functools.cache
 def unit_resistance(length_um: float, temps_c=(27.0,), corner: str = "tt") -> list[float]:
     """The unit's resistance in ohm at each temperature, from 1 uA through it with its substrate on ground."""
     lines = [f"* {RESISTOR} l={length_um}", f".lib {library()} {corner}",
@@ -51,6 +55,7 @@ def unit_resistance(length_um: float, temps_c=(27.0,), corner: str = "tt") -> li
     return found
 
 
+@functools.cache
 def unit_length(target_ohm: float = UNIT_TARGET_OHM) -> float:
     """The unit length, on the 10 nm grid, whose resistance at tt and 27 C is nearest the target.
 
@@ -93,14 +98,319 @@ def write_res_array(path: Path, length_um: float, pattern: str) -> None:
     ]))
 
 
+# The block's own figures at tt and 27 C, and the unit counts of its bias
+VDD = 3.3
+TEMPS_C = [float(temp) for temp in range(-40, 126, 5)]
+NARROW = "sky130_fd_pr__res_xhigh_po_0p35"
+NARROW_UNIT_UM = 20.0
+BIAS_UNIT_UA = 0.2
+BIAS_MASTER_UNITS = 2
+MAIN_TAIL_UNITS = 12
+NULL_TAIL_UNITS = 2
+GM_RATIO_TARGET = 50.0
+FILTER_OHM = 1.0e6
+FILTER_FARAD = 40e-12
+FILTER_VOLTS = 1.2
+MIM_SIDE_UM = 20.0
+MOS_CAP = (20.0, 20.0)
+MOS = {"bias_unit": (4.0, 10.0), "load": (5.0, 10.0), "second_stage": (5.0, 10.0), "nbias": (2.0, 10.0),
+       "cascode_bias": (1.0, 20.0), "startup_sense": (5.0, 20.0), "startup_sink": (0.42, 20.0),
+       "startup_pull": (1.0, 1.0), "reset_switch": (0.42, 4.0), "logic_p": (1.0, 0.5), "logic_n": (0.42, 0.5),
+       "filter_mos": MOS_CAP, "filter_bypass": (2.0, 0.5)}
+# Miller capacitor and its zero resistor, set by the core loop's step response (doc/ptat_ref.rst)
+COMPENSATION_SIDE_UM = 30.0
+ZERO_RESISTOR = (1, 15.0)
+
+
+def kit_deck(title: str, lines: list[str], corner: str = "tt") -> str:
+    return "\n".join([f"* {title}", f".lib {library()} {corner}", *lines, ".end", ""])
+
+
+def printed(text: str, name: str) -> list[float]:
+    return [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)]
+
+
+def narrow_unit_ohm(length_um: float = NARROW_UNIT_UM) -> float:
+    deck = kit_deck("narrow unit", [f"X1 top 0 0 {NARROW} l={length_um}", "I1 0 top 1u", ".control", "op",
+                                    "let unit_ohm = v(top) / 1u", "print unit_ohm", ".endc"])
+    return printed(run_ngspice(deck), "unit_ohm")[0]
+
+
+def card_coefficients() -> tuple[str, str, str]:
+    """tc1, tc2 and tnom of res_xhigh_po's body, as its model card gives them (ngspice drops them)."""
+    path = library().parent / "continuous/models_resistors.spice"
+    text = path.read_text()
+    start = text.index(".subckt  sky130_fd_pr__res_xhigh_po ")
+    body = text[start:text.index(".ends", start)]
+    found = re.search(r"\.model resbody r tc1 = \{(.+?)\} tc2 = (\S+) tnom = (\S+)", body)
+    if not found:
+        raise SizingError(f"no resbody card in {path}")
+    return found.groups()
+
+
+# K: a fixed point of the kit's PNPs with an ideal amplifier and mirror
+
+def fixed_point(view: str, corner: str = "tt") -> dict[str, list[float]]:
+    """VBE(Q3) and the voltage across R1 over TEMPS_C, the loop closed by an ideal amplifier and mirror.
+
+    view "simulated" uses the kit's resistors as ngspice reads them, "card" puts the card's coefficient on
+    R1 and R2 through plain resistors of the same value at 27 C.
+    """
+    from .primitives import PnpArray, PnpArrayParameters
+    pnp, q3 = PnpArray(PnpArrayParameters(ratio=8)), PnpArray(PnpArrayParameters(ratio=0))
+    unit = unit_resistance(unit_length())[0]
+    r1 = R1_UNITS * unit
+    if view == "simulated":
+        resistor = [f"X{index} n{index} n{index + 1} 0 {RESISTOR} l={unit_length()}" for index in range(R1_UNITS)]
+        resistor[0] = resistor[0].replace("n0", "x", 1)
+        resistor[-1] = resistor[-1].replace(f"n{R1_UNITS}", "e8", 1)
+    elif view == "card":
+        tc1, tc2, tnom = card_coefficients()
+        resistor = [f".param card_tc1 = {{{tc1}}}", f"R1 x e8 {r1:.6g} tc1={{card_tc1}} tc2={tc2}",
+                    f".param card_scale = {{1 / (1 + card_tc1 * (27 - {tnom}) + {tc2} * (27 - {tnom})**2)}}"]
+        resistor[1] = f"R1 x e8 r={{{r1:.6g} * card_scale}} tc1={{card_tc1}} tc2={tc2}"
+    else:
+        raise ValueError(f"unknown view {view!r}")
+    lines = [pnp.subcircuit().text(), q3.subcircuit().text(),
+             "Xpnp vbe e8 0 " + pnp.name, "Xq3 e3 0 " + q3.name, *resistor,
+             "B1 0 vbe I = max(v(drive), 0.01) * 1e-6", "B8 0 x I = max(v(drive), 0.01) * 1e-6",
+             "B3 0 e3 I = max(v(drive), 0.01) * 1e-6", "Eamp drive 0 vbe x 1e5", ".control"]
+    for temp in TEMPS_C:
+        lines += [f"set temp = {temp}", "op", "let vbe3 = v(e3)", "let vr1 = v(x) - v(e8)", "print vbe3 vr1"]
+    lines += [".endc"]
+    text = run_ngspice(kit_deck(f"fixed point, {view}", lines, corner))
+    found = {"vbe3": printed(text, "vbe3"), "vr1": printed(text, "vr1")}
+    if any(len(values) != len(TEMPS_C) for values in found.values()):
+        raise SizingError(f"the fixed-point deck printed {[len(v) for v in found.values()]} of {len(TEMPS_C)} points")
+    return found
+
+
+def tempco_ppm(point: dict[str, list[float]], k: float) -> float:
+    """Box tempco of VBE(Q3) + K V(R1) over TEMPS_C, against its value at 27 C (interpolated)."""
+    vref = [vbe + k * vr1 for vbe, vr1 in zip(point["vbe3"], point["vr1"])]
+    index = TEMPS_C.index(25.0)
+    at_27 = vref[index] + (vref[index + 1] - vref[index]) * 2 / 5
+    return (max(vref) - min(vref)) / (at_27 * (TEMPS_C[-1] - TEMPS_C[0])) * 1e6
+
+
+def best_k(point: dict[str, list[float]]) -> tuple[float, float]:
+    """The K with the least box tempco, by golden section between 8 and 12, and that tempco."""
+    low, high = 8.0, 12.0
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if tempco_ppm(point, first) < tempco_ppm(point, second):
+            high = second
+        else:
+            low = first
+    k = (low + high) / 2
+    return k, tempco_ppm(point, k)
+
+
+def k_choice() -> dict[str, float]:
+    """Both views' optimum K, and the R2 count on the R1 grid nearest their mean, with its tempco in each."""
+    simulated, card = fixed_point("simulated"), fixed_point("card")
+    k_simulated, tc_simulated = best_k(simulated)
+    k_card, tc_card = best_k(card)
+    units = round((k_simulated + k_card) / 2 * R1_UNITS)
+    k = units / R1_UNITS
+    return {"k_simulated": k_simulated, "tc_simulated": tc_simulated, "k_card": k_card, "tc_card": tc_card,
+            "r2_units": units, "k": k, "tc_chosen_simulated": tempco_ppm(simulated, k),
+            "tc_chosen_card": tempco_ppm(card, k)}
+
+
+# bias, main amplifier and filter
+
+def bias_master_vsg() -> float:
+    w, l = MOS["bias_unit"]
+    lines = [f"X{index} pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}" for index in range(BIAS_MASTER_UNITS)]
+    lines += [f"Vdd vdd 0 {VDD}", f"I1 pb 0 {BIAS_MASTER_UNITS * BIAS_UNIT_UA}u", ".control", "op",
+              "let vsg = v(vdd) - v(pb)", "print vsg", ".endc"]
+    return printed(run_ngspice(kit_deck("bias master", lines)), "vsg")[0]
+
+
+def pair_transconductances(side_ohm: float) -> dict[str, float]:
+    """Gm of the main pair and Gm' of the nulling pair, each source through side_ohm to its tail, from small steps."""
+    main_side = MAIN_TAIL_UNITS * BIAS_UNIT_UA / 2
+    null_tail = NULL_TAIL_UNITS * BIAS_UNIT_UA
+    lines = [f"Vdd vdd 0 {VDD}", "Vout da 0 1.0", "Voutb db 0 1.0", "Vcm cm 0 0.7", "Vdiff ga cm 0", "Vgb gb cm 0",
+             "Vnull na cm 0", "Vnullb nb cm 0", f"I0 vdd s {2 * main_side}u", f"Inull vdd st {null_tail}u",
+             f"Ra sa st {side_ohm:.6g}", f"Rb sb st {side_ohm:.6g}"]
+    for index in range(8):
+        lines += [f"XA{index} da ga s vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4",
+                  f"XB{index} db gb s vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4"]
+    for index in range(4):
+        lines += [f"XNA{index} da na sa vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4",
+                  f"XNB{index} db nb sb vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4"]
+    # each op is a plot of its own, so the base reading is carried in a variable
+    lines += [".control", "op", "let base = i(vout) - i(voutb)", "set base = $&base", "alter vdiff dc = 1m", "op",
+              "let gm_main = (i(vout) - i(voutb) - $base) / 1m", "print gm_main", "alter vdiff dc = 0",
+              "alter vnull dc = 10m", "op", "let gm_null = (i(vout) - i(voutb) - $base) / 10m", "print gm_null",
+              ".endc"]
+    text = run_ngspice(kit_deck("pair transconductances", lines))
+    return {"gm_main": abs(printed(text, "gm_main")[0]), "gm_null": abs(printed(text, "gm_null")[0])}
+
+
+def filter_units() -> dict[str, float]:
+    """Capacitance of one MIM unit and of one nfet gate unit at the filter's voltage, and R_f's unit count."""
+    w, l = MOS_CAP
+    lines = [f"Xc top 0 sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDE_UM} l={MIM_SIDE_UM}", "Vc top 0 dc 0 ac 1",
+             f"Xm 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}", f"Vg gate 0 dc {FILTER_VOLTS} ac 1",
+             ".control", "ac lin 1 1k 1k", "let mim_f = imag(-i(vc)) / (2 * pi * 1k)",
+             "let mos_f = imag(-i(vg)) / (2 * pi * 1k)", "print mim_f mos_f", ".endc"]
+    text = run_ngspice(kit_deck("filter units", lines))
+    return {"mim_f": printed(text, "mim_f")[0], "mos_f": printed(text, "mos_f")[0]}
+
+
+def startup_sink_na() -> float:
+    """The start-up's standing current: the sink device copying the NMOS bias diode at one bias unit."""
+    wd, ld = MOS["nbias"]
+    ws, ls = MOS["startup_sink"]
+    lines = [f"Vdd vdd 0 {VDD}", f"I1 vdd nb {BIAS_UNIT_UA}u",
+             f"XD nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={wd} l={ld}",
+             f"XS sink nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={ws} l={ls}", "Vs vdd sink 0",
+             ".control", "op", "let sink_na = i(vs) * 1e9", "print sink_na", ".endc"]
+    return printed(run_ngspice(kit_deck("start-up sink", lines)), "sink_na")[0]
+
+
+def second_stage_units() -> int:
+    """The second stage carries what one load device carries, so that its gate sits at the load's voltage."""
+    return (MAIN_TAIL_UNITS + NULL_TAIL_UNITS) // 2
+
+
+def bias_units_total() -> int:
+    """Bias units drawn from vdd: master, tails, second stage, the NMOS bias feed and the cascode diode's sink."""
+    return BIAS_MASTER_UNITS + MAIN_TAIL_UNITS + NULL_TAIL_UNITS + second_stage_units() + 2
+
+
+def i0_ua() -> float:
+    """(kT/q) ln 8 / R1 at 27 C, with R1 as the kit reads four units."""
+    from .post import BOLTZMANN, CHARGE, ZERO_CELSIUS
+    r1 = R1_UNITS * unit_resistance(unit_length())[0]
+    return BOLTZMANN * (27 + ZERO_CELSIUS) / CHARGE * math.log(8) / r1 * 1e6
+
+
+def supply_sum_ua() -> dict[str, float]:
+    """The branches of the supply current at tt, 3.3 V and 27 C, each from the sizing's own figures."""
+    core = i0_ua()
+    parts = {"q1_q8": 2 * core, "vref": core, "iptat": 2 * core / 3,
+             "bias": bias_units_total() * BIAS_UNIT_UA, "startup": startup_sink_na() / 1000}
+    parts["total"] = sum(parts.values())
+    return parts
+
+
+def block_sizes() -> dict:
+    """Every size of the block that the sizing sets, as designs/ptat_ref.toml holds them."""
+    unit_ohm = narrow_unit_ohm()
+    vsg = bias_master_vsg()
+    bias_ohm = (VDD - vsg) / (BIAS_MASTER_UNITS * BIAS_UNIT_UA * 1e-6)
+
+    # Gm / Gm' = Gm (R_s + 1 / gm') for a resistor R_s in each source of the nulling pair
+    plain = pair_transconductances(1.0)
+    degeneration_ohm = GM_RATIO_TARGET / plain["gm_main"] - 1 / plain["gm_null"]
+    # the ratio is nearly linear in R_deg, so one secant step from the first estimate lands on the target
+    first = max(1, round(degeneration_ohm / unit_ohm))
+    ratio = pair_transconductances(first * unit_ohm)
+    ratio = ratio["gm_main"] / ratio["gm_null"]
+    slope = (ratio - plain["gm_main"] / plain["gm_null"]) / first
+    degeneration_units = max(1, first + round((GM_RATIO_TARGET - ratio) / slope))
+    gm = pair_transconductances(degeneration_units * unit_ohm)
+
+    caps = filter_units()
+    mim_units = round(FILTER_FARAD / 2 / caps["mim_f"])
+    mos_units = round((FILTER_FARAD - mim_units * caps["mim_f"]) / caps["mos_f"])
+    return {
+        "bias_master_units": BIAS_MASTER_UNITS, "bias_resistor": (round(bias_ohm / unit_ohm), NARROW_UNIT_UM),
+        "main_tail_units": MAIN_TAIL_UNITS, "null_tail_units": NULL_TAIL_UNITS,
+        "second_stage_units": second_stage_units(), "degeneration": (degeneration_units, NARROW_UNIT_UM),
+        "compensation_side": COMPENSATION_SIDE_UM, "zero_resistor": ZERO_RESISTOR,
+        "filter_resistor": (round(FILTER_OHM / unit_ohm), NARROW_UNIT_UM), "filter_mim_side": MIM_SIDE_UM,
+        "filter_mim_units": mim_units, "filter_mos_units": mos_units,
+        "figures": {"unit_ohm": unit_ohm, "bias_vsg": vsg, "gm_main_us": gm["gm_main"] * 1e6,
+                    "gm_null_us": gm["gm_null"] * 1e6, "gm_ratio": gm["gm_main"] / gm["gm_null"],
+                    "filter_pf": (mim_units * caps["mim_f"] + mos_units * caps["mos_f"]) * 1e12},
+    }
+
+
+def toml_value(value) -> str:
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if dataclasses.is_dataclass(value):
+        value = dataclasses.asdict(value)
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    raise TypeError(f"no TOML form for {value!r}")
+
+
+def subcell_tables(folder: Path) -> dict:
+    """The block's subcells: the committed primitives of designs/ that it is built from."""
+    from . import designs
+    from .primitives import CurrentMirror, DiffPair, MimArray, PnpArray, ResArray
+    cells = designs.load(folder)
+
+    def one(kind, test, what):
+        found = [cell.parameters for cell in cells if isinstance(cell, kind) and test(cell.parameters)]
+        if len(found) != 1:
+            raise SizingError(f"designs/ holds {len(found)} {what}, not one")
+        return found[0]
+
+    return {"pnp": one(PnpArray, lambda p: p.ratio == 8, "1:8 PNP arrays"),
+            "q3": one(PnpArray, lambda p: p.ratio == 0, "single PNP units"),
+            "resistors": one(ResArray, lambda p: True, "resistor arrays"),
+            "mirror": one(CurrentMirror, lambda p: list(p.ratio) == [3, 3, 3, 2], "3:3:3:2 mirrors"),
+            "pairs": one(DiffPair, lambda p: any(size.split_source for size in p.also), "split-source pair cells"),
+            "hold": one(MimArray, lambda p: True, "hold capacitor arrays")}
+
+
+def block_text(folder: Path, sizes: dict, choice: dict) -> str:
+    figures = sizes["figures"]
+    lines = [
+        "# Generated by python -m thermcells.sizing from the kit's models; rerun it rather than editing by hand.",
+        f"# K: {choice['k_simulated']:.3f} best as simulated ({choice['tc_simulated']:.1f} ppm/C), "
+        f"{choice['k_card']:.3f} with the card's coefficient ({choice['tc_card']:.1f} ppm/C), ideal amplifier.",
+        f"# Chosen {choice['r2_units']}/{R1_UNITS} = {choice['k']:.2f}: {choice['tc_chosen_simulated']:.1f} and "
+        f"{choice['tc_chosen_card']:.1f} ppm/C in the two views.",
+        f"# I0 {i0_ua():.3f} uA; bias unit {BIAS_UNIT_UA} uA at a master VSG of {figures['bias_vsg']:.3f} V; "
+        f"narrow unit {figures['unit_ohm'] / 1e3:.1f} kohm.",
+        f"# Gm {figures['gm_main_us']:.2f} uS, Gm' {figures['gm_null_us']:.3f} uS, Gm/Gm' {figures['gm_ratio']:.1f}; "
+        f"C_f {figures['filter_pf']:.1f} pF.",
+        "[block]",
+        'kind = "ptat_ref"',
+    ]
+    for name, value in subcell_tables(folder).items():
+        lines.append(f"{name} = {toml_value(value)}")
+    for name, value in sizes.items():
+        if name == "figures":
+            continue
+        if isinstance(value, tuple):
+            value = {"units": value[0], "length": value[1]}
+        lines.append(f"{name} = {toml_value(value)}")
+    for name, (w, l) in MOS.items():
+        lines.append(f"{name} = {toml_value({'w': w, 'l': l})}")
+    return "\n".join(lines) + "\n"
+
+
 def main(arguments: list[str]) -> int:
     if arguments:
         print("usage: python -m thermcells.sizing", file=sys.stderr)
         return 2
     length = unit_length()
     resistance = unit_resistance(length)[0]
+    choice = k_choice()
+    if choice["r2_units"] != R2_UNITS:
+        print(f"sizing: K wants {choice['r2_units']} R2 units, and R2_UNITS is {R2_UNITS}; change it and rerun",
+              file=sys.stderr)
+        return 1
     write_res_array(Path("designs/res_array.toml"), length, interleave(R1_UNITS, R2_UNITS))
     print(f"res_array: unit {length:.2f} um, {resistance:.1f} ohm at tt and 27 C")
+    Path("designs/ptat_ref.toml").write_text(block_text(Path("designs"), block_sizes(), choice))
+    print("ptat_ref: designs/ptat_ref.toml")
     return 0
 
 
