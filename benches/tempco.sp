@@ -4,7 +4,10 @@
 * afresh, and the body model of res_xhigh_po turns negative at hundreds of volts, so a solver can stop with a
 * node far outside the supply (R1's far end at -5e8 V and the compensation node at -2e6 V were seen). A
 * solution counts only when every node listed lies within 0.75 V of the rails, the amplifier holds its
-* inputs within 1 mV of each other and the filter resistor drops under 10 mV (its load takes 1.2 nA). A physical zero-current state counts, and fails the bench below.
+* inputs within 1 mV of each other and the filter resistor drops under 10 mV (its load takes 1.2 nA).
+* rshunt puts 1e14 ohm from every node to ground, 12 fA at VREF, so that no node that sees only resistor
+* bodies leaves the solver a singular row; without it a gmin step overflowed the body model (1:7 array, 60 C).
+.options rshunt=1e14 A physical zero-current state counts, and fails the bench below.
 
 Xdut vdd 0 vref iptat vbe vdd 0 ptat_ref
 Vdd vdd 0 {vdd}
@@ -13,10 +16,11 @@ Rload vref 0 1G
 Viptat iptat 0 1.0
 
 .control
+* Results pass between plots through variables, which keep six digits, so VREF is carried in uV from 1.2 V.
 set retries = 0
 set unsolved = 0
-set vmax = 0
-set vmin = 10
+set vmax = -1e6
+set vmin = 1e6
 set imin = 1
 foreach t 27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   set solved = 0
@@ -59,10 +63,11 @@ foreach t 27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60
     let more = $unsolved + 1
     set unsolved = $&more
   end
-  let vr = v(vref)
+  let vr = (v(vref) - 1.2) * 1e6
   let ip = i(viptat)
   if $t = 27
-    set v27 = $&vr
+    let vref_27 = v(vref)
+    set v27 = $&vref_27
     let iptat_ua = ip * 1e6
     print iptat_ua
   else
@@ -86,7 +91,7 @@ print iptat_min_ua
 if iptat_min_ua < 0.3 | dc_unsolved > 0
   echo "tempco: the core sits in its zero-current state or a point was not solved"
 else
-  let vref_tc_ppm = ($vmax - $vmin) / ($v27 * 165) * 1e6
+  let vref_tc_ppm = ($vmax - $vmin) / ($v27 * 165)
   print vref_tc_ppm
 end
 .endc

@@ -207,6 +207,7 @@ def best_k(point: dict[str, list[float]]) -> tuple[float, float]:
     return k, tempco_ppm(point, k)
 
 
+@functools.cache
 def k_choice() -> dict[str, float]:
     """Both views' optimum K, and the R2 count on the R1 grid nearest their mean, with its tempco in each."""
     simulated, card = fixed_point("simulated"), fixed_point("card")
@@ -299,6 +300,7 @@ def supply_sum_ua() -> dict[str, float]:
     return parts
 
 
+@functools.cache
 def block_sizes() -> dict:
     """Every size of the block that the sizing sets, as designs/ptat_ref.toml holds them."""
     unit_ohm = narrow_unit_ohm()

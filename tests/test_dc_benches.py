@@ -1,0 +1,88 @@
+"""The tempco and supply decks' own arithmetic, on a stand-in block whose VREF, IPTAT and supply current are known."""
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from thermcells import sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+LISTED = re.compile(r"v\((x?dut\.[\w.]+)\)")
+
+
+def probed(deck: str) -> list[str]:
+    """Inner nodes that a deck probes, as names inside the stand-in (xdut.xresistors.a_1 -> xresistors.a_1)."""
+    names = set(re.findall(r"\bxdut\.([\w.]+)", deck))
+    return sorted(names)
+
+
+def stand_in(deck: str, vref: str, iptat: str, gap: str = "0") -> str:
+    """A ptat_ref of ideal elements: VREF and IPTAT as given, every probed node tied to 1 V, 3.3 uA to vss."""
+    inner = [name for name in probed(deck) if "." not in name]
+    nested = sorted({name.split(".")[1] for name in probed(deck) if "." in name})
+    lines = [".subckt stand_resistors vss"] + [f"R{node} {node} vss 1k" for node in nested]
+    lines += [".ends", ".subckt ptat_ref vdd vss vref iptat vbe rst fast"]
+    lines += [f"V{node} {node} vss 1" for node in inner if node not in ("vraw", "r1_top")]
+    lines += [f"Bvraw vraw vss V = {vref}", "Rfilter vraw vref 1", "Vq1 vbe vss 0.7",
+              f"Br1 r1_top vss V = 0.7 + ({gap})", f"Bip vdd iptat I = {iptat}", "Rload vdd vss 1Meg",
+              "Xresistors vss stand_resistors", ".ends"]
+    return "\n".join(lines)
+
+
+def run(name: str, vref: str = "1.2", iptat: str = "1u", gap: str = "0") -> str:
+    deck = (ROOT / f"benches/{name}.sp").read_text()
+    title, body = deck.split("\n", 1)
+    return sizing.run_ngspice("\n".join([title, ".param vdd=3.3", stand_in(deck, vref, iptat, gap), body]))
+
+
+def figure(text: str, name: str) -> float | None:
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    assert len(found) <= 1
+    return float(found[0]) if found else None
+
+
+BOW = "1.2 + 2e-5 * (temper - 27) - 4e-7 * (temper - 27)**2"
+
+
+def bow(temp: float) -> float:
+    return 1.2 + 2e-5 * (temp - 27) - 4e-7 * (temp - 27) ** 2
+
+
+def test_tempco_is_the_box_over_the_grid_against_27_c():
+    text = run("tempco", vref=BOW)
+    values = [bow(temp) for temp in range(-40, 126, 5)]
+    expected = (max(values) - min(values)) / (bow(27) * 165) * 1e6
+    assert figure(text, "vref_tc_ppm") == pytest.approx(expected, rel=1e-4)
+    assert figure(text, "dc_retries") == 0
+
+
+@pytest.mark.parametrize("slope", [3e-5, -3e-5])
+def test_tempco_of_a_slope_either_way(slope):
+    text = run("tempco", vref=f"1.2 + {slope} * (temper - 27)")
+    assert figure(text, "vref_tc_ppm") == pytest.approx(abs(slope) * 165 / (1.2 * 165) * 1e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("floor, shown", [(0.29e-6, False), (0.31e-6, True)])
+def test_zero_current_state_withholds_the_figure(floor, shown):
+    iptat = f"temper > 100 ? {floor} : 1u"
+    for name, main in (("tempco", "vref_tc_ppm"), ("supply", "idd_ua")):
+        text = run(name, iptat=iptat)
+        assert (figure(text, main) is not None) == shown, name
+        assert figure(text, "iptat_min_ua") == pytest.approx(floor * 1e6, rel=1e-3)
+
+
+def test_an_open_loop_point_is_never_solved():
+    text = run("tempco", gap="(temper > 60 && temper < 70) ? 1.1m : 0")
+    assert figure(text, "dc_unsolved") == 1
+    assert figure(text, "dc_retries") == 3
+    assert figure(text, "vref_tc_ppm") is None
+
+
+def test_supply_is_the_largest_current_over_the_sweep():
+    text = run("supply", iptat="1u * (temper + 273.15) / 300.15")
+    assert figure(text, "idd_ua") == pytest.approx(3.3 + (125 + 273.15) / 300.15, rel=1e-4)
+    assert figure(text, "idd_27_ua") == pytest.approx(3.3 + 1.0, rel=1e-4)
+    falling = run("supply", iptat="1u * 300.15 / (temper + 273.15)")
+    assert figure(falling, "idd_ua") == pytest.approx(3.3 + 300.15 / (-40 + 273.15), rel=1e-4)

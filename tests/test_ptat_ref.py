@@ -1,0 +1,123 @@
+import dataclasses
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from thermcells import designs, sizing
+from thermcells.blocks import PtatRef, PtatRefParameters
+from thermcells.blocks.ptat_ref import PORTS, Chain, Mos
+from thermcells.primitives import ParameterError
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = tomllib.loads((ROOT / "designs/ptat_ref.toml").read_text())["block"]
+CONFIG = tomllib.loads((ROOT / "signoff/ptat_ref.toml").read_text())
+
+
+def committed() -> PtatRefParameters:
+    table = dict(TABLE)
+    table.pop("kind")
+    return PtatRefParameters.from_table(table)
+
+
+def instances(text: str) -> list[list[str]]:
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def test_ports_and_subcells_are_the_signed_off_cells():
+    block = PtatRef(committed())
+    assert block.subcircuit().ports == PORTS
+    signed_off = set(CONFIG["library"]["cells"]) | {cell["name"] for cell in CONFIG["cell"]}
+    for cell in block.subcells():
+        assert cell.name in signed_off, f"{cell.name} is not signed off on its own"
+    named = {words[-1] for words in instances(block.subcircuit().text()) if "=" not in words[-1]}
+    assert named == {cell.name for cell in block.subcells()}
+
+
+def test_every_subcell_instance_has_its_ports():
+    block = PtatRef(committed())
+    ports = {cell.name: len(cell.subcircuit().ports) for cell in block.subcells()}
+    for words in instances(block.subcircuit().text()):
+        if words[-1] in ports:
+            assert len(words) - 2 == ports[words[-1]], words
+
+
+def test_no_multiplier_and_counts_as_sized():
+    p = committed()
+    text = PtatRef(p).subcircuit().text()
+    assert not re.search(r"\bm=|\bmult=", text)
+    names = [words[0] for words in instances(text)]
+    assert len(names) == len(set(names))
+    assert sum(name.startswith("XMT") for name in names) == p.main_tail_units
+    assert sum(name.startswith("XMS") and name[3:].isdigit() for name in names) == p.second_stage_units
+    assert sum(name.startswith("XCF") for name in names) == p.filter_mim_units
+    assert sum(re.fullmatch(r"XMF\d+", name) is not None for name in names) == p.filter_mos_units
+
+
+def test_narrow_chains_are_written_as_one_device_of_their_length():
+    p = committed()
+    text = PtatRef(p).subcircuit().text()
+    found = re.search(r"^XRF vraw vref vss sky130_fd_pr__res_xhigh_po_0p35 l=(\S+)$", text, re.M)
+    assert found and float(found.group(1)) == pytest.approx(p.filter_resistor.units * p.filter_resistor.length)
+
+
+def test_netlist_holds_every_subcircuit_once():
+    text = PtatRef(committed()).netlist()
+    names = re.findall(r"(?m)^\.subckt (\S+)", text)
+    assert len(names) == len(set(names)) == 7
+    assert names[-1] == "ptat_ref"
+
+
+def test_loader_adds_a_block_subcell_that_no_primitive_file_holds(tmp_path):
+    for path in (ROOT / "designs").glob("*.toml"):
+        (tmp_path / path.name).write_text(path.read_text())
+    pnp = tmp_path / "pnp_array.toml"
+    pnp.write_text(pnp.read_text().split("# Q3")[0])
+    block = tmp_path / "ptat_ref.toml"
+    block.write_text(block.read_text().replace("ratio = 8,", "ratio = 7,", 1))
+    names = [cell.name for cell in designs.load(tmp_path)]
+    assert "pnp_array_w3p40l3p40_1to7_d1_w0p5" in names
+    assert "pnp_array_w3p40l3p40_single_d1_w0p5" in names
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"main_tail_units": 0}, "at least 1"),
+    ({"main_tail_units": 2.5}, "whole number"),
+    ({"load": Mos(5.0, 25.0)}, "stop at L 20"),
+    ({"load": Mos(0.3, 10.0)}, "at least 0.42"),
+    ({"filter_resistor": Chain(0, 20.0)}, "at least 1"),
+    ({"load": Chain(1, 20.0)}, "must be a Mos"),
+    ({"compensation_side": 1.0}, "at least 2.0"),
+])
+def test_refuses_bad_devices(change, words):
+    with pytest.raises(ParameterError, match=words):
+        dataclasses.replace(committed(), **change)
+
+
+def test_refuses_wrong_subcells():
+    p = committed()
+    with pytest.raises(ParameterError, match="q3 a single unit"):
+        dataclasses.replace(p, q3=p.pnp)
+    with pytest.raises(ParameterError, match="3:3:3:2"):
+        dataclasses.replace(p, mirror=dataclasses.replace(p.mirror, ratio=(3, 3, 3, 3)))
+    plain = dataclasses.replace(p.pairs, also=())
+    with pytest.raises(ParameterError, match="split sources"):
+        dataclasses.replace(p, pairs=plain)
+
+
+def test_table_with_a_missing_or_unknown_field_fails():
+    table = dict(TABLE)
+    table.pop("kind")
+    with pytest.raises(ParameterError, match="missing \\['load'\\]"):
+        PtatRefParameters.from_table({key: value for key, value in table.items() if key != "load"})
+    with pytest.raises(ParameterError, match="unknown \\['spare'\\]"):
+        PtatRefParameters.from_table(table | {"spare": 1})
+    with pytest.raises(ParameterError, match="ptat_ref load"):
+        PtatRefParameters.from_table(table | {"load": {"w": 5.0}})
+
+
+def test_unknown_block_kind_fails(tmp_path):
+    (tmp_path / "ptat_ref.toml").write_text('[block]\nkind = "nokit_ref"\n')
+    with pytest.raises(ParameterError, match="unknown block"):
+        designs.blocks(tmp_path)
