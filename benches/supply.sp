@@ -1,4 +1,5 @@
 * supply: largest supply current of the block in reset over -40 to 125 C, filter in, outputs loaded
+* startup_na is the start-up sink's current, all that the start-up draws once the core runs.
 * Every point is an operating point of its own, tried three ways until it is physical: gmin stepping,
 * source stepping, then a transient from a 10 us supply ramp. Under the hsa behaviour each temperature is solved
 * afresh, and the body model of res_xhigh_po turns negative at hundreds of volts, so a solver can stop with a
@@ -20,6 +21,7 @@ set retries = 0
 set unsolved = 0
 set imax = 0
 set imin = 1
+set smax = 0
 foreach t 27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   set solved = 0
   foreach way 1 2 3
@@ -71,6 +73,10 @@ foreach t 27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60
   if idd > $imax
     set imax = $&idd
   end
+  let sink = @m.xdut.xmsk.msky130_fd_pr__nfet_g5v0d10v5[id]
+  if sink > $smax
+    set smax = $&sink
+  end
   if ip < $imin
     set imin = $&ip
   end
@@ -84,7 +90,8 @@ if iptat_min_ua < 0.3 | dc_unsolved > 0
   echo "supply: the core sits in its zero-current state or a point was not solved"
 else
   let idd_ua = $imax * 1e6
-  print idd_ua
+  let startup_na = $smax * 1e9
+  print idd_ua startup_na
 end
 .endc
 .end

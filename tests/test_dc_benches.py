@@ -9,21 +9,28 @@ import pytest
 from thermcells import sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-LISTED = re.compile(r"v\((x?dut\.[\w.]+)\)")
+LISTED = re.compile(r"\bv\(xdut\.([\w.]+)\)")
 
 
 def probed(deck: str) -> list[str]:
-    """Inner nodes that a deck probes, as names inside the stand-in (xdut.xresistors.a_1 -> xresistors.a_1)."""
-    names = set(re.findall(r"\bxdut\.([\w.]+)", deck))
+    """Inner nodes whose voltage a deck reads, as names inside the block (xresistors.a_1 for xdut.xresistors.a_1)."""
+    names = set(LISTED.findall(deck))
+    for line in re.findall(r"(?m)^\s*foreach node (.+)$", deck):
+        names |= {word[len("xdut."):] for word in line.split() if word.startswith("xdut.")}
     return sorted(names)
 
 
 def stand_in(deck: str, vref: str, iptat: str, gap: str = "0") -> str:
-    """A ptat_ref of ideal elements: VREF and IPTAT as given, every probed node tied to 1 V, 3.3 uA to vss."""
+    """A ptat_ref of ideal elements: VREF and IPTAT as given, every probed node tied to 1 V, 3.4 uA to vss."""
     inner = [name for name in probed(deck) if "." not in name]
-    nested = sorted({name.split(".")[1] for name in probed(deck) if "." in name})
-    lines = [".subckt stand_resistors vss"] + [f"R{node} {node} vss 1k" for node in nested]
-    lines += [".ends", ".subckt ptat_ref vdd vss vref iptat vbe rst fast"]
+    nested = sorted(name.split(".")[1] for name in probed(deck) if name.startswith("xresistors."))
+    lines = [".subckt stand_resistors vss"] + [f"R{node} {node} vss 1k" for node in nested] + [".ends"]
+
+    # the start-up's sink, as a diode of level-1 NMOS fed 100 nA, under the device name that the deck probes
+    lines += [".model stand_n nmos level=1", ".subckt stand_sink vdd vss",
+              "Msky130_fd_pr__nfet_g5v0d10v5 d d vss vss stand_n w=1u l=1u", "Ifeed vdd d 100n", ".ends"]
+
+    lines += [".subckt ptat_ref vdd vss vref iptat vbe rst fast", "Xmsk vdd vss stand_sink"]
     lines += [f"V{node} {node} vss 1" for node in inner if node not in ("vraw", "r1_top")]
     lines += [f"Bvraw vraw vss V = {vref}", "Rfilter vraw vref 1", "Vq1 vbe vss 0.7",
               f"Br1 r1_top vss V = 0.7 + ({gap})", f"Bip vdd iptat I = {iptat}", "Rload vdd vss 1Meg",
@@ -82,7 +89,8 @@ def test_an_open_loop_point_is_never_solved():
 
 def test_supply_is_the_largest_current_over_the_sweep():
     text = run("supply", iptat="1u * (temper + 273.15) / 300.15")
-    assert figure(text, "idd_ua") == pytest.approx(3.3 + (125 + 273.15) / 300.15, rel=1e-4)
-    assert figure(text, "idd_27_ua") == pytest.approx(3.3 + 1.0, rel=1e-4)
+    assert figure(text, "idd_ua") == pytest.approx(3.3 + 0.1 + (125 + 273.15) / 300.15, rel=1e-4)
+    assert figure(text, "startup_na") == pytest.approx(100, rel=1e-4)
+    assert figure(text, "idd_27_ua") == pytest.approx(3.3 + 0.1 + 1.0, rel=1e-4)
     falling = run("supply", iptat="1u * 300.15 / (temper + 273.15)")
-    assert figure(falling, "idd_ua") == pytest.approx(3.3 + 300.15 / (-40 + 273.15), rel=1e-4)
+    assert figure(falling, "idd_ua") == pytest.approx(3.3 + 0.1 + 300.15 / (-40 + 273.15), rel=1e-4)

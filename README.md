@@ -13,6 +13,7 @@ The design is described in doc/ and in the architecture notes that come with the
 | tests: unit tests, the structure check, then `signoff run signoff/ptat_ref.toml` | `make test` |
 | the structure check alone, over the built GDS | `make check-structure` |
 | the flicker-noise study of the main pair (not run by CI) | `make study-pair-noise` |
+| sizes from the kit's models into `designs/res_array.toml` and `designs/ptat_ref.toml` (not run by make) | `python -m thermcells.sizing` |
 
 CI runs `.ci/run` on a clean clone. It installs the Debian packages it needs, makes a virtual environment in
 `.venv` with the Python packages, runs `make test` and prints `signoff/pending`.
@@ -37,6 +38,9 @@ on the open list, `signoff/pending`, which CI prints on every run.
 | diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw4l2f2 | the main pair and first nulling and auxiliary pairs in one N-well ring, the nulling pair's sources split | ga to s, null_ga to null_db, null_sa, null_sb, aux_ga to aux_s, vdd |
 | guard_ring_psub_8x6_w0p5_vss_nfet | psub guard ring around one nfet_g5v0d10v5 (W 2 um, L 0.5 um) | d, g, s, vss |
 | guard_ring_nwell_8x6_w0p41_vdd_pfet | N-well guard ring around one pfet_g5v0d10v5 (W 2 um, L 0.5 um) | d, g, s, vdd |
+
+The block `ptat_ref` (ports vdd, vss, vref, iptat, vbe, rst, fast) is built from these cells at schematic
+level; its layout is not drawn yet. `doc/ptat_ref.rst` describes it with its simulated figures.
 
 Cell names are made from the parameters, so two sizes of one primitive are two cells. The parameter sets are in
 `designs/`. Those that come from the kit's models are written by `python -m thermcells.sizing`, which make never
