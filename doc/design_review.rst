@@ -44,8 +44,10 @@ finding, or what will cover it once that part is built.
        every other bench runs with the filter in. No switch sits in the main
        signal path, the rated load is 1 Gohm, and the noise figure is held
        against the hand sum of its terms.
-     - Not yet built: the noise and tempco rows, and a unit test of the noise
-       figure against the sum from the sizing code.
+     - The tempco bench (``benches/tempco.sp``) runs in reset with the filter
+       in, 2 pF and 1 Gohm on VREF, and vref_tc is met on the schematic at the
+       three corners (doc/ptat_ref.rst). Not yet built: the noise row and a
+       unit test of the noise figure against the sum from the sizing code.
    * - 3
      - The noise and supply budgets did not close together. 55 uS at 1 uA per
        side is beyond the kit's gm/Id of about 21 per volt, the mirror's
@@ -58,8 +60,11 @@ finding, or what will cover it once that part is built.
        MOS) for a pole under 4 kHz at ff_hot_high, the amplifiers are biased
        from a current that grows at most 1.3 times, and the branch currents
        are sized one by one.
-     - Not yet built: the noise and idd rows at all corners, and the sizing
-       unit tests.
+     - The idd row is met on the schematic at the three corners, 15.94 uA at
+       most, and ``tests/test_sizing_block.py`` holds the supply current at tt
+       and 27 C to the sizing's sum of its branches within 15 % (10.61 against
+       10.50 uA). C_f is 39.5 pF, and the amplifiers' bias grows 1.09 to 1.13 times from -40 to 125 C as simulated. Not
+       yet built: the noise row.
    * - 4
      - The noise stored at each autozero is set by the nulling loop and not
        by kT/C of the hold capacitor. The main pair's noise reaches the
@@ -89,8 +94,12 @@ finding, or what will cover it once that part is built.
        to the output of the sizing code, which make never runs. The
        res_segment_short_lvs fault (one R1 unit bridged in metal 1) fails
        LVS. The array's own 1:8 ratio is held by ``benches/pnp_array.sp``.
-       Not yet built: the pnp_ratio_1to7 and res_segment_short_tc faults and
-       the resistor_tc study.
+       The pnp_ratio_1to7 fault, a patch to the block's parameter set, moves
+       vref_tc to 125 to 129 ppm/C on the schematic and is caught.
+       ``tests/test_sizing_block.py`` holds the committed block file to the
+       sizing's output and finds K at 9.91 as simulated and 9.52 with the
+       card's coefficient. Not yet built: the res_segment_short_tc fault,
+       which needs the block's layout, and the resistor_tc study.
    * - 6
      - The hold capacitor fault would not fail the drift row, and the drift
        row was a random draw. A peak-to-peak figure ignores injection that

@@ -66,6 +66,12 @@ each), tied to Q1's emitter through an NMOS switch each while rst is high.
 
 **Bias.** Two PMOS units (W 4, L 10) form the master, fed from vdd through 36 narrow units (5.3 Mohm),
 so a unit carries 0.2 uA at tt and 27 C and the bias follows only the master's VSG over temperature.
+The architecture biases the amplifiers from VREF across a resistor. Feeding the master from vdd instead
+needs no start-up of its own and keeps the amplifier alive while the core is off. As simulated the bias
+grows 1.11 times from -40 to 125 C at tt (1.13 at ss_cold_low, 1.09 at ff_hot_high, from the master's
+voltage across the flat resistor), and it moves about 1.3 times over the 3.0 to 3.6 V range, which reaches
+VREF only through the amplifier's offset. With the card's coefficient on the resistor it would grow about
+1.4 times from 27 to 125 C, as a current from VREF across the same resistor would.
 The main tail is 12 units, the nulling tail 2, the second stage 7. One more unit feeds an NMOS diode
 whose copy pulls one unit's current through two long PMOS in series (W 1, L 20 each), and their gate is
 the mirror's cascode gate, about 1.4 to 1.5 V below vdd.
@@ -86,7 +92,8 @@ Every input drives a local inverter pair, so each switch gets its gate from a bu
 Sizing
 ------
 
-The sizing code runs the kit's PNPs with an ideal amplifier and mirror over -40 to 125 C and finds K for
+The figures of this section are written by ``python -m thermcells.sizing`` at commit e85d781 into
+the head of ``designs/ptat_ref.toml``. The sizing code runs the kit's PNPs with an ideal amplifier and mirror over -40 to 125 C and finds K for
 two views of R1 and R2. As simulated the resistors have no temperature coefficient, and with the card's
 coefficient (tc1 of about -2470 ppm/C, taken from the model card) R1 and R2 are plain resistors with it.
 
@@ -114,8 +121,9 @@ degeneration (Gm 22.95 uS, Gm' 0.444 uS, Gm/Gm' 51.7), the filter's units and th
 Budgets and simulated figures
 -----------------------------
 
-The figures below are from ``signoff run signoff/ptat_ref.toml`` on the schematic (the block has no
-layout yet), with the architecture's first-cut budget beside them.
+The figures below are from ``signoff run signoff/ptat_ref.toml`` at commit e85d781, on the schematic (the
+block has no layout yet), with the architecture's first-cut budget beside them. The headroom table comes
+from an operating point of the same netlist at ss_cold_low.
 
 .. list-table:: VREF temperature coefficient, reset mode, filter in, no mismatch
    :header-rows: 1
@@ -126,7 +134,7 @@ layout yet), with the architecture's first-cut budget beside them.
      - Limit
    * - tt
      - 38 ppm/C
-     - 33.8 ppm/C
+     - 33.9 ppm/C
      - 60 ppm/C
    * - ss_cold_low
      - 38 ppm/C
