@@ -76,6 +76,12 @@ def test_nulling_ratio_and_filter_within_their_ranges():
     assert sizing.startup_sink_na() < 50
 
 
+def test_bias_grows_at_most_1p3_times_over_temperature():
+    growth = sizing.bias_growth()
+    assert 1.0 < growth <= 1.3
+    assert sizing.bias_growth((125.0, -40.0)) == pytest.approx(1 / growth, rel=1e-6)
+
+
 def test_supply_current_against_the_sum_of_its_branches():
     """The block's supply current at tt, 3.3 V and 27 C, against the sizing's sum, within 15 %."""
     block = PtatRef(committed())

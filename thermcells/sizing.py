@@ -230,6 +230,19 @@ def bias_master_vsg() -> float:
     return printed(run_ngspice(kit_deck("bias master", lines)), "vsg")[0]
 
 
+def bias_growth(temps_c=(-40.0, 125.0)) -> float:
+    """How many times the bias unit's current grows between two temperatures, from the master's voltage across its flat resistor."""
+    w, l = MOS["bias_unit"]
+    lines = [f"X{index} pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}" for index in range(BIAS_MASTER_UNITS)]
+    lines += [f"Vdd vdd 0 {VDD}", f"Rb pb 0 {(VDD - bias_master_vsg()) / (BIAS_MASTER_UNITS * BIAS_UNIT_UA * 1e-6):.6g}",
+              ".control"]
+    for temp in temps_c:
+        lines += [f"set temp = {temp}", "op", "let master_v = v(pb)", "print master_v"]
+    lines += [".endc"]
+    low, high = printed(run_ngspice(kit_deck("bias over temperature", lines)), "master_v")
+    return high / low
+
+
 def pair_transconductances(side_ohm: float) -> dict[str, float]:
     """Gm of the main pair and Gm' of the nulling pair, each source through side_ohm to its tail, from small steps."""
     main_side = MAIN_TAIL_UNITS * BIAS_UNIT_UA / 2
