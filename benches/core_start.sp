@@ -2,6 +2,9 @@
 * The DC value is the block's operating point at full supply in the same mode. The transient runs 300 us
 * past the ramp, and uic starts it from every node at 0 V.
 .options gminsteps=0
+* Gear integration, because the trapezoidal rule rang on the IPTAT output at every step (0.39 to 0.97 uA
+* at ss_cold_low, with the mirror gate steady to 10 uV).
+.options method=gear
 .csparam ramp = {ramp}
 
 Xdut vdd 0 vref iptat vbe vdd vdd ptat_ref

@@ -212,7 +212,9 @@ Start-up
 
 The core_start bench ramps vdd from 0 V in 1 us and in 1 ms with rst and fast high, and compares VREF
 300 us after the ramp with the block's operating point in the same mode. The largest error over the
-three corners and both ramps is -0.017 % (ss_cold_low, 1 ms ramp), against a band of 0.5 %.
+three corners and both ramps is -0.050 % (ss_cold_low, 1 ms ramp), against a band of 0.5 %, and IPTAT
+ends on its DC value in every run. The bench integrates with Gear's method, because the trapezoidal rule
+rang on the IPTAT output from one step to the next.
 
 Faults
 ------
