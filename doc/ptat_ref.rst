@@ -121,7 +121,7 @@ degeneration (Gm 22.95 uS, Gm' 0.444 uS, Gm/Gm' 51.7), the filter's units and th
 Budgets and simulated figures
 -----------------------------
 
-The figures below are from ``signoff run signoff/ptat_ref.toml`` at commit e85d781, on the schematic (the
+The figures below are from ``signoff run signoff/ptat_ref.toml`` at commit 1e56025, on the schematic (the
 block has no layout yet), with the architecture's first-cut budget beside them. The headroom table comes
 from an operating point of the same netlist at ss_cold_low.
 
