@@ -6,9 +6,10 @@
 * node far outside the supply (R1's far end at -5e8 V and the compensation node at -2e6 V were seen). A
 * solution counts only when every node listed lies within 0.75 V of the rails, the amplifier holds its
 * inputs within 1 mV of each other and the filter resistor drops under 10 mV (its load takes 1.2 nA).
+* A physical zero-current state counts, and fails the bench below.
 * rshunt puts 1e14 ohm from every node to ground, 12 fA at VREF, so that no node that sees only resistor
 * bodies leaves the solver a singular row; without it a gmin step overflowed the body model (1:7 array, 60 C).
-.options rshunt=1e14 A physical zero-current state counts, and fails the bench below.
+.options rshunt=1e14
 
 Xdut vdd 0 vref iptat vbe vdd 0 ptat_ref
 Vdd vdd 0 {vdd}
