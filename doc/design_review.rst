@@ -44,7 +44,7 @@ finding, or what will cover it once that part is built.
        every other bench runs with the filter in. No switch sits in the main
        signal path, the rated load is 1 Gohm, and the noise figure is held
        against the hand sum of its terms.
-     - The tempco bench (``benches/tempco.sp``) runs in reset with the filter
+     - The tempco bench (``benches/dc_temperature.sp``) runs in reset with the filter
        in, 2 pF and 1 Gohm on VREF, and vref_tc is met on the schematic at the
        three corners (doc/ptat_ref.rst). Not yet built: the noise row and a
        unit test of the noise figure against the sum from the sizing code.

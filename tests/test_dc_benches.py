@@ -1,6 +1,5 @@
-"""The tempco and supply decks' own arithmetic, on a stand-in block whose VREF, IPTAT and supply current are known."""
+"""The temperature deck's own arithmetic, on a stand-in block whose VREF, IPTAT and supply current are known."""
 
-import math
 import re
 from pathlib import Path
 
@@ -38,8 +37,8 @@ def stand_in(deck: str, vref: str, iptat: str, gap: str = "0") -> str:
     return "\n".join(lines)
 
 
-def run(name: str, vref: str = "1.2", iptat: str = "1u", gap: str = "0") -> str:
-    deck = (ROOT / f"benches/{name}.sp").read_text()
+def run(vref: str = "1.2", iptat: str = "1u", gap: str = "0") -> str:
+    deck = (ROOT / "benches/dc_temperature.sp").read_text()
     title, body = deck.split("\n", 1)
     return sizing.run_ngspice("\n".join([title, ".param vdd=3.3", stand_in(deck, vref, iptat, gap), body]))
 
@@ -58,7 +57,7 @@ def bow(temp: float) -> float:
 
 
 def test_tempco_is_the_box_over_the_grid_against_27_c():
-    text = run("tempco", vref=BOW)
+    text = run(vref=BOW)
     values = [bow(temp) for temp in range(-40, 126, 5)]
     expected = (max(values) - min(values)) / (bow(27) * 165) * 1e6
     assert figure(text, "vref_tc_ppm") == pytest.approx(expected, rel=1e-4)
@@ -67,30 +66,30 @@ def test_tempco_is_the_box_over_the_grid_against_27_c():
 
 @pytest.mark.parametrize("slope", [3e-5, -3e-5])
 def test_tempco_of_a_slope_either_way(slope):
-    text = run("tempco", vref=f"1.2 + {slope} * (temper - 27)")
+    text = run(vref=f"1.2 + {slope} * (temper - 27)")
     assert figure(text, "vref_tc_ppm") == pytest.approx(abs(slope) * 165 / (1.2 * 165) * 1e6, rel=1e-4)
 
 
 @pytest.mark.parametrize("floor, shown", [(0.29e-6, False), (0.31e-6, True)])
 def test_zero_current_state_withholds_the_figure(floor, shown):
     iptat = f"temper > 100 ? {floor} : 1u"
-    for name, main in (("tempco", "vref_tc_ppm"), ("supply", "idd_ua")):
-        text = run(name, iptat=iptat)
-        assert (figure(text, main) is not None) == shown, name
-        assert figure(text, "iptat_min_ua") == pytest.approx(floor * 1e6, rel=1e-3)
+    text = run(iptat=iptat)
+    for name in ("vref_tc_ppm", "idd_ua", "startup_na"):
+        assert (figure(text, name) is not None) == shown, name
+    assert figure(text, "iptat_min_ua") == pytest.approx(floor * 1e6, rel=1e-3)
 
 
 def test_an_open_loop_point_is_never_solved():
-    text = run("tempco", gap="(temper > 60 && temper < 70) ? 1.1m : 0")
+    text = run(gap="(temper > 60 && temper < 70) ? 1.1m : 0")
     assert figure(text, "dc_unsolved") == 1
     assert figure(text, "dc_retries") == 3
     assert figure(text, "vref_tc_ppm") is None
 
 
 def test_supply_is_the_largest_current_over_the_sweep():
-    text = run("supply", iptat="1u * (temper + 273.15) / 300.15")
+    text = run(iptat="1u * (temper + 273.15) / 300.15")
     assert figure(text, "idd_ua") == pytest.approx(3.3 + 0.1 + (125 + 273.15) / 300.15, rel=1e-4)
     assert figure(text, "startup_na") == pytest.approx(100, rel=1e-4)
     assert figure(text, "idd_27_ua") == pytest.approx(3.3 + 0.1 + 1.0, rel=1e-4)
-    falling = run("supply", iptat="1u * 300.15 / (temper + 273.15)")
+    falling = run(iptat="1u * 300.15 / (temper + 273.15)")
     assert figure(falling, "idd_ua") == pytest.approx(3.3 + 0.1 + 300.15 / (-40 + 273.15), rel=1e-4)

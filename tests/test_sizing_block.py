@@ -60,6 +60,12 @@ def test_a_short_fixed_point_reading_fails(monkeypatch):
         sizing.fixed_point("simulated")
 
 
+@pytest.mark.parametrize("text", ["", "vsg = 1.1\nvsg = 1.2\n", "vsg = garbled\n"])
+def test_a_missing_doubled_or_garbled_reading_fails(text):
+    with pytest.raises((sizing.SizingError, ValueError)):
+        sizing.reading(text, "vsg")
+
+
 def test_a_card_without_the_body_coefficient_fails(tmp_path, monkeypatch):
     models = tmp_path / "continuous"
     models.mkdir()

@@ -130,10 +130,18 @@ def printed(text: str, name: str) -> list[float]:
     return [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)]
 
 
+def reading(text: str, name: str) -> float:
+    """The one value of name that a deck printed."""
+    found = printed(text, name)
+    if len(found) != 1:
+        raise SizingError(f"ngspice printed {len(found)} values of {name}, not one")
+    return found[0]
+
+
 def narrow_unit_ohm(length_um: float = NARROW_UNIT_UM) -> float:
     deck = kit_deck("narrow unit", [f"X1 top 0 0 {NARROW} l={length_um}", "I1 0 top 1u", ".control", "op",
                                     "let unit_ohm = v(top) / 1u", "print unit_ohm", ".endc"])
-    return printed(run_ngspice(deck), "unit_ohm")[0]
+    return reading(run_ngspice(deck), "unit_ohm")
 
 
 def card_coefficients() -> tuple[str, str, str]:
@@ -161,14 +169,15 @@ def fixed_point(view: str, corner: str = "tt") -> dict[str, list[float]]:
     unit = unit_resistance(unit_length())[0]
     r1 = R1_UNITS * unit
     if view == "simulated":
-        resistor = [f"X{index} n{index} n{index + 1} 0 {RESISTOR} l={unit_length()}" for index in range(R1_UNITS)]
-        resistor[0] = resistor[0].replace("n0", "x", 1)
-        resistor[-1] = resistor[-1].replace(f"n{R1_UNITS}", "e8", 1)
+        nodes = ["x"] + [f"n{index}" for index in range(1, R1_UNITS)] + ["e8"]
+        resistor = [f"X{index} {nodes[index]} {nodes[index + 1]} 0 {RESISTOR} l={unit_length()}"
+                    for index in range(R1_UNITS)]
     elif view == "card":
+        # scaled so that R1 reads its kit value at 27 C
         tc1, tc2, tnom = card_coefficients()
-        resistor = [f".param card_tc1 = {{{tc1}}}", f"R1 x e8 {r1:.6g} tc1={{card_tc1}} tc2={tc2}",
-                    f".param card_scale = {{1 / (1 + card_tc1 * (27 - {tnom}) + {tc2} * (27 - {tnom})**2)}}"]
-        resistor[1] = f"R1 x e8 r={{{r1:.6g} * card_scale}} tc1={{card_tc1}} tc2={tc2}"
+        resistor = [f".param card_tc1 = {{{tc1}}}",
+                    f".param card_scale = {{1 / (1 + card_tc1 * (27 - {tnom}) + {tc2} * (27 - {tnom})**2)}}",
+                    f"R1 x e8 r={{{r1:.6g} * card_scale}} tc1={{card_tc1}} tc2={tc2}"]
     else:
         raise ValueError(f"unknown view {view!r}")
     lines = [pnp.subcircuit().text(), q3.subcircuit().text(),
@@ -222,25 +231,30 @@ def k_choice() -> dict[str, float]:
 
 # bias, main amplifier and filter
 
-def bias_master_vsg() -> float:
+def bias_master() -> list[str]:
+    """The bias master's PMOS units, diode-connected on node pb, with vdd."""
     w, l = MOS["bias_unit"]
     lines = [f"X{index} pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}" for index in range(BIAS_MASTER_UNITS)]
-    lines += [f"Vdd vdd 0 {VDD}", f"I1 pb 0 {BIAS_MASTER_UNITS * BIAS_UNIT_UA}u", ".control", "op",
-              "let vsg = v(vdd) - v(pb)", "print vsg", ".endc"]
-    return printed(run_ngspice(kit_deck("bias master", lines)), "vsg")[0]
+    return lines + [f"Vdd vdd 0 {VDD}"]
+
+
+def bias_master_vsg() -> float:
+    lines = bias_master() + [f"I1 pb 0 {BIAS_MASTER_UNITS * BIAS_UNIT_UA}u", ".control", "op",
+                             "let vsg = v(vdd) - v(pb)", "print vsg", ".endc"]
+    return reading(run_ngspice(kit_deck("bias master", lines)), "vsg")
 
 
 def bias_growth(temps_c=(-40.0, 125.0)) -> float:
-    """How many times the bias unit's current grows between two temperatures, from the master's voltage across its flat resistor."""
-    w, l = MOS["bias_unit"]
-    lines = [f"X{index} pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}" for index in range(BIAS_MASTER_UNITS)]
-    lines += [f"Vdd vdd 0 {VDD}", f"Rb pb 0 {(VDD - bias_master_vsg()) / (BIAS_MASTER_UNITS * BIAS_UNIT_UA * 1e-6):.6g}",
-              ".control"]
+    """How many times the bias unit's current grows between two temperatures: the master's voltage on a flat resistor."""
+    resistor = (VDD - bias_master_vsg()) / (BIAS_MASTER_UNITS * BIAS_UNIT_UA * 1e-6)
+    lines = bias_master() + [f"Rb pb 0 {resistor:.6g}", ".control"]
     for temp in temps_c:
         lines += [f"set temp = {temp}", "op", "let master_v = v(pb)", "print master_v"]
     lines += [".endc"]
-    low, high = printed(run_ngspice(kit_deck("bias over temperature", lines)), "master_v")
-    return high / low
+    found = printed(run_ngspice(kit_deck("bias over temperature", lines)), "master_v")
+    if len(found) != len(temps_c):
+        raise SizingError(f"ngspice printed {len(found)} master voltages for {len(temps_c)} temperatures")
+    return found[-1] / found[0]
 
 
 def pair_transconductances(side_ohm: float) -> dict[str, float]:
@@ -262,18 +276,18 @@ def pair_transconductances(side_ohm: float) -> dict[str, float]:
               "alter vnull dc = 10m", "op", "let gm_null = (i(vout) - i(voutb) - $base) / 10m", "print gm_null",
               ".endc"]
     text = run_ngspice(kit_deck("pair transconductances", lines))
-    return {"gm_main": abs(printed(text, "gm_main")[0]), "gm_null": abs(printed(text, "gm_null")[0])}
+    return {"gm_main": abs(reading(text, "gm_main")), "gm_null": abs(reading(text, "gm_null"))}
 
 
 def filter_units() -> dict[str, float]:
-    """Capacitance of one MIM unit and of one nfet gate unit at the filter's voltage, and R_f's unit count."""
+    """Capacitance of one MIM unit and of one nfet gate unit at the filter's voltage."""
     w, l = MOS_CAP
     lines = [f"Xc top 0 sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDE_UM} l={MIM_SIDE_UM}", "Vc top 0 dc 0 ac 1",
              f"Xm 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}", f"Vg gate 0 dc {FILTER_VOLTS} ac 1",
              ".control", "ac lin 1 1k 1k", "let mim_f = imag(-i(vc)) / (2 * pi * 1k)",
              "let mos_f = imag(-i(vg)) / (2 * pi * 1k)", "print mim_f mos_f", ".endc"]
     text = run_ngspice(kit_deck("filter units", lines))
-    return {"mim_f": printed(text, "mim_f")[0], "mos_f": printed(text, "mos_f")[0]}
+    return {"mim_f": reading(text, "mim_f"), "mos_f": reading(text, "mos_f")}
 
 
 def startup_sink_na() -> float:
@@ -284,7 +298,7 @@ def startup_sink_na() -> float:
              f"XD nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={wd} l={ld}",
              f"XS sink nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={ws} l={ls}", "Vs vdd sink 0",
              ".control", "op", "let sink_na = i(vs) * 1e9", "print sink_na", ".endc"]
-    return printed(run_ngspice(kit_deck("start-up sink", lines)), "sink_na")[0]
+    return reading(run_ngspice(kit_deck("start-up sink", lines)), "sink_na")
 
 
 def second_stage_units() -> int:

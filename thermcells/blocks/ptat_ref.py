@@ -158,20 +158,23 @@ class PtatRef:
         circuit.instance("resistors", ["r1_top", "e8", "vraw", "e3", "vss"], self.resistors.name)
         circuit.instance("q3", ["e3", "vss"], self.q3.name)
 
-        # main amplifier: main pair on Q1's emitter (A) and R1's top (B), nulling pair on the hold nodes,
-        # the auxiliary pair off until the autozero loop is built. The nulling pair's sources reach one tail through a
-        # resistor each, so that both have a DC path to it.
+        # main amplifier: main pair on Q1's emitter (A) and R1's top (B), nulling pair on the hold nodes, the
+        # auxiliary pair off until the autozero loop is built. Each nulling source reaches one tail through a
+        # resistor of its own, so that both have a DC path to it.
         circuit.instance("pairs", ["vbe", "r1_top", "da", "db", "tail",
                                    "hold_a", "hold_b", "da", "db", "null_sa", "null_sb",
                                    "vdd", "vdd", "vdd", "vdd", "vdd", "vdd"], self.pairs.name)
         chain("RDA", "null_sa", "null_tail", p.degeneration)
         chain("RDB", "null_sb", "null_tail", p.degeneration)
+
         # Clamps: the body model of res_xhigh_po turns negative at hundreds of volts, and the solver has stopped
         # there on nodes that see only resistors, capacitors and p+ (a nulling tail at -168 V, the compensation
         # node at -2e6 V). The drain junction of an off device on each bounds the node to a diode past the rails.
         for node in ("null_sa", "null_sb", "null_tail", "comp"):
             mos(f"MK{node.upper()}", node, "vss", "vss", p.logic_n, pmos=False)
         mos("MKCOMPP", "comp", "vdd", "vdd", p.logic_p, pmos=True)
+
+        # first-stage load
         mos("MLA", "da", "da", "vss", p.load, pmos=False)
         mos("MLB", "db", "da", "vss", p.load, pmos=False)
 

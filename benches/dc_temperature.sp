@@ -1,4 +1,6 @@
-* tempco: VREF over -40 to 125 C in 5 C steps, block in reset with the filter in, box tempco against 27 C
+* tempco and supply: the block in reset over -40 to 125 C in 5 C steps, filter in, outputs loaded
+* vref_tc_ppm is VREF's box tempco against 27 C, idd_ua the largest supply current, and startup_na the
+* largest current of the start-up's sink, all that the start-up draws once the core runs.
 * Every point is an operating point of its own, tried three ways until it is physical: gmin stepping,
 * source stepping, then a transient from a 10 us supply ramp. Under the hsa behaviour each temperature is solved
 * afresh, and the body model of res_xhigh_po turns negative at hundreds of volts, so a solver can stop with a
@@ -22,6 +24,8 @@ set retries = 0
 set unsolved = 0
 set vmax = -1e6
 set vmin = 1e6
+set imax = 0
+set smax = 0
 set imin = 1
 foreach t 27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   set solved = 0
@@ -66,11 +70,20 @@ foreach t 27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60
   end
   let vr = (v(vref) - 1.2) * 1e6
   let ip = i(viptat)
+  let idd = -i(vdd)
+  let sink = @m.xdut.xmsk.msky130_fd_pr__nfet_g5v0d10v5[id]
+  if idd > $imax
+    set imax = $&idd
+  end
+  if sink > $smax
+    set smax = $&sink
+  end
   if $t = 27
     let vref_27 = v(vref)
     set v27 = $&vref_27
     let iptat_ua = ip * 1e6
-    print iptat_ua
+    let idd_27_ua = idd * 1e6
+    print iptat_ua idd_27_ua
   else
     if vr > $vmax
       set vmax = $&vr
@@ -88,12 +101,14 @@ let dc_unsolved = $unsolved
 print dc_retries dc_unsolved
 let iptat_min_ua = $imin * 1e6
 print iptat_min_ua
-* a point in the zero-current state, or one never solved, gives no figure, so the row fails
+* a point in the zero-current state, or one never solved, gives no figure, so the rows fail
 if iptat_min_ua < 0.3 | dc_unsolved > 0
-  echo "tempco: the core sits in its zero-current state or a point was not solved"
+  echo "dc_temperature: the core sits in its zero-current state or a point was not solved"
 else
   let vref_tc_ppm = ($vmax - $vmin) / ($v27 * 165)
-  print vref_tc_ppm
+  let idd_ua = $imax * 1e6
+  let startup_na = $smax * 1e9
+  print vref_tc_ppm idd_ua startup_na
 end
 .endc
 .end
