@@ -1,11 +1,13 @@
 * current_mirror: ratio error of the core's 3:3:3:2 mirror with its outputs held where the core holds them
-* The gate is swept to find where out1 carries 1.5 uA, and the cascode gate follows 1.0 V below it, which
-* leaves the main array about 1 V of source-drain voltage at every corner. out1 and out2 sit at VBE of Q1
-* (about -1.95 mV/C from 0.69 V at 27 C), out3 at VREF and out4 at the IPTAT bench's 1.0 V.
-* mirror_hand_sigma_pct is Pelgrom's estimate for out3 against out1 (3 fingers of 5 by 20 um each), from
-* the kit's threshold mismatch coefficient and the gm/Id found here.
+* The gate is swept to find where out1 carries 1.5 uA, and the cascode gate follows 1.0 V below it.
+* out1 and out2 sit at VBE of Q1 (about -1.95 mV/C from 0.69 V at 27 C), out3 at VREF and out4 at the
+* IPTAT bench's 1.0 V. The VREF branch has the least headroom, so its main and cascode source-drain
+* voltages are printed for the saturation check.
+* mirror_hand_sigma_pct is Pelgrom's estimate for out3 against out1, from the kit's threshold mismatch
+* coefficient, the gm/Id found here and a branch's whole gate area (3 units of three 3 by 20 um devices in
+* series).
 
-Xdut g cas out1 out2 out3 out4 vdd current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5
+Xdut g cas out1 out2 out3 out4 vdd current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_w0p5
 Vdd vdd 0 {vdd}
 Vg g 0 {vdd - 1.3}
 Bcas cas 0 V = v(g) - 1.0
@@ -39,10 +41,15 @@ alter Vg dc = $gate
 op
 let i1_ua = i(vsense1) * 1e6
 let gm_id = ($current_step - i(vsense1)) / i(vsense1) / 1m
-let mirror_hand_sigma_pct = 100 * gm_id * sqrt(2) * v(avt) / sqrt(5 * 20 * 3)
+let mirror_hand_sigma_pct = 100 * gm_id * sqrt(2) * v(avt) / sqrt(3 * 3 * 3 * 20)
 let mirror_err_q8_pct = 100 * (i(vsense2) / i(vsense1) - 1)
 let mirror_err_vref_pct = 100 * (i(vsense3) / i(vsense1) - 1)
 let mirror_err_iptat_pct = 100 * (i(vsense4) / (i(vsense1) * 2 / 3) - 1)
+let vsg_main_v = v(vdd) - v(g)
+let vsg_cascode_v = v(xdut.mid3) - v(cas)
+let vsd_main_v = v(vdd) - v(xdut.mid3)
+let vsd_cascode_v = v(xdut.mid3) - v(out3)
 print i1_ua gm_id mirror_hand_sigma_pct mirror_err_q8_pct mirror_err_vref_pct mirror_err_iptat_pct
+print vsg_main_v vsg_cascode_v vsd_main_v vsd_cascode_v
 .endc
 .end

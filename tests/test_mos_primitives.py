@@ -11,6 +11,7 @@ from thermcells.primitives.diff_pair import patterns
 
 CORE_MIRROR = CurrentMirrorParameters(ratio=(3, 3, 3, 2), w=5.0, l=20.0, cascode_l=5.0)
 CORE_GRID = replace(CORE_MIRROR, rows=5)
+CORE_STACKED = CurrentMirrorParameters(ratio=(3, 3, 3, 2), w=3.0, l=20.0, stack=3, cascode_w=5.0, cascode_l=5.0)
 INPUT_PAIR = DiffPairParameters(w=10.0, l=4.0, fingers=8)
 
 
@@ -38,6 +39,15 @@ def cards(text: str) -> list[list[str]]:
     ({"ratio": (3, 3, 3, 2), "w": 3.0}, "a row of W 3.0 um has room for 5 source and drain nets, not 9"),
     ({"ratio": (1, 1)}, "no order of counts 1:1 in 1 row puts every centroid on the middle"),
     ({"ratio": (3, 3, 3, 2), "rows": 2}, "no order of counts 3:3:3:2 in 2 rows puts every centroid on the middle"),
+    ({"stack": 0}, "stack must be at least 1, not 0"),
+    ({"stack": 2.5}, "stack must be a whole number, not 2.5"),
+    ({"stack": "3"}, "stack must be a whole number, not '3'"),
+    ({"stack": True}, "stack must be a whole number, not True"),
+    ({"cascode_w": 0.41}, "cascode_w must be at least 0.42 um"),
+    ({"cascode_w": 5.005}, "cascode_w = 5.005 um is not on the 10 nm grid"),
+    ({"cascode_w": "5"}, "cascode_w must be a length in um, not '5'"),
+    ({"ratio": (3, 3, 3, 2), "w": 3.0, "stack": 3, "cascode_w": 4.71},
+     "a row of W 4.71 um has room for 8 source and drain nets, not 9"),
 ])
 def test_mirror_refuses_bad_values(values, words):
     with pytest.raises(ParameterError, match=re.escape(f"current_mirror: {words}")):
@@ -46,6 +56,18 @@ def test_mirror_refuses_bad_values(values, words):
 
 def test_mirror_without_cascode_needs_fewer_lines():
     assert CurrentMirrorParameters(ratio=(3, 3, 3, 2), w=3.0, cascode=False).name.startswith("current_mirror_p_w3_")
+
+
+def test_stack_and_cascode_width_take_their_least_values():
+    assert replace(CORE_STACKED, stack=1).stack == 1
+    assert replace(CORE_STACKED, cascode_w=4.72).cascode_w == 4.72
+
+
+def test_stacked_rows_need_no_lines_across_the_channel():
+    # the lines of a row of stacks run beyond its ends, so a W that holds no five lines is drawn
+    with pytest.raises(ParameterError, match="a row of W 2.0 um has room for 3 source and drain nets, not 5"):
+        CurrentMirrorParameters(ratio=(3, 3, 3, 2), w=2.0, cascode_w=5.0)
+    assert CurrentMirrorParameters(ratio=(3, 3, 3, 2), w=2.0, stack=2, cascode_w=5.0).w == 2.0
 
 
 def test_mirror_takes_the_ratio_as_a_list():
@@ -69,12 +91,23 @@ def test_core_cells_are_named_as_built():
     assert CORE_MIRROR.name == "current_mirror_p_w5_l20_3x3x3x2_f1_d1_c5_w0p5"
     assert CORE_GRID.name == "current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5"
     assert INPUT_PAIR.name == "diff_pair_p_w10_l4_f8_d1_w0p5"
+    assert CORE_STACKED.name == "current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_w0p5"
+
+
+def test_default_stack_and_cascode_width_leave_the_cell_as_it_was():
+    for parameters in (replace(CORE_GRID, stack=1), replace(CORE_GRID, cascode_w=5.0)):
+        assert parameters == CORE_GRID and parameters.name == CORE_GRID.name
+
+
+def test_mirror_without_cascode_drops_its_width():
+    plain, wide = (CurrentMirrorParameters(l=2.0, cascode=False, cascode_w=width) for width in (None, 6.0))
+    assert plain == wide and plain.name == wide.name
 
 
 def test_every_mirror_parameter_names_the_cell():
     changes = [{"ratio": (2, 3, 3, 3)}, {"ratio": (3, 3, 2)}, {"w": 5.5}, {"l": 10.0}, {"fingers": 2},
                {"kind": "nfet_g5v0d10v5"}, {"dummies": 2}, {"cascode": False}, {"cascode_l": 4.0}, {"ring_width": 0.6},
-               {"rows": 3}]
+               {"rows": 3}, {"stack": 3}, {"cascode_w": 6.0}]
     names = {CORE_MIRROR.name} | {replace(CORE_MIRROR, **change).name for change in changes}
     assert len(names) == len(changes) + 1
 
@@ -210,6 +243,56 @@ def test_drawing_places_each_finger_where_the_order_says(parameters):
     assert len(set(centres)) == 1
 
 
+def drawn_devices(drawing) -> dict[str, tuple[int, int, bool]]:
+    """Centre of every kit device in a drawing, in nm, and whether it is turned, by instance name."""
+    found = {}
+    for index, command in enumerate(drawing.commands):
+        match = re.match(r"magic::gencell sky130::\S+ (\S+)", command)
+        if match:
+            turned = drawing.commands[index + 2] == "rotate 90"
+            x, y = re.findall(r"\{(-?[\d.]+) -", drawing.commands[index + 3 + turned])
+            found[match.group(1)] = (round(float(x) * 1000), round(float(y) * 1000), turned)
+    return found
+
+
+def painted(drawing, layer: str) -> list[tuple[int, ...]]:
+    """Every box painted in a Magic layer, in nm."""
+    boxes = []
+    for box, command in zip(drawing.commands, drawing.commands[1:]):
+        if command == f"paint {layer}":
+            boxes.append(tuple(round(float(word[:-2]) * 1000) for word in box.split()[1:]))
+    return boxes
+
+
+def test_stacks_stand_upright_on_shared_diffusion():
+    mirror = CurrentMirror(CORE_STACKED)
+    drawing = mirror.drawing()
+    at = drawn_devices(drawing)
+    main, upper = mirror.rows()[0], [finger for row in mirror.rows()[1:] for finger in row]
+    assert all(not at[finger.name][2] for finger in upper)
+
+    # each stack's devices turned, on one line up the row at L + 0.29 um
+    xs = []
+    for finger in main:
+        places = [at[name] for name, _, _ in finger.devices(3)]
+        assert all(turned for _, _, turned in places)
+        assert len({x for x, _, _ in places}) == 1
+        assert [b[1] - a[1] for a, b in zip(places, places[1:])] == [20290, 20290]
+        xs.append(places[0][0])
+    assert len({b - a for a, b in zip(xs, xs[1:])}) == 1
+
+    # the outputs' stacks centre on the middle of the row
+    middle = (xs[0] + xs[-1]) / 2
+    for output, count in enumerate(CORE_STACKED.ratio, 1):
+        mine = [x for x, finger in zip(xs, main) if not finger.dummy and finger.drain == f"mid{output}"]
+        assert len(mine) == count and sum(mine) / count == middle
+    assert main[0].dummy and main[-1].dummy
+
+    # a well tie column between each two stacks
+    columns = [box for box in painted(drawing, "nsd") if xs[0] < box[0] < xs[-1] and box[3] - box[1] > 60000]
+    assert sorted((box[0] + box[2]) // 2 for box in columns) == [(a + b) // 2 for a, b in zip(xs, xs[1:])]
+
+
 def test_pair_rows_are_abba_over_baab():
     assert patterns(2) == ("AB", "BA")
     assert patterns(4) == ("ABBA", "BAAB")
@@ -241,6 +324,37 @@ def test_mirror_netlist_has_each_output_and_its_cascode():
         assert sum(card[1:4] == [f"out{output}", "cas", f"mid{output}"] for card in upper) == count
 
     assert mirror.drawing().ports == mirror.ports() == ["g", "cas", "out1", "out2", "out3", "out4", "vdd"]
+
+
+def test_stacked_netlist_has_each_unit_in_series():
+    mirror = CurrentMirror(CORE_STACKED)
+    text = mirror.subcircuit().text()
+    assert text.startswith(f".subckt {CORE_STACKED.name} g cas out1 out2 out3 out4 vdd\n")
+    assert " m=" not in text and "mult=" not in text
+    instances = cards(text)
+    main = [card for card in instances if card[6:] == ["w=3", "l=20"]]
+    upper = [card for card in instances if card[6:] == ["w=5", "l=5"]]
+    assert len(main) == 13 * 3 and len(upper) == 11 + 10 and len(instances) == len(main) + len(upper)
+
+    # vdd, two inner nodes and a middle node, each inner node on exactly two devices
+    stacks: dict[str, list[list[str]]] = {}
+    for card in main:
+        stacks.setdefault(card[0].rsplit("_", 1)[0], []).append(card)
+    ends = []
+    for name, devices in stacks.items():
+        assert [card[0] for card in devices] == [f"{name}_{index}" for index in range(3)]
+        if name.startswith("XD"):
+            assert all(card[1:5] == ["vdd"] * 4 for card in devices)
+            continue
+        inner = [f"{name[1:]}_n1", f"{name[1:]}_n2"]
+        assert [card[3] for card in devices] == ["vdd", *inner]
+        assert [card[1] for card in devices[:2]] == inner
+        assert all(card[2] == "g" and card[4] == "vdd" for card in devices)
+        assert all(sum(node in card[1:4] for card in instances) == 2 for node in inner)
+        ends.append(devices[2][1])
+    assert sorted(ends) == sorted(f"mid{output}" for output, count in enumerate(CORE_STACKED.ratio, 1) for _ in range(count))
+    for output, count in enumerate(CORE_STACKED.ratio, 1):
+        assert sum(card[1:4] == [f"out{output}", "cas", f"mid{output}"] for card in upper) == count
 
 
 def test_pair_netlist_has_eight_fingers_a_side():

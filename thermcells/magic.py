@@ -35,8 +35,10 @@ class Drawing:
     def paint(self, layer: str, rect: Rect) -> None:
         self.commands += [self._box(rect), f"paint {MAGIC_LAYERS[layer]}"]
 
-    def device(self, generator: str, name: str, x: int, y: int, parameters: dict | None = None, centred: bool = False) -> None:
-        """Place a kit device with its lower left corner, or its centre, at (x, y)."""
+    def device(self, generator: str, name: str, x: int, y: int, parameters: dict | None = None, centred: bool = False,
+               turned: bool = False) -> None:
+        """Place a kit device with its lower left corner, or its centre, at (x, y); a turned one is rotated a
+        quarter turn first."""
         words = " ".join(f"{key} {value}" for key, value in (parameters or {}).items())
         if centred:
             where = (f"[expr {{{x / 1000:.3f} - ([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}}]um "
@@ -44,7 +46,10 @@ class Drawing:
         else:
             where = f"{um(x)} {um(y)}"
         self.commands += ["box 0um 0um 0um 0um", f"magic::gencell sky130::{generator} {name} {words}".rstrip(),
-                          f"select cell {name}", "set bounds [box values]", f"move to {where}", "select clear"]
+                          f"select cell {name}"]
+        if turned:
+            self.commands.append("rotate 90")
+        self.commands += ["set bounds [box values]", f"move to {where}", "select clear"]
 
     def port(self, name: str, layer: str, rect: Rect) -> None:
         """A port label on metal, numbered in the order the ports are declared."""

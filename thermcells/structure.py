@@ -294,6 +294,28 @@ class Nets:
                     unit.floating.append(terminal.role)
             unit.signal = frozenset(signal)
 
+        # A series stack whose only signal nets are its own inner nodes is a dummy, and so is each of its units.
+        for chain in self.chains(units, range(len(units))):
+            if not self.outer(units, chain):
+                for index in chain:
+                    units[index].signal = frozenset()
+
+    def chains(self, units: list[Unit], indices) -> list[list[int]]:
+        """The units among `indices` joined through series nodes, each chain in one list."""
+        links = Links(len(units))
+        by_node: dict[int, int] = {}
+        for index in indices:
+            for net in units[index].signal:
+                if self.series(net):
+                    if net in by_node:
+                        links.join(by_node[net], index)
+                    by_node.setdefault(net, index)
+        return links.groups(indices)
+
+    def outer(self, units: list[Unit], chain: list[int]) -> frozenset:
+        """The signal nets of a chain, without its series nodes."""
+        return frozenset(net for index in chain for net in units[index].signal if not self.series(net))
+
     def series(self, key) -> bool:
         """An unlabelled net between exactly two units, which joins them into one resistor or stack."""
         return not isinstance(key, str) and len(self.touching.get(key, ())) == 2
@@ -568,9 +590,10 @@ def check_centroids(sheet: Sheet, nets: Nets, units: list[Unit], kind: str, memb
                     lines: dict[str, list[list[int]]], tally: Tally, failures: list[str]) -> None:
     """The units of each signal group have their centroid on the centre of their matched group.
 
-    Units on the same signal nets form a group, and so do units joined through series nodes. The centre lies
-    midway between the outermost row lines, and the outermost column lines or units, so that a unit off its
-    line moves its own group's centroid but not the centre.
+    Units joined through series nodes form a chain, and chains on the same signal nets beyond their series
+    nodes form a group, so that the stacks of one branch are judged together. The centre lies midway between
+    the outermost row lines, and the outermost column lines or units, so that a unit off its line moves its
+    own group's centroid but not the centre.
     """
     rows = [mode(units[index].y2 for index in row) for row in lines["row"]]
     if "column" in lines:
@@ -582,15 +605,10 @@ def check_centroids(sheet: Sheet, nets: Nets, units: list[Unit], kind: str, memb
     links = Links(len(units))
     leaders: dict[frozenset, int] = {}
     signal = [index for index in members if not units[index].dummy]
-    for index in signal:
-        links.join(leaders.setdefault(units[index].signal, index), index)
-    by_node: dict[int, int] = {}
-    for index in signal:
-        for net in units[index].signal:
-            if nets.series(net):
-                if net in by_node:
-                    links.join(by_node[net], index)
-                by_node.setdefault(net, index)
+    for chain in nets.chains(units, signal):
+        leader = leaders.setdefault(nets.outer(units, chain), chain[0])
+        for index in chain:
+            links.join(index, leader)
 
     def label(group: list[int]) -> str:
         named = sorted({key for index in group for key in units[index].signal if isinstance(key, str)})

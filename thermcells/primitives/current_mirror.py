@@ -20,13 +20,15 @@ LATCH_UP_NM = 15000
 CASCODE_L_UNUSED = 2.0
 
 
-def add_fingers(circuit: Subcircuit, rows: list[list[mos.Finger]], kind: str, body: str, width_um: float,
-                lengths_um: list[float]) -> None:
-    """One kit transistor per finger, row by row, with its body on `body`."""
+def add_fingers(circuit: Subcircuit, rows: list[list[mos.Finger]], kind: str, body: str, width_um: float | list[float],
+                lengths_um: list[float], stacks: list[int] | None = None) -> None:
+    """One kit transistor per finger, or per device of a finger's series stack, row by row, with its body on `body`."""
     for row, fingers in enumerate(rows):
+        width = width_um[row] if isinstance(width_um, list) else width_um
         for finger in fingers:
-            circuit.instance(finger.name, [finger.drain, finger.gate, finger.source, body], KIT_PREFIX + kind,
-                             w=f"{width_um:g}", l=f"{lengths_um[row]:g}")
+            for name, source, drain in finger.devices(stacks[row] if stacks else 1):
+                circuit.instance(name, [drain, finger.gate, source, body], KIT_PREFIX + kind,
+                                 w=f"{width:g}", l=f"{lengths_um[row]:g}")
 
 
 def draw_in_ring(drawing: Drawing, make_block, style: str, supply: str, ring_width_um: float) -> None:
@@ -50,7 +52,7 @@ def well_ties(rows: list[mos.Row], inner: Rect, ring_width_nm: int, images: dict
 
     Magic measures LU.3 to the tap's contacts, which run along the middle of the ring and of each tie. Gap i
     lies above rows[i], and a tie in a gap that `images` maps to another gap goes in both, so that the ties
-    keep to the array's symmetry.
+    keep to the array's symmetry. A row of stacks has tie columns of its own and is not judged here.
     """
     gaps = [snap((low.top + high.bottom) // 2) for low, high in zip(rows, rows[1:])]
     chosen: set[int] = set()
@@ -60,8 +62,8 @@ def well_ties(rows: list[mos.Row], inner: Rect, ring_width_nm: int, images: dict
         return min(abs(y - tap) for tap in taps)
 
     while True:
-        far = next((index for index, row in enumerate(rows)
-                    if max(distance(row.y - row.width // 2), distance(row.y + row.width // 2)) > LATCH_UP_NM), None)
+        far = next((index for index, row in enumerate(rows) if not row.tied
+                    and max(distance(row.y - row.width // 2), distance(row.y + row.width // 2)) > LATCH_UP_NM), None)
         if far is None:
             return tuple(sorted(gaps[gap] for gap in chosen))
         gap = far - 1 if far else 0
@@ -82,6 +84,8 @@ class CurrentMirrorParameters:
     cascode_l: float = 2.0
     ring_width: float = 0.5
     rows: int = 1
+    stack: int = 1
+    cascode_w: float | None = None
 
     def __post_init__(self):
         owner = "current_mirror"
@@ -91,6 +95,7 @@ class CurrentMirrorParameters:
         object.__setattr__(self, "fingers", whole(owner, "fingers", self.fingers, 1))
         object.__setattr__(self, "dummies", whole(owner, "dummies", self.dummies, 1))
         object.__setattr__(self, "rows", whole(owner, "rows", self.rows, 1))
+        object.__setattr__(self, "stack", whole(owner, "stack", self.stack, 1))
         if self.kind not in SUPPLIES:
             raise ParameterError(f"{owner}: thermcells draws {', '.join(SUPPLIES)}, not {self.kind!r}")
         for name in ("w", "l", "cascode_l"):
@@ -98,16 +103,24 @@ class CurrentMirrorParameters:
         mos.check(owner, self.kind, nm(self.w), nm(self.l))
         if not isinstance(self.cascode, bool):
             raise ParameterError(f"{owner}: cascode must be true or false, not {self.cascode!r}")
-        # without a cascode row its length draws nothing, so every such set is made equal to one name's
+        # The cascode takes the main W unless given its own, and without a cascode row neither its W nor its L
+        # draws anything, so every such set is made equal to one name's.
+        if self.cascode_w is not None:
+            length(owner, "cascode_w", self.cascode_w, 0.42, step_nm=10)
+        if self.cascode_w is None or not self.cascode:
+            object.__setattr__(self, "cascode_w", self.w)
+        mos.check(owner, self.kind, nm(self.cascode_w), nm(self.cascode_l))
         if not self.cascode:
             object.__setattr__(self, "cascode_l", CASCODE_L_UNUSED)
         length(owner, "ring_width", self.ring_width, 0.41, step_nm=10)
-        # a row that holds every output needs a line per source and drain net
+        # A row of fingers that holds every output needs a line per source and drain net across its channel;
+        # a row of stacks has its lines beyond the stacks' ends.
         outputs = len(self.ratio)
-        for nets in ([outputs + 1] + ([2 * outputs + 1] if self.cascode else [])):
-            room = (nm(self.w) - 2 * mos.LINE_MARGIN_NM - mos.LINE_NM) // mos.LINE_PITCH_NM + 1
+        rows = ([] if self.stack > 1 else [(self.w, outputs + 1)]) + ([(self.cascode_w, 2 * outputs + 1)] if self.cascode else [])
+        for width, nets in rows:
+            room = (nm(width) - 2 * mos.LINE_MARGIN_NM - mos.LINE_NM) // mos.LINE_PITCH_NM + 1
             if nets > room:
-                raise ParameterError(f"{owner}: a row of W {self.w} um has room for {room} source and drain nets, not {nets}")
+                raise ParameterError(f"{owner}: a row of W {width} um has room for {room} source and drain nets, not {nets}")
         try:
             arrange(self.counts, self.rows)
         except ParameterError as error:
@@ -121,10 +134,13 @@ class CurrentMirrorParameters:
     @property
     def name(self) -> str:
         kind = self.kind[0]
+        stack = f"_s{self.stack}" if self.stack != 1 else ""
         rows = f"_r{self.rows}" if self.rows != 1 else ""
-        cascode = f"_c{tag(self.cascode_l)}" if self.cascode else ""
+        cascode = ""
+        if self.cascode:
+            cascode = f"_c{tag(self.cascode_l)}" if self.cascode_w == self.w else f"_cw{tag(self.cascode_w)}l{tag(self.cascode_l)}"
         ratio = "x".join(str(term) for term in self.ratio)
-        return (f"current_mirror_{kind}_w{tag(self.w)}_l{tag(self.l)}_{ratio}_f{self.fingers}_d{self.dummies}"
+        return (f"current_mirror_{kind}_w{tag(self.w)}_l{tag(self.l)}{stack}_{ratio}_f{self.fingers}_d{self.dummies}"
                 f"{rows}{cascode}_w{tag(self.ring_width)}")
 
 
@@ -138,13 +154,22 @@ class CurrentMirror:
 
     def pitches(self) -> tuple[int, int]:
         p = self.parameters
-        return nm(p.l) + mos.FINGER_SPACE_NM, nm(p.cascode_l) + mos.FINGER_SPACE_NM
+        main = mos.StackRow.least_pitch(nm(p.w)) if p.stack > 1 else nm(p.l) + mos.FINGER_SPACE_NM
+        return main, nm(p.cascode_l) + mos.FINGER_SPACE_NM
+
+    def main_span(self) -> int:
+        """Width of a row of the main array, end dummies included."""
+        p = self.parameters
+        places = len(self.main_order[0]) + 2 * p.dummies
+        if p.stack > 1:
+            return (places - 1) * self.pitches()[0] + 2 * mos.StackRow.reach_across(p.kind, nm(p.w))
+        return row_span(places, self.pitches()[0], nm(p.l))
 
     def fit_cascode(self) -> tuple[tuple[int | None, ...], ...]:
         """The cascode grid of fewest rows that is no wider than the main array, or else the narrowest."""
         p = self.parameters
         main_pitch, cascode_pitch = self.pitches()
-        room = row_span(len(self.main_order[0]) + 2 * p.dummies, main_pitch, nm(p.l))
+        room = self.main_span()
         narrowest, narrowest_span = None, None
         for rows in range(1, sum(p.counts) + 1):
             try:
@@ -194,17 +219,22 @@ class CurrentMirror:
         p = self.parameters
         return [p.l] * len(self.main_order) + [p.cascode_l] * len(self.cascode_order)
 
+    def widths(self) -> list[float]:
+        p = self.parameters
+        return [p.w] * len(self.main_order) + [p.cascode_w] * len(self.cascode_order)
+
+    def stacks(self) -> list[int]:
+        return [self.parameters.stack] * len(self.main_order) + [1] * len(self.cascode_order)
+
     def subcircuit(self) -> Subcircuit:
         p = self.parameters
         circuit = Subcircuit(self.name, self.ports())
-        add_fingers(circuit, self.rows(), p.kind, self.supply, p.w, self.lengths())
+        add_fingers(circuit, self.rows(), p.kind, self.supply, self.widths(), self.lengths(), self.stacks())
         return circuit
 
     def drawing(self) -> Drawing:
         p = self.parameters
         drawing = Drawing(self.name)
-        width = nm(p.w)
-        step = 2 * mos.Row.reach_of(p.kind, width) + ROW_GAP_NM
         main_pitch, cascode_pitch = self.pitches()
         outputs = self.outputs()
         middles = [f"mid{index + 1}" for index in range(len(p.ratio))] if p.cascode else []
@@ -212,7 +242,22 @@ class CurrentMirror:
         right = (["cas"] if p.cascode else []) + outputs[1::2] + middles[1::2]
         fingers = self.rows()
         lengths = [nm(length) for length in self.lengths()]
+        widths = [nm(width) for width in self.widths()]
         main_rows = len(self.main_order)
+
+        def row_at(index: int, x0: int, y: int) -> mos.Row | mos.StackRow:
+            if index < main_rows and p.stack > 1:
+                return mos.StackRow(p.kind, widths[index], lengths[index], p.stack, fingers[index], x0, y,
+                                    {"g": "bottom"}, main_pitch, room=(1, len(p.ratio)))
+            pitch = main_pitch if index < main_rows else cascode_pitch
+            sides = {"g": "bottom"} if index < main_rows else {"cas": "top"}
+            return mos.Row(p.kind, widths[index], lengths[index], fingers[index], x0, y, sides, pitch)
+
+        # rows stand one above the other, each ROW_GAP_NM clear of the one below
+        heights = [0]
+        for index in range(1, len(fingers)):
+            below, above = row_at(index - 1, 0, 0), row_at(index, 0, 0)
+            heights.append(heights[-1] + below.top + ROW_GAP_NM - above.bottom)
 
         # Main gate buses below their rows and cascode ones above, so no bus runs between the two arrays.
         # The cascode array is centred on the main one, and ties keep to the main array's mirror image.
@@ -222,8 +267,7 @@ class CurrentMirror:
             for index, row in enumerate(fingers):
                 pitch = main_pitch if index < main_rows else cascode_pitch
                 x0 = (centre_twice - (len(row) - 1) * pitch) // 2
-                sides = {"g": "bottom"} if index < main_rows else {"cas": "top"}
-                rows.append(mos.Row(p.kind, width, lengths[index], row, x0, dy + index * step, sides, pitch))
+                rows.append(row_at(index, x0, dy + heights[index]))
             ports = ["g", "cas", *outputs]
             inner = mos.Block(rows, left, right, self.supply, ports).inner()
             images = {gap: main_rows - 2 - gap for gap in range(main_rows - 1)}

@@ -66,6 +66,15 @@ class Finger:
     drain: str
     dummy: bool = False
 
+    def devices(self, stack: int = 1) -> list[tuple[str, str, str]]:
+        """Name, source and drain of each device of a series stack, from its source end. A lone device keeps the
+        finger's name, and a dummy's inner nodes are on its source like the rest of it."""
+        if stack == 1:
+            return [(self.name, self.source, self.drain)]
+        inner = [self.source if self.dummy else f"{self.name}_n{index}" for index in range(1, stack)]
+        nodes = [self.source, *inner, self.drain]
+        return [(f"{self.name}_{index}", nodes[index], nodes[index + 1]) for index in range(stack)]
+
 
 class Row:
     """One row of fingers at a common pitch, centred on y, with a metal 2 line across the channel for each
@@ -73,6 +82,8 @@ class Row:
 
     A dummy has its gate strapped to its source in metal 1 over the source side, and it needs no gate bus.
     """
+
+    tied = False
 
     def __init__(self, kind: str, width_nm: int, length_nm: int, fingers: list[Finger], x0: int, y: int,
                  gate_sides: dict[str, str], pitch_nm: int = 0):
@@ -117,6 +128,9 @@ class Row:
     def bottom(self) -> int:
         return self.bus_y["bottom"] - BUS_NM // 2
 
+    def tie_columns(self) -> list[Rect]:
+        return []
+
     def draw(self, drawing: Drawing, reach: tuple[int, int]) -> None:
         """Place and wire the fingers; every line and bus runs from reach[0] to reach[1] so trunks can meet it."""
         half_line, half_bus = LINE_NM // 2, BUS_NM // 2
@@ -136,6 +150,145 @@ class Row:
             pad = metal["g"] if side == "top" else metal["g_low"]
             bus = self.bus_y[side]
             drawing.paint("met1", Rect(pad.x0, min(pad.y0, bus - half_bus), pad.x1, max(pad.y1, bus + half_bus)))
+
+        for net, y in self.line_y.items():
+            drawing.paint("met2", Rect(reach[0], y - half_line, reach[1], y + half_line))
+        for gate, side in self.gate_sides.items():
+            if any(finger.gate == gate and not finger.dummy for finger in self.fingers):
+                y = self.bus_y[side]
+                drawing.paint("met1", Rect(reach[0], y - half_bus, reach[1], y + half_bus))
+
+
+# Series stacks stand upright: each device is turned a quarter, and the devices of a stack are tiled up the
+# row at the pitch at which the generator tiles nf > 1, so that they share their diffusion. Every inner node
+# keeps the generator's contacted strip, which nothing else touches.
+SERIES_GAP_NM = 2 * STRIP_GAP_NM + STRIP_NM
+# A stack is longer than the latch-up reach of the ring, so a well tie column stands between each two stacks,
+# clear of the gate pads' li by more than the li spacing.
+TIE_COLUMN_NM, TIE_COLUMN_GAP_NM = 500, 700
+STRIP_OVERLAP_NM = 100
+
+
+def turned_terminals(kind: str, width_nm: int, length_nm: int, x: int, y: int) -> dict[str, Rect]:
+    """Metal 1 of a turned finger centred on (x, y): strips below and above the channel, gate pads left and right."""
+    half_w, half_l = width_nm // 2, length_nm // 2
+    inner = half_l + STRIP_GAP_NM
+    pad = half_w + PAD_GAP_NM[kind]
+    pad_half = half_l - PAD_INSET_NM
+    return {
+        "low": Rect(x - half_w, y - inner - STRIP_NM, x + half_w, y - inner),
+        "high": Rect(x - half_w, y + inner, x + half_w, y + inner + STRIP_NM),
+        "left": Rect(x - pad - PAD_NM, y - pad_half, x - pad, y + pad_half),
+        "right": Rect(x + pad, y - pad_half, x + pad + PAD_NM, y + pad_half),
+    }
+
+
+class StackRow:
+    """A row of upright series stacks at a common pitch, centred on y, with the same lines and buses as a Row.
+
+    Sources meet a metal 2 line per net below the row and drains one per net above it. The first line on each
+    side runs over the stacks' end strips and meets them through a via; the others are reached by a metal 1
+    riser. Every stack has its gate pads strapped in metal 1 up its left side, and a signal stack's strap runs
+    on to its gate bus. A dummy's strap takes every strip of its stack instead, so that all its nodes are on
+    its source. `room` keeps space for at least that many lines below and above, so that rows holding
+    different nets stand at one pitch.
+    """
+
+    tied = True
+
+    def __init__(self, kind: str, width_nm: int, length_nm: int, stack: int, fingers: list[Finger], x0: int, y: int,
+                 gate_sides: dict[str, str], pitch_nm: int = 0, room: tuple[int, int] = (1, 1)):
+        self.kind, self.width, self.length, self.stack = kind, width_nm, length_nm, stack
+        self.fingers, self.x0, self.y = fingers, x0, y
+        self.pitch = max(pitch_nm, self.least_pitch(width_nm))
+        self.gate_sides = gate_sides
+        self.series_pitch = length_nm + SERIES_GAP_NM
+        self.half_span = (stack - 1) * self.series_pitch // 2 + length_nm // 2
+
+        sources = list(dict.fromkeys(finger.source for finger in fingers))
+        drains = list(dict.fromkeys(finger.drain for finger in fingers if not finger.dummy))
+        if set(sources) & set(drains):
+            raise ParameterError(f"a row of stacks cannot have {sorted(set(sources) & set(drains))} both below and above it")
+        low = y - self.half_span - STRIP_GAP_NM - STRIP_NM // 2
+        high = y + self.half_span + STRIP_GAP_NM + STRIP_NM // 2
+        self.line_y = {net: low - index * LINE_PITCH_NM for index, net in enumerate(sources)}
+        self.line_y.update({net: high + index * LINE_PITCH_NM for index, net in enumerate(drains)})
+        self.over_strips = set(sources[:1] + drains[:1])
+        edge = LINE_NM // 2 + BUS_GAP_NM + BUS_NM // 2
+        below, above = max(len(sources), room[0]) - 1, max(len(drains), room[1]) - 1
+        self.bus_y = {"top": high + above * LINE_PITCH_NM + edge, "bottom": low - below * LINE_PITCH_NM - edge}
+
+    @staticmethod
+    def least_pitch(width_nm: int) -> int:
+        return width_nm + 2 * TIE_COLUMN_GAP_NM + TIE_COLUMN_NM
+
+    @staticmethod
+    def reach_across(kind: str, width_nm: int) -> int:
+        """How far a stack reaches left and right of its centre line, gate pads included."""
+        return width_nm // 2 + PAD_GAP_NM[kind] + PAD_NM
+
+    def x(self, index: int) -> int:
+        return self.x0 + index * self.pitch
+
+    def device_y(self, index: int) -> int:
+        return self.y + (2 * index - (self.stack - 1)) * self.series_pitch // 2
+
+    @property
+    def left(self) -> int:
+        return self.x(0) - self.reach_across(self.kind, self.width)
+
+    @property
+    def right(self) -> int:
+        return self.x(len(self.fingers) - 1) + self.reach_across(self.kind, self.width)
+
+    @property
+    def top(self) -> int:
+        return self.bus_y["top"] + BUS_NM // 2
+
+    @property
+    def bottom(self) -> int:
+        return self.bus_y["bottom"] - BUS_NM // 2
+
+    def tie_columns(self) -> list[Rect]:
+        """The tap of each well tie column, over the stacks' diffusion."""
+        reach = self.half_span + SERIES_GAP_NM
+        return [centred((self.x(index) + self.x(index + 1)) // 2, self.y, TIE_COLUMN_NM, 2 * reach)
+                for index in range(len(self.fingers) - 1)]
+
+    def draw(self, drawing: Drawing, reach: tuple[int, int]) -> None:
+        """Place and wire the stacks; every line and bus runs from reach[0] to reach[1] so trunks can meet it."""
+        half_line, half_bus = LINE_NM // 2, BUS_NM // 2
+        for column, finger in enumerate(self.fingers):
+            x = self.x(column)
+            strips, pads = [], []
+            for index, (name, _, _) in enumerate(finger.devices(self.stack)):
+                y = self.device_y(index)
+                drawing.device(f"sky130_fd_pr__{self.kind}", name, x, y,
+                               {"w": f"{self.width / 1000:g}", "l": f"{self.length / 1000:g}", "nf": 1, "guard": 0},
+                               centred=True, turned=True)
+                metal = turned_terminals(self.kind, self.width, self.length, x, y)
+                strips += [metal["low"]] if index == 0 else []
+                strips.append(metal["high"])
+                pads.append(metal["left"])
+
+            # each end strip to its line, through a riser unless its line runs over it
+            ends = [(strips[0], finger.source)] + ([] if finger.dummy else [(strips[-1], finger.drain)])
+            for strip, net in ends:
+                line = self.line_y[net]
+                middle = (strip.y0 + strip.y1) // 2
+                if net not in self.over_strips:
+                    drawing.paint("met1", Rect(x - VIA_PAD_NM // 2, min(line, middle) - VIA_PAD_NM // 2,
+                                               x + VIA_PAD_NM // 2, max(line, middle) + VIA_PAD_NM // 2))
+                drawing.paint("via1", centred(x, line, VIA_PAD_NM, VIA_PAD_NM))
+
+            strap = Rect(pads[0].x0, pads[0].y0, pads[0].x1, pads[-1].y1)
+            if finger.dummy:
+                drawing.paint("met1", Rect(strap.x0, strips[0].y0, strap.x1, strips[-1].y1))
+                for strip in strips:
+                    drawing.paint("met1", Rect(strap.x0, strip.y0, strip.x0 + STRIP_OVERLAP_NM, strip.y1))
+                continue
+            bus = self.bus_y[self.gate_sides[finger.gate]]
+            drawing.paint("met1", Rect(strap.x0, min(strap.y0, bus - half_bus), strap.x1, max(strap.y1, bus + half_bus)))
 
         for net, y in self.line_y.items():
             drawing.paint("met2", Rect(reach[0], y - half_line, reach[1], y + half_line))
@@ -245,6 +398,15 @@ class Block:
             drawing.paint("mcon", cuts)
             for layer in ("li", "met1"):
                 drawing.paint(layer, Rect(inner.x0, y - TIE_NM // 2, inner.x1, y + TIE_NM // 2))
+
+        # tie columns between upright stacks, in li down to the ring
+        for row in self.rows:
+            for column in row.tie_columns():
+                drawing.paint(tap, column)
+                cuts = Rect(column.x0 + (TIE_COLUMN_NM - CUT_NM) // 2, column.y0 + 200,
+                            column.x1 - (TIE_COLUMN_NM - CUT_NM) // 2, column.y1 - 200)
+                drawing.paint(contact, cuts)
+                drawing.paint("li", Rect(column.x0, inner.y0 - ring_width_nm // 2, column.x1, column.y1))
 
         # trunks, with a via from each row's line or bus of the same net
         for net, x in self.trunks:

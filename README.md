@@ -33,7 +33,8 @@ on the open list, `signoff/pending`, which CI prints on every run.
 | pnp_array_w3p40l3p40_single_d1_w0p5 | one PNP unit for the VREF branch (Q3), 3x3 with a dummy ring, in a psub guard ring | e1, vss |
 | res_array_l6p06_a4b39_5c51e51893_w0p5 | R1 (4 units) and R2 (39 units) of res_xhigh_po_1p41, interleaved, in a psub guard ring | a0, a1, b0, b1, vss |
 | mim_array_17p49_2x8_601ec4eac9_w0p5 | main hold pair, 2 x 5 pF of cap_mim_m3_1 in common centroid, in a psub guard ring | at, ab, bt, bb, vss |
-| current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5 | the core's cascoded PMOS mirror, outputs 3:3:3:2 in common centroid on 5 rows, in an N-well ring | g, cas, out1 to out4, vdd |
+| current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_w0p5 | the core's cascoded PMOS mirror, outputs 3:3:3:2 in common centroid, each unit three 3/20 devices in series, in an N-well ring | g, cas, out1 to out4, vdd |
+| current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5 | the first core mirror, one 5/20 device a unit on 5 rows, which the block instantiates until it takes the stacked one | g, cas, out1 to out4, vdd |
 | diff_pair_p_w10_l4_f8_d1_w0p5 | the main input pair, ABBA over BAAB, in an N-well ring | ga, gb, da, db, s, vdd |
 | diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw4l2f2 | the main pair and first nulling and auxiliary pairs in one N-well ring, the nulling pair's sources split | ga to s, null_ga to null_db, null_sa, null_sb, aux_ga to aux_s, vdd |
 | guard_ring_psub_8x6_w0p5_vss_nfet | psub guard ring around one nfet_g5v0d10v5 (W 2 um, L 0.5 um) | d, g, s, vss |
