@@ -194,10 +194,10 @@ list until its part is built and keeps the rule below.
        for it: 18 to 23 ppm/C at 3 sigma. A tempco Monte Carlo with mirror and
        PNP mismatch on and the amplifier's offset corrected must meet the
        60 ppm/C limit once the core is built.
-     - Still open. The mirror rows are printed and the misses stand as
-       ``thermcells:miss:mirror_spread`` and
-       ``thermcells:miss:review2_mirror_mismatch_tc`` until the core's
-       mirror is degenerated and its tempco Monte Carlo is built.
+     - Partly closed. The stacked mirror (three 3 by 20 um devices in series
+       a unit) gives 0.177 % and 0.161 % in 30 samples, and the spread rows
+       bind. ``thermcells:miss:review2_mirror_mismatch_tc`` stays until the
+       block takes the stacked mirror and its tempco Monte Carlo is built.
    * - 3
      - During reset the raw offset is not corrected. 6 mV at 3 sigma times
        K = 9.75 gives 58 mV at VREF against a 0.5 % (6 mV) settling band,

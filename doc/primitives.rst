@@ -232,9 +232,10 @@ below them and the cascode rows above them, so no bus runs between the two array
 stand more than 15 um from the ring's tap contacts (LU.3, as Magic measures it), a well tie runs through
 the gap beside it, and through the mirrored gap of the main array too.
 
-The core's mirror is 3:3:3:2 (the Q1, Q8 and VREF branches and IPTAT), W 5 um and L 20 um in the main
-array and L 5 um in the cascode array, in 5 rows. With A to D for the outputs and a dot for a dummy in
-the grid, leaving out the end dummies, the main array and the cascode row above it are::
+The first core mirror is 3:3:3:2 (the Q1, Q8 and VREF branches and IPTAT), W 5 um and L 20 um in the
+main array and L 5 um in the cascode array, in 5 rows. The block still instantiates it, and its units are
+too small for the mismatch budget (see Stacked units below). With A to D for the outputs and a dot for a
+dummy in the grid, leaving out the end dummies, the main array and the cascode row above it are::
 
     cascode   A B C D B C A D C A B
 
@@ -287,6 +288,70 @@ every output's centroid on the middle of its array.
      - the outputs, in the order of the ratio (metal 3)
    * - vdd
      - sources, bodies, dummies and the N-well ring (metal 1)
+
+Stacked units
+^^^^^^^^^^^^^
+
+With ``stack`` above 1 each unit of the main array is that many devices in series. The subcircuit holds
+each device as a kit instance of its own, named after its unit with the device's place in the stack
+(``M1_0_3_0`` to ``M1_0_3_2``), and the inner nodes take the unit's name too (``M1_0_3_n1``). A dummy
+unit has every node on vdd. In strong inversion Pelgrom's current mismatch of a unit is gm/Id times A_VT
+over the square root of its gate area. The kit's L stops at 20 um, so three devices in series are the
+cheap way to a longer channel: they triple the area at a given W and lower gm/Id as well.
+
+A stack is drawn upright. Each device is turned a quarter, and the devices of a stack are tiled up the
+row at L + 0.29 um, the pitch at which Magic's generator tiles its own fingers, so that each drain is
+the next device's source on one diffusion. The generator's contacted strip stays on every inner node,
+and nothing else touches it. A stack of three 20 um devices is 61 um long, which is far more than the
+15 um that LU.3 allows from diffusion to an N-tap, so a well tie column of tap and li stands between
+each two stacks and runs down in li to the ring. The stacks of a row share one pitch, W + 1.9 um.
+
+The sources meet a metal 2 line over the stacks' lower strips, and each drain net has a line of its own
+above the row, reached through a metal 1 riser where it does not run over the strip. Every stack has its
+gate pads strapped in metal 1 up its left side. A signal stack's strap runs on down to the gate bus below
+the row, and a dummy's strap takes every strip of its own stack instead. A row of stacks keeps room for
+one line below and one per output above, so that the rows of a grid stand at one pitch whatever nets
+they hold.
+
+The cascode can take a width of its own with ``cascode_w``, which is the main W by default. A cascode
+row still needs a metal 2 line across the channel for each of its 2n + 1 source and drain nets, which
+takes 4.72 um for four outputs. A row of stacks has its lines beyond the stacks' ends and takes any W.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Refused
+   * - stack
+     - devices in series a unit of the main array (default 1)
+     - under 1, not a whole number
+   * - cascode_w
+     - W of the cascode devices, in um (default: w)
+     - under 0.42 um, off a 10 nm grid, too narrow for the cascode row's lines
+
+The name carries the stack as ``_s3`` and a cascode width of its own as ``_cw5l5`` in place of
+``_c5``, and leaves both out at their defaults, so every earlier cell keeps its name and its layout.
+Without a cascode the width is set to the main W, as the cascode length is set to one fixed value.
+
+The core's mirror is now ``current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_w0p5``. Each unit is three
+pfet_g5v0d10v5 of W 3 um and L 20 um in series, so a branch of 3 units has 540 um2 of gate against
+300 um2 in the first mirror. The main array is one row of 11 stacks between two dummies in the reviewed
+order, and every stack spans the same height, so the outputs' centroids meet in both directions. The
+cascode keeps L 5 um at W 5 um, the narrowest that holds its nine lines, and it takes three rows of five
+places to stay within the main row's width::
+
+    cascode   A B C D .
+              C . B . A
+              . D A B C
+
+    main      A B C D B C A D C A B
+
+The cell is 75.5 by 91.0 um (6,870.2 um2 by signoff's area figure, against 5,874.9 um2 for the first
+mirror), so it stands 1.2 times as tall as it is wide. Three other stacked sets were built once outside
+CI (two devices a unit on 3 rows, a 2:2 NMOS mirror of three 2/10 devices with no cascode and two end
+dummies, and 1:2:4 with two stacks of four 3/8 devices a unit and a 4 um cascode). They passed signoff's
+DRC and LVS and the structure check.
 
 Differential pair
 ~~~~~~~~~~~~~~~~~
@@ -506,7 +571,11 @@ The row ``res_ratio`` holds the error within 0.5 %.
 
 ``benches/current_mirror.sp`` sweeps the gate to find where out1 carries 1.5 uA, with the cascode gate
 1.0 V below it, and holds out1 and out2 at VBE of Q1, out3 at 1.2 V and out4 at 1.0 V, as the core will.
-The errors are each branch against its share of out1.
+The errors are each branch against its share of out1. The bench also prints the VSG of the main and
+cascode devices and the source-drain voltages of the VREF branch, which has the least headroom. The
+figures below are for the stacked core mirror, from ``signoff sim signoff/ptat_ref.toml current_mirror``
+and ``signoff sim signoff/ptat_ref.toml current_mirror --samples 30`` at commit 54245a5, on the
+extracted cell (parasitics "rc").
 
 .. list-table::
    :header-rows: 1
@@ -515,29 +584,47 @@ The errors are each branch against its share of out1.
      - Q8 branch
      - VREF branch
      - IPTAT branch
+     - VSG, main / cascode
+     - gm/Id
+     - VSD, main / cascode
    * - tt, 27 C
-     - -0.0001 %
-     - -0.0013 %
-     - +0.0047 %
+     - under 0.0001 %
+     - -0.0017 %
+     - -0.0017 %
+     - 1.835 / 1.520 V
+     - 2.24 /V
+     - 1.315 / 0.785 V
    * - ss_cold_low, -40 C
-     - -0.0001 %
-     - -0.0011 %
-     - +0.0058 %
+     - under 0.0001 %
+     - -0.0018 %
+     - -0.0019 %
+     - 1.881 / 1.640 V
+     - 2.62 /V
+     - 1.240 / 0.560 V
    * - ff_hot_high, 125 C
-     - -0.0001 %
-     - -0.0016 %
-     - +0.0037 %
+     - under 0.0001 %
+     - -0.0017 %
+     - -0.0017 %
+     - 1.767 / 1.361 V
+     - 1.91 /V
+     - 1.406 / 0.994 V
 
-The schematic gives -0.0016 % for the VREF branch at tt, so most of what is left comes from the outputs'
-different voltages. The first drawing, one row in the order ``D 1 2 3 4 1 2 3 4 3 2 1 D``, read -0.009 % to -0.024 % on the
-same bench.
+The schematic gives -0.0005 % for the VREF branch at tt (``--schematic``), so most of what is left comes
+from the wiring. The main array keeps at least 1.24 V of source-drain voltage at every corner, well
+beyond its saturation voltage, and the cascode at least 0.56 V, at ss_cold_low. Note that the stack
+moves the gate down by 0.41 to 0.57 V. At ss_cold_low and 3.0 V the gate sits at 1.12 V and the cascode
+gate at 0.12 V, against 1.53 V and 0.53 V for the first mirror, and the amplifier and the cascode bias
+must reach them.
 
-A first cascode of L 2 um left the VREF branch 1.4 % low at ss_cold_low, where the main array sits closer
-to the edge of saturation. L 5 um brought it to the figures above.
+The first mirror read -0.0011 % to -0.0016 % for the VREF branch on the same bench, and its first
+drawing, one row in the order ``D 1 2 3 4 1 2 3 4 3 2 1 D``, -0.009 % to -0.024 %. A first cascode of
+L 2 um had left that VREF branch 1.4 % low at ss_cold_low, where its main array sat closer to the edge
+of saturation, and L 5 um mended it.
 
 The mismatch rows run 30 samples at tt. The hand figures are Pelgrom's, from the kit's threshold
-mismatch coefficient for pfet_g5v0d10v5 (12 mV um), sqrt(2) A_VT / sqrt(W L n) for n fingers a side,
-and for the mirror times the gm/Id that its bench measures (5.51 per volt at tt).
+mismatch coefficient for pfet_g5v0d10v5 (12 mV um), sqrt(2) A_VT over the square root of a side's gate
+area. For the pair that is W L n for n fingers a side. For the mirror it is the whole gate area of a
+branch (3 units of three 3 by 20 um devices, 540 um2), times the gm/Id that its bench measures.
 
 .. list-table::
    :header-rows: 1
@@ -547,23 +634,23 @@ and for the mirror times the gm/Id that its bench measures (5.51 per volt at tt)
      - By hand
      - Row
    * - mirror, VREF branch against Q1, sigma
-     - 0.524 %
-     - 0.540 %
-     - 0.27 %, missed
+     - 0.161 %
+     - 0.164 %
+     - 0.27 %
    * - mirror, Q8 branch against Q1, sigma
-     - 0.511 %
-     - 0.540 %
-     - 0.27 %, missed
+     - 0.177 %
+     - 0.164 %
+     - 0.27 %
    * - pair offset, abs(mean) + 3 sigma
      - 3.01 mV
      - 2.85 mV (3 sigma)
      - 4.2 mV
 
-The goals ``mirror_spread_over_hand`` (0.97) and ``pair_offset_over_hand`` (1.06) hold each Monte
-Carlo figure within 0.6 to 1.6 of the hand one, so a factor of 2 on either side fails the run. The
-mirror misses the spread that the tempco budget allows by a factor of about 2, which would take four
-times the gate area. The core will need source degeneration instead, and the miss stands on the open
-list.
+The goals ``mirror_spread_over_hand`` and ``pair_offset_over_hand`` hold each Monte Carlo figure within
+0.6 to 1.6 of the hand one, so a factor of 2 on either side fails the run. For the stacked mirror the
+figures above give 0.98. The first mirror (one 5/20 device a unit, gm/Id 5.51 per volt) read 0.524 %
+and 0.511 % against 0.540 % by hand, about twice the 0.27 % that the tempco budget allows. The stacked
+units bring the spread to 0.60 to 0.66 of it, and the spread rows bind.
 
 .. list-table::
    :header-rows: 1
@@ -583,6 +670,9 @@ list.
    * - mim_array_17p49_2x8_601ec4eac9_w0p5
      - 10,700 um2 (134.75 by 79.41 um)
      - pass
+   * - current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_w0p5
+     - 6870.2 um2 (75.5 by 91.0 um)
+     - pass (parasitics "rc")
    * - current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5
      - 5874.9 um2 (117.8 by 49.9 um)
      - pass (parasitics "rc")
@@ -627,7 +717,9 @@ device, or none of the kind that its name promises (``pnp_array`` promises PNPs,
 Each terminal is then put on its net. A signal net holds no tap and is labelled or joins the terminals
 of two units (a series node), and pieces that carry one label count as one net. A dummy is a unit with
 no terminal on a signal net, and every terminal of every unit must be on a signal net or a tapped one,
-so a dummy with a floating terminal fails.
+so a dummy with a floating terminal fails. Units joined through series nodes form a chain, such as the
+devices of a stack or the units of a resistor. A chain whose only signal nets are its own series nodes
+is a dummy too, so a dummy stack whose inner nodes touch nothing but its own devices is found as one.
 
 The units of one kind in one ring are split into arrays, linked by a shared row, a shared signal net,
 or in the PNP and MIM arrays a shared column. The rows of an array with the same unit size form a matched
@@ -640,7 +732,8 @@ group, so that a cascode row is judged apart from the mirror under it. In every 
   or all columns);
 - the units on each set of signal nets (one output of a mirror, one side of a pair, one resistor through
   its series nodes) have their centroid on the group's centre, which lies midway between the outermost
-  row lines and columns.
+  row lines and columns. Chains on the same signal nets beyond their series nodes are one group, so the
+  stacks of one mirror output are judged together.
 
 Lines, pitches and centroids may differ by one 5 nm grid step and no more. A lone device, such as the
 sample transistor in a ring, is no array. The summary line counts closed rings, enclosed devices,
