@@ -85,7 +85,8 @@ def test_pattern_tags_of_many_orders_differ():
 # change must either rename the cell or leave its netlist and drawing exactly as they were.
 VARIANTS = {
     PnpArrayParameters(): {"unit": None, "ratio": 7, "dummies": 2, "ring_width": 0.6},
-    ResArrayParameters(6.06, "DBABBABD"): {"unit_length": 6.07, "pattern": "DBBAABBD", "ring_width": 0.6},
+    ResArrayParameters(6.06, "DBABBABD"): {"unit_length": 6.07, "pattern": "DBBAABBD", "ring_width": 0.6,
+                                           "unit_width": 5.73, "parallel": {"A": 2}},
     MimArrayParameters(17.49, "DABBAD/DBAABD/DABBAD/DBAABD"): {
         "unit": 17.5, "pattern": "DBAABD/DABBAD/DBAABD/DABBAD", "ring_width": 0.6},
     GuardRingParameters("psub", 8.0, 6.0, sample=True): {

@@ -316,6 +316,45 @@ def test_sorted_resistor_row_fails(tmp_path, capsys):
         "not on the centre of their array at (9.615, 8.000) um"]
 
 
+# resistor rows, R1 in pairs of units in parallel
+
+ROWS = "DBAABBD/DBBAABD/DBAABBD/DBBAABD"
+
+
+def test_clean_resistor_rows_with_parallel_pairs_pass(tmp_path, capsys):
+    # each inner node of A meets four units, and the pairs still count as one resistor
+    code, output = run(capsys, layouts.resistor_rows_case(tmp_path / "rows.gds", ROWS, {"A": 2}))
+    assert code == 0, output
+    assert output == ("structure: pass rows: 1 ring closed, 28 devices enclosed (8 dummies), 4 of 4 rows and 0 of 0 "
+                      "columns end in dummies, 2 of 2 groups centred\n")
+
+
+def test_sorted_resistor_rows_fail_as_whole_resistors(tmp_path, capsys):
+    code, output = run(capsys, layouts.resistor_rows_case(tmp_path / "rows.gds", "DAABBBD/" * 3 + "DAABBBD", {"A": 2}))
+    assert code == 1
+    assert failures(output) == [
+        "structure: FAIL rows: the 8 resistor units on a0, a1 (the first at (4.890, 8.000) um) centre on (5.835, 32.000) um, "
+        "not on the centre of their array at (8.670, 32.000) um",
+        "structure: FAIL rows: the 12 resistor units on b0, b1 (the first at (8.670, 8.000) um) centre on (10.560, 32.000) um, "
+        "not on the centre of their array at (8.670, 32.000) um"]
+
+
+def test_short_unit_of_a_pair_fails(tmp_path, capsys):
+    code, output = run(capsys, layouts.resistor_rows_case(tmp_path / "rows.gds", ROWS, {"A": 2}, short=9))
+    assert code == 1
+    assert failures(output) == [
+        "structure: FAIL rows: resistor at (6.780, 40.000) um is drawn 1.410 by 5.900 um, where the units of its group "
+        "are 1.410 by 6.000 um"]
+
+
+def test_inner_row_without_its_end_dummy_fails(tmp_path, capsys):
+    code, output = run(capsys, layouts.resistor_rows_case(tmp_path / "rows.gds", "DBAABBD/DBBAABC/DBAABBD/DBBAABD",
+                                                          {"A": 2}))
+    assert code == 1
+    assert failures(output)[0] == ("structure: FAIL rows: resistor row at y 40.000 um does not end in a dummy at its "
+                                   "right end (device at (14.340, 40.000) um)")
+
+
 def test_short_resistor_unit_fails(tmp_path, capsys):
     code, output = run(capsys, layouts.resistor_case(tmp_path / "row.gds", pattern="DBABBABD", short=3))
     assert code == 1

@@ -37,8 +37,8 @@ def blocks(folder: Path) -> list:
     return found
 
 
-def load(folder: Path) -> list:
-    """Every drawn cell: the primitives of designs/ in file order, then any block subcell not among them."""
+def primitives(folder: Path) -> list:
+    """The [[cell]] tables of designs/ as cells, in file order."""
     cells, names = [], {}
     for path, document in read(folder):
         for table in document.get("cell", []):
@@ -55,9 +55,16 @@ def load(folder: Path) -> list:
                 raise ParameterError(f"{path}: cell {cell.name} is also in {names[cell.name]}")
             names[cell.name] = path
             cells.append(cell)
+    return cells
+
+
+def load(folder: Path) -> list:
+    """Every drawn cell: the primitives of designs/ in file order, then any block subcell not among them."""
+    cells = primitives(folder)
+    names = {cell.name for cell in cells}
     for block in blocks(folder):
         for cell in block.subcells():
             if cell.name not in names:
-                names[cell.name] = block.name
+                names.add(cell.name)
                 cells.append(cell)
     return cells

@@ -15,10 +15,14 @@ import sys
 import tempfile
 from pathlib import Path
 
-RESISTOR = "sky130_fd_pr__res_xhigh_po_1p41"
+UNIT_WIDTH_UM = 5.73
+RESISTOR = "sky130_fd_pr__res_xhigh_po_5p73"
 UNIT_TARGET_OHM = 9000.0
 LENGTH_GRID_UM = 0.01
+# R1 equals 4 units, drawn as 8 pairs of units in parallel, so K = R2 / R1 still moves in steps of 0.25
 R1_UNITS, R2_UNITS = 4, 39
+R1_PARALLEL = 2
+RES_ROWS = 5
 SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -67,35 +71,107 @@ def unit_length(target_ohm: float = UNIT_TARGET_OHM) -> float:
     return round((short + (target_ohm - low) / slope) / LENGTH_GRID_UM) * LENGTH_GRID_UM
 
 
-def interleave(few: int, many: int, dummies: int = 1) -> str:
-    """A row of A (few) and B (many) units with both centroids in the middle and dummies at both ends.
+def place(groups: int, size: int, width: int, lean: int) -> list[int] | None:
+    """First columns of `groups` runs of `size` units spread evenly over a row and mirrored about its middle.
 
-    The A units are spread evenly and mirrored about the centre, so their mean position is the middle.
+    A lone middle run that cannot sit exactly on the middle goes half a column left (lean -1) or right (+1).
+    None where the runs would overlap.
     """
+    starts = []
+    for index in range(groups // 2):
+        start = round((index + 0.5) * width / groups - 0.5 - (size - 1) / 2)
+        starts += [start, width - size - start]
+    if groups % 2:
+        starts.append((width - size + (lean if (width - size) % 2 else 0)) // 2)
+    taken = [column for start in starts for column in range(start, start + size)]
+    if len(set(taken)) != len(taken) or min(taken, default=0) < 0 or max(taken, default=0) >= width:
+        return None
+    return sorted(starts)
+
+
+def splits(total: int, rows: int, most: int):
+    """Every way of sharing `total` among `rows` rows, at most `most` a row, in lexicographic order."""
+    if rows == 1:
+        if total <= most:
+            yield (total,)
+        return
+    for first in range(min(total, most) + 1):
+        for rest in splits(total - first, rows - 1, most):
+            yield (first, *rest)
+
+
+def interleave(few: int, many: int, dummies: int = 1, rows: int = 1, parallel: int = 1) -> str:
+    """Rows of A (few units, in runs of `parallel`) and B (many), both centroids in the middle of the array and
+    dummies at both ends of every row, top row first.
+
+    Each row's runs of A are spread evenly and mirrored about its middle. Of the ways to share the runs among
+    the rows that the array can route and that centre A across the rows, we take the most even one. A middle
+    run that sits half a column off the middle leans left and right in turn down the rows, so the leans cancel.
+    """
+    from .primitives import ParameterError, ResArrayParameters
     count = few + many
-    if few % 2 and count % 2 == 0:
-        raise ValueError("an odd number of A units needs an odd row to sit on its centre")
-    places = set()
-    for index in range(few // 2):
-        place = round((index + 0.5) * count / few - 0.5)
-        places |= {place, count - 1 - place}
-    if few % 2:
-        places.add((count - 1) // 2)
-    row = "".join("A" if place in places else "B" for place in range(count))
-    return "D" * dummies + row + "D" * dummies
+    if count % rows or few % parallel:
+        raise ValueError(f"{few} + {many} units do not fill {rows} rows in runs of {parallel}")
+    width, runs = count // rows, few // parallel
+    best = None
+    for split in splits(runs, rows, width // parallel):
+        if sum(share * (2 * row - (rows - 1)) for row, share in enumerate(split)):
+            continue
+        lines, lean = [], -1
+        for share in split:
+            starts = place(share, parallel, width, lean)
+            if starts is None:
+                break
+            if share % 2 and (width - parallel) % 2:
+                lean = -lean
+            marks = ["B"] * width
+            for start in starts:
+                marks[start:start + parallel] = ["A"] * parallel
+            lines.append("D" * dummies + "".join(marks) + "D" * dummies)
+        else:
+            pattern = "/".join(lines)
+            try:
+                ResArrayParameters(1.0, pattern, parallel={"A": parallel})
+            except ParameterError:
+                continue
+            spread = sum((share - runs / rows) ** 2 for share in split)
+            if best is None or spread < best[0]:
+                best = (spread, pattern)
+    if best is None:
+        raise ValueError(f"no pattern of {rows} rows centres and routes {few} units of A in runs of {parallel} among {many} of B")
+    return best[1]
 
 
-def write_res_array(path: Path, length_um: float, pattern: str) -> None:
+def write_res_array(path: Path, command: str, length_um: float, pattern: str) -> None:
     path.write_text("\n".join([
-        "# Written by python -m thermcells.sizing from the kit's models; rerun it rather than editing by hand.",
-        f"# R1 is {R1_UNITS} units (A) and R2 {R2_UNITS} (B), interleaved with a common centroid.",
+        f"# Generated by {command} from the kit's models; rerun it rather than editing by hand.",
+        f"# R1 (A) is {R1_UNITS * R1_PARALLEL} pairs of units in parallel, in series, so it equals {R1_UNITS} units; "
+        f"R2 (B) is {R2_UNITS} units.",
+        f"# Both have their centroid on the middle of the {RES_ROWS} rows.",
         "[[cell]]",
         'primitive = "res_array"',
+        f"unit_width = {UNIT_WIDTH_UM}",
         f"unit_length = {length_um:.2f}",
         f'pattern = "{pattern}"',
+        f"parallel = {{A = {R1_PARALLEL}}}",
         "ring_width = 0.5",
         "",
     ]))
+
+
+def resistors(command: str) -> int:
+    """Size the unit, check the R2 count that K wants, and write designs/res_array.toml."""
+    length = unit_length()
+    resistance = unit_resistance(length)[0]
+    choice = k_choice()
+    if choice["r2_units"] != R2_UNITS:
+        print(f"sizing: K wants {choice['r2_units']} R2 units, and R2_UNITS is {R2_UNITS}; change it and rerun",
+              file=sys.stderr)
+        return 1
+    pattern = interleave(R1_UNITS * R1_PARALLEL ** 2, R2_UNITS, rows=RES_ROWS, parallel=R1_PARALLEL)
+    write_res_array(Path("designs/res_array.toml"), command, length, pattern)
+    print(f"res_array: unit {length:.2f} um, {resistance:.1f} ohm at tt and 27 C")
+    return 0
 
 
 # The block's own figures at tt and 27 C, and the unit counts of its bias
@@ -378,10 +454,13 @@ def toml_value(value) -> str:
 
 
 def subcell_tables(folder: Path) -> dict:
-    """The block's subcells: the committed primitives of designs/ that it is built from."""
+    """The block's subcells: the committed primitives of designs/ that it is built from.
+
+    The block's own file is left out, since it is the one being written and may still name older subcells.
+    """
     from . import designs
     from .primitives import CurrentMirror, DiffPair, MimArray, PnpArray, ResArray
-    cells = designs.load(folder)
+    cells = designs.primitives(folder)
 
     def one(kind, test, what):
         found = [cell.parameters for cell in cells if isinstance(cell, kind) and test(cell.parameters)]
@@ -426,19 +505,14 @@ def block_text(folder: Path, sizes: dict, choice: dict) -> str:
 
 
 def main(arguments: list[str]) -> int:
-    if arguments:
-        print("usage: python -m thermcells.sizing", file=sys.stderr)
+    if arguments not in ([], ["--resistors-only"]):
+        print("usage: python -m thermcells.sizing [--resistors-only]", file=sys.stderr)
         return 2
-    length = unit_length()
-    resistance = unit_resistance(length)[0]
-    choice = k_choice()
-    if choice["r2_units"] != R2_UNITS:
-        print(f"sizing: K wants {choice['r2_units']} R2 units, and R2_UNITS is {R2_UNITS}; change it and rerun",
-              file=sys.stderr)
-        return 1
-    write_res_array(Path("designs/res_array.toml"), length, interleave(R1_UNITS, R2_UNITS))
-    print(f"res_array: unit {length:.2f} um, {resistance:.1f} ohm at tt and 27 C")
-    Path("designs/ptat_ref.toml").write_text(block_text(Path("designs"), block_sizes(), choice))
+    command = " ".join(["python -m thermcells.sizing", *arguments])
+    status = resistors(command)
+    if status or arguments:
+        return status
+    Path("designs/ptat_ref.toml").write_text(block_text(Path("designs"), block_sizes(), k_choice()))
     print("ptat_ref: designs/ptat_ref.toml")
     return 0
 

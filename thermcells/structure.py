@@ -294,9 +294,14 @@ class Nets:
                     unit.floating.append(terminal.role)
             unit.signal = frozenset(signal)
 
-    def series(self, key) -> bool:
-        """An unlabelled net between exactly two units, which joins them into one resistor or stack."""
-        return not isinstance(key, str) and len(self.touching.get(key, ())) == 2
+    def series(self, key, parallel: bool = False) -> bool:
+        """An unlabelled net between exactly two units, which joins them into one resistor or stack.
+
+        With `parallel`, for resistors, a net between more units counts too: it is where the units of a
+        parallel group meet each other and the next element of their resistor.
+        """
+        touching = len(self.touching.get(key, ()))
+        return not isinstance(key, str) and (touching >= 2 if parallel else touching == 2)
 
 
 # rings
@@ -568,9 +573,10 @@ def check_centroids(sheet: Sheet, nets: Nets, units: list[Unit], kind: str, memb
                     lines: dict[str, list[list[int]]], tally: Tally, failures: list[str]) -> None:
     """The units of each signal group have their centroid on the centre of their matched group.
 
-    Units on the same signal nets form a group, and so do units joined through series nodes. The centre lies
-    midway between the outermost row lines, and the outermost column lines or units, so that a unit off its
-    line moves its own group's centroid but not the centre.
+    Units on the same signal nets form a group, and so do units joined through series nodes (in a resistor,
+    also through the nodes of parallel groups). The centre lies midway between the outermost row lines, and
+    the outermost column lines or units, so that a unit off its line moves its own group's centroid but not
+    the centre.
     """
     rows = [mode(units[index].y2 for index in row) for row in lines["row"]]
     if "column" in lines:
@@ -587,7 +593,7 @@ def check_centroids(sheet: Sheet, nets: Nets, units: list[Unit], kind: str, memb
     by_node: dict[int, int] = {}
     for index in signal:
         for net in units[index].signal:
-            if nets.series(net):
+            if nets.series(net, parallel=kind == "resistor"):
                 if net in by_node:
                     links.join(by_node[net], index)
                 by_node.setdefault(net, index)

@@ -261,6 +261,7 @@ def two_tops_case(path: Path) -> Path:
 # resistor strips, in nm about the middle of the body, as the kit's generator draws a 6 um unit
 RESISTOR = "sky130_fd_pr__res_xhigh_po_1p41"
 RES_PITCH, RES_HALF, RES_BODY, RES_HEAD = 1890, 705, 3000, 2080
+RES_ROW_PITCH = 16000
 
 
 def resistor(sketch: Sketch, body: int = RES_BODY) -> db.Cell:
@@ -327,6 +328,99 @@ def resistor_case(path: Path, pattern: str = "DABBAD", dummy_on: str = "", short
         last = "top" if len(strips) % 2 else "bottom"
         sketch.label("met1", f"{letter.lower()}0", x(strips[0]), head_y["bottom"])
         sketch.label("met1", f"{letter.lower()}1", x(strips[-1]), head_y[last])
+    ring(sketch, *outer)
+    return sketch.write(path)
+
+
+def resistor_rows_case(path: Path, pattern: str, parallel: dict[str, int] | None = None, short: int | None = None) -> Path:
+    """Rows of strips, top row first, on the channel scheme of the real array.
+
+    Each letter's units run left to right along the first row and back along the next, and every
+    `parallel[letter]` units in turn are one element, joined at both heads. Elements are joined in series,
+    top and bottom in turn, and a letter passes from one row's bottom to the next row's top at the outer of
+    the two elements that meet. A's tracks and drops are metal 1 and B's metal 2, A's on the inner track
+    level. Labels mark the free ends. The strip numbered `short` (row by row from the top left) has a body
+    0.1 um shorter. A letter other than A and B may only stand as one lone unit.
+    """
+    parallel = parallel or {}
+    rows = pattern.split("/")
+    width = len(rows[0])
+    sketch = Sketch("rows")
+    x0, top = 3000, 8000 + (len(rows) - 1) * RES_ROW_PITCH
+
+    def x(index: int) -> int:
+        return x0 + index % width * RES_PITCH
+
+    def head_y(index: int, side: str) -> int:
+        middle = top - index // width * RES_ROW_PITCH
+        return middle + (1 if side == "top" else -1) * (RES_BODY + RES_HEAD // 2)
+
+    for index, letter in enumerate(pattern.replace("/", "")):
+        cell = resistor(sketch, RES_BODY - 50 if index == short else RES_BODY)
+        sketch.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x(index), top - index // width * RES_ROW_PITCH)))
+    outer = (x0 - 2500, top - (len(rows) - 1) * RES_ROW_PITCH - 7500, x(width - 1) + 2500, top + 7500)
+
+    def join(letter: str, side: str, units: tuple[int, ...], reach: int | None = None) -> None:
+        sign = 1 if side == "top" else -1
+        y = head_y(units[0], side) + sign * {"A": 1200, "B": 2200}[letter]
+        layer = "met1" if letter == "A" else "met2"
+        for unit in units:
+            if layer == "met2":
+                sketch.box("via1", x(unit) - 150, head_y(unit, side) - 150, x(unit) + 150, head_y(unit, side) + 150)
+            sketch.box(layer, x(unit) - 250, min(y, head_y(unit, side)) - 250, x(unit) + 250, max(y, head_y(unit, side)) + 250)
+        xs = [x(unit) for unit in units] + ([reach] if reach is not None else [])
+        sketch.box(layer, min(xs) - 250, y - 250, max(xs) + 250, y + 250)
+
+    units: dict[str, list[int]] = {}
+    for number, row in enumerate(rows):
+        for column in (range(width) if number % 2 == 0 else range(width - 1, -1, -1)):
+            if row[column] == "D":
+                index = number * width + column
+                for side in ("top", "bottom"):
+                    edge = outer[0] + 500 if column < width // 2 else outer[2] - 500
+                    sketch.box("met1", min(edge, x(index)), head_y(index, side) - 250, max(edge, x(index)), head_y(index, side) + 250)
+            else:
+                units.setdefault(row[column], []).append(number * width + column)
+    for letter, strips in units.items():
+        size = parallel.get(letter, 1)
+        elements = [tuple(strips[k:k + size]) for k in range(0, len(strips), size)]
+        by_row: dict[int, list[tuple[int, ...]]] = {}
+        for element in elements:
+            by_row.setdefault(element[0] // width, []).append(element)
+        if letter not in "AB":
+            assert len(strips) == 1, f"{letter} may only stand as one lone unit"
+            sketch.label("met1", f"{letter.lower()}0", x(strips[0]), head_y(strips[0], "top"))
+            sketch.label("met1", f"{letter.lower()}1", x(strips[0]), head_y(strips[0], "bottom"))
+            continue
+        numbers = sorted(by_row)
+        side = "bottom" if len(numbers) == 1 or len(by_row[numbers[0]]) % 2 == 0 else "top"
+        sketch.label("met1", f"{letter.lower()}0", x(elements[0][0]), head_y(elements[0][0], side))
+        if len(elements[0]) > 1:
+            join(letter, side, elements[0])
+        for order, number in enumerate(numbers):
+            found = by_row[number]
+            if order:
+                side = "top"
+            for before, after in zip(found, found[1:]):
+                side = "bottom" if side == "top" else "top"
+                join(letter, side, before + after)
+            side = "bottom" if side == "top" else "top"
+            if order == len(numbers) - 1:
+                break
+            assert side == "bottom", f"{letter} cannot pass on from row {number} of {pattern}"
+            last, first = found[-1], by_row[number + 1][0]
+            pick = max if number % 2 == 0 else min
+            outer_x = pick(x(unit) for unit in last + first)
+            join(letter, "bottom", last, outer_x)
+            join(letter, "top", first, outer_x)
+            layer = "met1" if letter == "A" else "met2"
+            low = head_y(first[0], "top") + {"A": 1200, "B": 2200}[letter]
+            high = head_y(last[0], "bottom") - {"A": 1200, "B": 2200}[letter]
+            sketch.box(layer, outer_x - 250, low - 250, outer_x + 250, high + 250)
+        last = elements[-1]
+        sketch.label("met1", f"{letter.lower()}1", x(last[-1]), head_y(last[-1], side))
+        if len(last) > 1:
+            join(letter, side, last)
     ring(sketch, *outer)
     return sketch.write(path)
 

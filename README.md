@@ -14,6 +14,7 @@ The design is described in doc/ and in the architecture notes that come with the
 | the structure check alone, over the built GDS | `make check-structure` |
 | the flicker-noise study of the main pair (not run by CI) | `make study-pair-noise` |
 | sizes from the kit's models into `designs/res_array.toml` and `designs/ptat_ref.toml` (not run by make) | `python -m thermcells.sizing` |
+| the resistor array alone, into `designs/res_array.toml` | `python -m thermcells.sizing --resistors-only` |
 
 CI runs `.ci/run` on a clean clone. It installs the Debian packages it needs, makes a virtual environment in
 `.venv` with the Python packages, runs `make test` and prints `signoff/pending`.
@@ -31,7 +32,7 @@ on the open list, `signoff/pending`, which CI prints on every run.
 |---|---|---|
 | pnp_array_w3p40l3p40_1to8_d1_w0p5 | 1:8 PNP array, 5x5 with a dummy ring, in a psub guard ring | e1, e8, vss |
 | pnp_array_w3p40l3p40_single_d1_w0p5 | one PNP unit for the VREF branch (Q3), 3x3 with a dummy ring, in a psub guard ring | e1, vss |
-| res_array_l6p06_a4b39_5c51e51893_w0p5 | R1 (4 units) and R2 (39 units) of res_xhigh_po_1p41, interleaved, in a psub guard ring | a0, a1, b0, b1, vss |
+| res_array_w5p73_l25p44_a8x2b39_7fb6543013_w0p5 | R1 (8 pairs of units in parallel, in series, equal to 4 units) and R2 (39 units) of res_xhigh_po_5p73, common centroid on 5 rows, in a psub guard ring | a0, a1, b0, b1, vss |
 | mim_array_17p49_2x8_601ec4eac9_w0p5 | main hold pair, 2 x 5 pF of cap_mim_m3_1 in common centroid, in a psub guard ring | at, ab, bt, bb, vss |
 | current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5 | the core's cascoded PMOS mirror, outputs 3:3:3:2 in common centroid on 5 rows, in an N-well ring | g, cas, out1 to out4, vdd |
 | diff_pair_p_w10_l4_f8_d1_w0p5 | the main input pair, ABBA over BAAB, in an N-well ring | ga, gb, da, db, s, vdd |
@@ -40,7 +41,9 @@ on the open list, `signoff/pending`, which CI prints on every run.
 | guard_ring_nwell_8x6_w0p41_vdd_pfet | N-well guard ring around one pfet_g5v0d10v5 (W 2 um, L 0.5 um) | d, g, s, vdd |
 
 The block `ptat_ref` (ports vdd, vss, vref, iptat, vbe, rst, fast) is built from these cells at schematic
-level; its layout is not drawn yet. `doc/ptat_ref.rst` describes it with its simulated figures.
+level; its layout is not drawn yet. `doc/ptat_ref.rst` describes it with its simulated figures. Until
+`designs/ptat_ref.toml` is sized again, the block still names the earlier one-row array of res_xhigh_po_1p41
+(res_array_l6p06_a4b39_5c51e51893_w0p5), which make builds as its subcell.
 
 Cell names are made from the parameters, so two sizes of one primitive are two cells. The parameter sets are in
 `designs/`. Those that come from the kit's models are written by `python -m thermcells.sizing`, which make never
