@@ -8,9 +8,9 @@ places the kit's devices with Magic's own generators and draws our wiring, rings
 
 One cell name stands for one parameter set. Every parameter that changes the netlist or the layout is in
 the name, and a pattern of units enters it as the first ten hex digits of its SHA-256, so
-``res_array_l6p06_a4b39_5c51e51893_w0p5`` is R1 and R2 of 6.06 um units in one particular order. A
-parameter that draws nothing in a given set, such as the cascode length of a mirror without a cascode, is
-set to one fixed value, so that equal layouts have equal parameter sets. The package refuses a second,
+``res_array_w5p73_l25p44_a8x2b39_7fb6543013_w0p5`` is R1 and R2 of 5.73 by 25.44 um units in one
+particular order. A parameter that draws nothing in a given set, such as the cascode length of a mirror
+without a cascode, is set to one fixed value, so that equal layouts have equal parameter sets. The package refuses a second,
 unequal parameter set under a name that is already taken, wherever in the process it is made.
 
 Guard ring
@@ -88,22 +88,81 @@ Its ports are e1 and vss.
 Resistor array
 --------------
 
-The array is one row of res_xhigh_po_1p41 strips of one unit length, stepped at the generator's own
-1.89 um pitch, in the order that a pattern string gives. Each capital letter is a resistor and D is a
-dummy, which may only stand at the ends. Every resistor must have its centroid on the middle of the
-row. For the core we use 4 units of R1 (A) and 39 of R2 (B), spread as
-``DBBBBBABBBBBBBBBBABBBBBBBBBABBBBBBBBBBABBBBBD``, so K = R2/R1 moves in steps of 0.25 around 9.75.
+The array holds strips of one res_xhigh_po device, all of one length, on one or more rows, in the order
+that a pattern string gives row by row. Rows are separated by ``/`` and the first row is drawn at the top.
+Each capital letter is a resistor and D is a dummy, which may only stand at the ends of a row. Every row
+starts and ends with a dummy, and every resistor must have its centroid on the middle of the array, across
+and down. A resistor can have its units joined in parallel groups, which is how the core's R1 stays equal to
+4 units while it grows to 16 of them.
 
-The strips of one resistor are joined in series, top and bottom in turn, from left to right. The links
-of the resistor with the most units run on a metal 1 track just past the heads, and the others on a
-metal 2 track beyond it, so a long R1 link can pass over the R2 strips. The free ends leave through the
-guard ring on metal 3, at the top or bottom edge. Both heads of each dummy are tied to the ring's metal 1.
+.. list-table::
+   :header-rows: 1
 
-The unit length comes from ``python -m thermcells.sizing``, which measures the kit's model in ngspice at
-two lengths, solves for 9 kohm at tt and 27 C, rounds to 10 nm and writes ``designs/res_array.toml``.
-make never runs it. For 6.06 um it gives 8999.9 ohm, and the kit's equations by hand give 9000 ohm
-(two heads of 68.1 ohm and a body of 8863.8 ohm). In ngspice the unit reads 8996.3, 8999.9 and
-8976.4 ohm at -40, 27 and 125 C, because the body is a behavioural resistor and loses the
+   * - Parameter
+     - Meaning
+     - Refused
+   * - unit_width
+     - the strip width in um, which picks the kit device: 0.35, 0.69, 1.41 (default), 2.85 or 5.73
+     - any other value
+   * - unit_length
+     - the body length in um
+     - under 0.5 or over 100 um, off a 10 nm grid
+   * - pattern
+     - rows of letters, such as ``DBAABD/DABBAD``
+     - rows of unequal length, a row without resistors, a dummy inside a row, more than two resistors, a
+       resistor off the middle, a pattern that the channels cannot route (below)
+   * - parallel
+     - the units in each parallel group of a resistor, as ``{A = 2}`` (default: none)
+     - a count under 1 or not whole, a letter that the pattern does not hold, a row whose units of that
+       resistor do not make whole groups
+   * - ring_width
+     - the psub guard ring's width in um (default 0.5)
+     - under 0.41 um, off a 10 nm grid
+
+The strips stand at the generator's own pitch for their width (0.83, 1.17, 1.89, 3.33 and 6.21 um). We
+measured it on Magic's output at each width, together with the reach of each head's metal 1 and of the
+widest implant, which set the tracks and the ring. The name carries the width as ``_w5p73`` and leaves it
+out for 1.41 um, so the one-row arrays of the first cut keep their names, and a resistor in groups carries
+its elements and their size, as ``a8x2`` for 8 pairs.
+
+Each resistor's units are taken in order along the first row from left to right, back along the second row,
+and so on, and with ``parallel = {A = 2}`` every two of A's units in that order make one element. The
+elements are joined in series, top and bottom in turn, and the two units of a pair are joined at both heads
+on the same track. Each side of a row has its own two tracks, metal 1 next to the heads for the resistor
+with the most units and metal 2 beyond it for the other, so the channel between two rows holds four. A
+resistor passes from a row to the one under it by a short link from the upper row's bottom track to the
+lower row's top track, at the outer of the two elements that meet, where no other link of its own stands.
+It must therefore leave every row but its last at the bottom, so each row between its first and last must
+hold an odd number of its elements, and it may not skip a row. The free ends leave through the guard ring on
+metal 3, at the top or bottom edge from the outer channels, and through the nearer side from a channel
+between rows. Both heads of each dummy are tied to the ring's metal 1.
+
+For the core we use res_xhigh_po_5p73. R1 (A) is 8 pairs of units in series, so it equals 4 units and
+K = R2/R1 keeps its steps of 0.25 around 39/4 = 9.75, and R2 (B) is 39 units in series. The kit gives the
+body a mismatch of 4.64 % um over the square root of its drawn area, which is 0.384 % for one unit of 5.73
+by 25.44 um, so Pelgrom's estimate of K's sigma is 0.384 % times sqrt(1/16 + 1/39), or 0.114 %. The
+sizing code (``thermcells/sizing.py``) puts the 55 units on 5 rows of 11, with a dummy at each end:
+
+::
+
+    D B B B B A A B B B B B D
+    D B A A B B A A B A A B D
+    D B B B B A A B B B B B D
+    D B B B B B A A B B B B D
+    D B B A A B B B A A B B D
+
+It shares the pairs among the rows as evenly as the routing and the centroid allow, 1, 3, 1, 1 and 2 down
+the rows. A split that is symmetric about the middle row would leave an even count on a row that R1 has to
+pass through. Each row's pairs are spread evenly and mirrored about its middle. A lone middle pair cannot
+stand on the middle of 11 places, so it stands half a place to the left in the first and third rows and to
+the right in the second and fourth, and the four offsets cancel. a0 and b0 leave at the top edge, b1 at the
+bottom edge, and a1 through the right side between the fourth and fifth rows.
+
+The unit length comes from ``python -m thermcells.sizing --resistors-only``, which measures the kit's model
+in ngspice at two lengths, solves for 9 kohm at tt and 27 C, rounds to 10 nm and writes
+``designs/res_array.toml``. make never runs it. For 25.44 um it gives 8999.4 ohm, and the kit's equations
+by hand give the same (two heads of 26.6 ohm and a body of 8946.3 ohm). In ngspice the unit reads 8998.1,
+8999.4 and 8990.3 ohm at -40, 27 and 125 C, because the body is a behavioural resistor and loses the
 -2470 ppm/C coefficient of its model card. The silicon will not be flat.
 
 .. list-table::
@@ -117,6 +176,68 @@ make never runs it. For 6.06 um it gives 8999.9 ohm, and the kit's equations by 
      - the two ends of resistor B (R2), metal 3
    * - vss
      - dummies, the substrate terminal of every strip, and the guard ring (metal 1)
+
+``benches/res_array.sp`` holds both low ends at 0.65 V and feeds 1.5 uA into each resistor, as the core
+will, and prints the hand estimate beside the ratio, from the kit's coefficient as a parameter of the model
+library. Wiring resistance is not extracted (parasitics "c"), but the heads and contacts are in the kit's
+model. The figures below are from ``signoff sim signoff/ptat_ref.toml res_array`` and the same command with
+``--samples 30``, and the drawn figures from ``signoff run signoff/ptat_ref.toml --only drc,lvs,pex``, all
+on commit 9ce92ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R1
+     - R2
+     - R2/R1 against 39/4
+   * - tt, 27 C
+     - 35.99 kohm
+     - 350.8 kohm
+     - -0.012 %
+   * - ss_cold_low, -40 C
+     - 41.37 kohm
+     - 403.3 kohm
+     - -0.014 %
+   * - ff_hot_high, 125 C
+     - 30.56 kohm
+     - 297.9 kohm
+     - -0.011 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - sigma of R2/R1 in 30 samples at tt
+     - 0.091 % (from -0.189 % to +0.153 %)
+     - ``res_spread``, at most 0.2 %
+   * - Pelgrom's estimate
+     - 0.114 %
+     - ``res_hand_sigma``, printed only
+   * - the two against each other
+     - 0.80
+     - goal ``res_spread_over_hand``, 0.6 to 1.6
+   * - cell
+     - 83.9 by 170.25 um (14,284 um2), DRC, LVS and extraction pass
+     -
+
+The row ``res_ratio`` holds the nominal error within 0.5 % at every corner, and ``res_spread`` holds the
+sigma at 0.2 %, the share of the tempco budget over mismatch that is given to K. Two planted faults guard
+the writer. ``res_segment_short_lvs`` bridges R1's first unit in metal 1, which shorts its pair and fails
+LVS (8 pairs' length in the schematic against 7 in the layout), and ``units_sorted`` joins the units as if
+each row were sorted, which the structure check fails on both resistors' centroids. Both were caught in
+``signoff run signoff/ptat_ref.toml --only faults`` on commit 9ce92ff. The one-row array of
+1.41 um units, which this cell replaces, gave a sigma of 0.752 % in the same 30 samples on commit 3131736.
+The bodies alone take 9,475 um2 with the dummies, so the channels, the strip spacing and the ring make up
+the rest of the area, well past the 9,000 um2 that the area budget estimated for wide units.
+
+Other sets were built once outside CI (0.35 um units in one row and in the core's pattern, 0.69 um on 3 rows
+with pairs, 1.41 um in the core's pattern, 2.85 um on 4 rows with a 0.8 um ring and on 5 rows, 5.73 um with
+R1 on the middle row alone, whose two ends leave through both sides). They passed signoff's DRC and LVS and
+the structure check. The one-row 0.35 um set first broke met2.2 between the port pads of neighbouring
+strips, so a port's metal 2 pad narrows at that pitch.
 
 MIM array
 ---------
@@ -478,31 +599,8 @@ sources committed with this page, on the extracted cells. The PNP array has 1.5 
 The error is the kit model's own, mostly its emission coefficient and the base current of the
 unit against the eight. The row ``pnp_dvbe`` holds it within 3 %.
 
-``benches/res_array.sp`` holds both low ends at 0.65 V and feeds 1.5 uA into each resistor, as the
-core will. Wiring resistance is not extracted (parasitics "c"), but the heads and contacts are in the
-kit's model.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - R1
-     - R2
-     - R2/R1 against 39/4
-   * - tt, 27 C
-     - 35.99 kohm
-     - 350.8 kohm
-     - -0.012 %
-   * - ss_cold_low, -40 C
-     - 41.36 kohm
-     - 403.2 kohm
-     - -0.014 %
-   * - ff_hot_high, 125 C
-     - 30.52 kohm
-     - 297.5 kohm
-     - -0.010 %
-
-The row ``res_ratio`` holds the error within 0.5 %.
+In that run the resistor array was the one-row array of 1.41 um units, which the core's five-row array has
+replaced. The resistor array's figures are in its own section, from the runs named there.
 
 ``benches/current_mirror.sp`` sweeps the gate to find where out1 carries 1.5 uA, with the cascode gate
 1.0 V below it, and holds out1 and out2 at VBE of Q1, out3 at 1.2 V and out4 at 1.0 V, as the core will.
@@ -577,8 +675,8 @@ list.
    * - pnp_array_w3p40l3p40_single_d1_w0p5
      - 423.1 um2 (20.57 um a side)
      - pass
-   * - res_array_l6p06_a4b39_5c51e51893_w0p5
-     - 1500.6 um2 (88.1 by 17.0 um)
+   * - res_array_w5p73_l25p44_a8x2b39_7fb6543013_w0p5 (run on commit 9ce92ff)
+     - 14,284 um2 (83.9 by 170.25 um)
      - pass
    * - mim_array_17p49_2x8_601ec4eac9_w0p5
      - 10,700 um2 (134.75 by 79.41 um)
@@ -625,9 +723,11 @@ device, or none of the kind that its name promises (``pnp_array`` promises PNPs,
 ``current_mirror`` transistors, and so on).
 
 Each terminal is then put on its net. A signal net holds no tap and is labelled or joins the terminals
-of two units (a series node), and pieces that carry one label count as one net. A dummy is a unit with
-no terminal on a signal net, and every terminal of every unit must be on a signal net or a tapped one,
-so a dummy with a floating terminal fails.
+of two units (a series node), and pieces that carry one label count as one net. In a resistor array, an
+unlabelled node where more than two units meet (the ends of a parallel group) joins them as a series node
+does, so R1's pairs are judged as the one resistor they make. A dummy is a unit with no terminal on a
+signal net, and every terminal of every unit must be on a signal net or a tapped one, so a dummy with a
+floating terminal fails.
 
 The units of one kind in one ring are split into arrays, linked by a shared row, a shared signal net,
 or in the PNP and MIM arrays a shared column. The rows of an array with the same unit size form a matched

@@ -187,3 +187,33 @@ def test_unit_resistance_is_flat_with_temperature_in_ngspice():
     cold, room, hot = sizing.unit_resistance(COMMITTED["unit_length"], (-40.0, 27.0, 125.0))
     assert (cold, room, hot) == pytest.approx((8998.1, 8999.4, 8990.3), rel=5e-4)
     assert abs(hot - cold) / room < 0.005
+
+
+def test_sizing_refuses_an_unknown_option(capsys):
+    assert sizing.main(["--resistor-only"]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def kit_body_mismatch() -> float:
+    """sw_mm_sky130_fd_pr__res_xhigh_po of the kit's global model parameters."""
+    text = (sizing.library().parent / "continuous/models_global.spice").read_text()
+    found = re.search(r"sw_mm_sky130_fd_pr__res_xhigh_po\s*=\s*(\S+)", text)
+    assert found, "the kit's global parameters have no body mismatch for res_xhigh_po"
+    return float(found[1])
+
+
+def test_bench_reads_the_ratio_and_the_hand_sigma_on_the_schematic():
+    array = core_array()
+    bench = (ROOT / "benches/res_array.sp").read_text().split("\n")
+    assert array.name in "\n".join(bench)
+    deck = [bench[0], f".lib {sizing.library()} tt", ".temp 27", array.subcircuit().text(), *bench[1:]]
+    printed = sizing.run_ngspice("\n".join(deck))
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", printed)}
+
+    p = array.parameters
+    r1_units, r2_units = 16, 39
+    hand = 100 * kit_body_mismatch() / (p.unit_width * p.unit_length) ** 0.5 * (1 / r1_units + 1 / r2_units) ** 0.5
+    assert hand == pytest.approx(0.114, abs=0.001)
+    assert figures["res_hand_sigma_pct"] == pytest.approx(hand, rel=1e-4)
+    assert figures["r1_kohm"] == pytest.approx(4 * sizing.UNIT_TARGET_OHM / 1000, rel=0.002)
+    assert abs(figures["r_ratio_err_pct"]) < 0.05
