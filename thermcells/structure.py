@@ -300,25 +300,30 @@ class Nets:
                 for index in chain:
                     units[index].signal = frozenset()
 
-    def chains(self, units: list[Unit], indices) -> list[list[int]]:
+    def chains(self, units: list[Unit], indices, parallel: bool = False) -> list[list[int]]:
         """The units among `indices` joined through series nodes, each chain in one list."""
         links = Links(len(units))
         by_node: dict[int, int] = {}
         for index in indices:
             for net in units[index].signal:
-                if self.series(net):
+                if self.series(net, parallel):
                     if net in by_node:
                         links.join(by_node[net], index)
                     by_node.setdefault(net, index)
         return links.groups(indices)
 
-    def outer(self, units: list[Unit], chain: list[int]) -> frozenset:
+    def outer(self, units: list[Unit], chain: list[int], parallel: bool = False) -> frozenset:
         """The signal nets of a chain, without its series nodes."""
-        return frozenset(net for index in chain for net in units[index].signal if not self.series(net))
+        return frozenset(net for index in chain for net in units[index].signal if not self.series(net, parallel))
 
-    def series(self, key) -> bool:
-        """An unlabelled net between exactly two units, which joins them into one resistor or stack."""
-        return not isinstance(key, str) and len(self.touching.get(key, ())) == 2
+    def series(self, key, parallel: bool = False) -> bool:
+        """An unlabelled net between exactly two units, which joins them into one resistor or stack.
+
+        With `parallel`, for resistors, a net between more units counts too: it is where the units of a
+        parallel group meet each other and the next element of their resistor.
+        """
+        touching = len(self.touching.get(key, ()))
+        return not isinstance(key, str) and (touching >= 2 if parallel else touching == 2)
 
 
 # rings
@@ -590,10 +595,10 @@ def check_centroids(sheet: Sheet, nets: Nets, units: list[Unit], kind: str, memb
                     lines: dict[str, list[list[int]]], tally: Tally, failures: list[str]) -> None:
     """The units of each signal group have their centroid on the centre of their matched group.
 
-    Units joined through series nodes form a chain, and chains on the same signal nets beyond their series
-    nodes form a group, so that the stacks of one branch are judged together. The centre lies midway between
-    the outermost row lines, and the outermost column lines or units, so that a unit off its line moves its
-    own group's centroid but not the centre.
+    Units joined through series nodes form a chain (in a resistor, also through the nodes of parallel groups),
+    and chains on the same signal nets beyond their series nodes form a group, so that the stacks of one branch
+    are judged together. The centre lies midway between the outermost row lines, and the outermost column
+    lines or units, so that a unit off its line moves its own group's centroid but not the centre.
     """
     rows = [mode(units[index].y2 for index in row) for row in lines["row"]]
     if "column" in lines:
@@ -605,8 +610,9 @@ def check_centroids(sheet: Sheet, nets: Nets, units: list[Unit], kind: str, memb
     links = Links(len(units))
     leaders: dict[frozenset, int] = {}
     signal = [index for index in members if not units[index].dummy]
-    for chain in nets.chains(units, signal):
-        leader = leaders.setdefault(nets.outer(units, chain), chain[0])
+    resistor = kind == "resistor"
+    for chain in nets.chains(units, signal, resistor):
+        leader = leaders.setdefault(nets.outer(units, chain, resistor), chain[0])
         for index in chain:
             links.join(index, leader)
 
