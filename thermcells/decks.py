@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import designs
@@ -15,7 +16,16 @@ BLOCK_NODES = ["vbe", "vref", "xdut.r1_top", "xdut.e8", "xdut.e3", "xdut.vraw", 
                "xdut.null_tail"]
 LOADS = ["Vdd vdd 0 {vdd}", "Cload vref 0 2p", "Rload vref 0 1G", "Viptat iptat 0 1.0"]
 GRID = [27] + list(range(-40, 126, 5))
+# the narrow unit's resistance per um at tt and 27 C, as the sizing code reads it (147.3 kohm in 20 um)
+NARROW_OHM_PER_UM = 7365.0
 COARSE_GRID = [27] + list(range(-40, 126, 15))
+
+
+def filter_drop_limit(root: Path) -> str:
+    """The largest drop on R_f that a physical solution can have: three times what the 1 Gohm load draws, and 10 mV."""
+    block = designs.blocks(root / "designs")[0].parameters
+    ohm = block.filter_resistor.units * block.filter_resistor.length * NARROW_OHM_PER_UM
+    return f"{(10e-3 + 3 * ohm * 1.2e-9) * 1e3:.0f}m"
 
 
 def listed_nodes(root: Path) -> list[str]:
@@ -35,9 +45,21 @@ def listed_nodes(root: Path) -> list[str]:
 GMIN, SOURCE, NEWTON, RAMP = "1 1 0 100n 10u 0", "1 0 1 100n 10u 0", "0 0 1 100n 10u 0", "0 0 0 1u 3m 10u"
 
 
-def solve(nodes: list[str], indent: str, temperature: bool, input_volts: str,
+@dataclass(frozen=True)
+class Checks:
+    """What a physical operating point of the block must show: nodes within the rails, R_f's drop under `drop`."""
+    nodes: list[str]
+    drop: str
+
+    @classmethod
+    def of(cls, root: Path) -> "Checks":
+        return cls(listed_nodes(root), filter_drop_limit(root))
+
+
+def solve(checks: Checks, indent: str, temperature: bool, input_volts: str,
           ways: tuple[str, ...] = (GMIN, SOURCE, RAMP)) -> list[str]:
     """Lines that try one operating point each way in turn until it is physical, leaving $solved and $retries."""
+    nodes, drop = checks.nodes, checks.drop
     numbers = " ".join(str(number) for number in range(1, len(ways) + 1))
     lines = ["set solved = 0", f"foreach way {numbers}", "  if $solved = 0", "    reset"]
     if temperature:
@@ -48,20 +70,20 @@ def solve(nodes: list[str], indent: str, temperature: bool, input_volts: str,
     for start in range(0, len(nodes), 30):
         lines += [f"    foreach node {' '.join(nodes[start:start + 30])}",
                   "      if v($node) > top | v($node) < -0.75", "        set solved = 0", "      end", "    end"]
-    lines += [f"    if abs(v(vbe) - v(xdut.r1_top)) > {input_volts} | abs(v(xdut.vraw) - v(vref)) > 10m",
+    lines += [f"    if abs(v(vbe) - v(xdut.r1_top)) > {input_volts} | abs(v(xdut.vraw) - v(vref)) > {drop}",
               "      set solved = 0", "    end",
               "    if $solved = 0", "      let more = $retries + 1", "      set retries = $&more", "    end",
               "  end", "end"]
     return [indent + line for line in lines]
 
 
-def sweep(nodes: list[str], grid: list[int], input_volts: str, extra: list[str] = (),
+def sweep(checks: Checks, grid: list[int], input_volts: str, extra: list[str] = (),
           ways: tuple[str, ...] = (GMIN, SOURCE, RAMP)) -> list[str]:
     """The temperature loop of the box figure: VREF's extremes in uV from 1.2 V, IPTAT's least value."""
     lines = ["* Results pass between plots through variables, which keep six digits, so VREF is carried in uV from 1.2 V.",
              "set retries = 0", "set unsolved = 0", "set vmax = -1e6", "set vmin = 1e6", "set imax = 0",
              "set smax = 0", "set imin = 1", f"foreach t {' '.join(str(temp) for temp in grid)}"]
-    lines += solve(nodes, "  ", True, input_volts, ways)
+    lines += solve(checks, "  ", True, input_volts, ways)
     lines += ["  if $solved = 0", "    let more = $unsolved + 1", "    set unsolved = $&more", "  end",
               "  let vr = (v(vref) - 1.2) * 1e6", "  let ip = i(viptat)", "  let idd = -i(vdd)"]
     lines += ["  " + line for line in extra]
@@ -80,23 +102,23 @@ CHECK_COMMENT = """\
 * afresh, and the body model of res_xhigh_po turns negative at hundreds of volts, so a solver can stop with a
 * node far outside the supply (R1's far end at -5e8 V and the compensation node at -2e6 V were seen). A
 * solution counts only when every node listed lies within 0.75 V of the rails, the amplifier holds its
-* inputs together (within {input}) and the filter resistor drops under 10 mV (its load takes 1.2 nA).
+* inputs together (within {input}) and the filter resistor drops under {drop} (its load takes 1.2 nA).
 * A physical zero-current state counts, and fails the bench below.
 * rshunt puts 1e14 ohm from every node to ground, 12 fA at VREF, so that no node that sees only resistor
 * bodies leaves the solver a singular row; without it a gmin step overflowed the body model (1:7 array, 60 C).
 .options rshunt=1e14"""
 
 
-def dc_temperature(nodes: list[str]) -> str:
+def dc_temperature(checks: Checks) -> str:
     sink = "let sink = @m.xdut.xmsk.msky130_fd_pr__nfet_g5v0d10v5[id]"
     extra = [sink, "if idd > $imax", "  set imax = $&idd", "end", "if sink > $smax", "  set smax = $&sink", "end"]
     lines = ["* tempco and supply: the block in reset over -40 to 125 C in 5 C steps, filter in, outputs loaded",
              GENERATED,
              "* vref_tc_ppm is VREF's box tempco against 27 C, idd_ua the largest supply current, and startup_na the",
              "* largest current of the start-up's sink, all that the start-up draws once the core runs.",
-             CHECK_COMMENT.format(input="1 mV"), "",
+             CHECK_COMMENT.format(input="1 mV", drop=checks.drop.replace("m", " mV")), "",
              "Xdut vdd 0 vref iptat vbe vdd 0 ptat_ref", *LOADS, "", ".control"]
-    lines += sweep(nodes, GRID, "1m", extra)
+    lines += sweep(checks, GRID, "1m", extra)
     lines += ["* a point in the zero-current state, or one never solved, gives no figure, so the rows fail",
               "if iptat_min_ua < 0.3 | dc_unsolved > 0",
               '  echo "dc_temperature: the core sits in its zero-current state or a point was not solved"',
@@ -105,15 +127,15 @@ def dc_temperature(nodes: list[str]) -> str:
     return "\n".join(lines)
 
 
-def tempco_mc(nodes: list[str]) -> str:
-    nulled = nodes + ["xdut.hold_a", "xdut.hold_b"]
+def tempco_mc(checks: Checks) -> str:
+    nulled = Checks(checks.nodes + ["xdut.hold_a", "xdut.hold_b"], checks.drop)
     lines = ["* tempco_mc: VREF's box tempco over mismatch, the main amplifier's offset nulled at the hold nodes",
              GENERATED,
              "* One sample of the Monte Carlo. Autozero corrects only the amplifier, so the nulling source below stands",
              "* in for it: an integrator that drives the hold nodes apart about Q1's emitter until the main pair's",
              "* inputs agree. rst is low, so the reset switches are open and only the source holds the hold nodes.",
              "* The grid is 15 C, which reads the bow of VREF at most about 0.2 ppm/C low, to keep a sample near 15 s.",
-             CHECK_COMMENT.format(input="10 uV"), "",
+             CHECK_COMMENT.format(input="30 uV", drop=checks.drop.replace("m", " mV")), "",
              "Xdut vdd 0 vref iptat vbe 0 0 ptat_ref", *LOADS, "",
              "* nulling source: nnull takes the gap at 1 mA/V into 1 nF and 100 Mohm, a DC gain of 1e5 that leaves",
              "* 1/1900 of the raw gap (the solvers failed more often on a pure integrator), and it is held within 1 V,",
@@ -123,7 +145,12 @@ def tempco_mc(nodes: list[str]) -> str:
              "Cnull nnull 0 1n", "Rnull nnull 0 100Meg",
              "Enull_a xdut.hold_a vbe nnull 0 0.5", "Enull_b vbe xdut.hold_b nnull 0 0.5", "", ".control"]
     extra = ["if $t = 27", "  let null_27_mv = v(nnull) * 1e3", "  print null_27_mv", "end"]
-    lines += sweep(nulled, COARSE_GRID, "10u", extra, (NEWTON, GMIN, RAMP))
+    # A point that only the transient solves ends within the transient's tolerance of the null, about 10 uV
+    # either way (-10.5 and +9.0 uV at 3 ms with two integrator gains), so the gap may reach 30 uV and the
+    # largest gap accepted is printed.
+    extra += ["let gap_uv = abs(v(vbe) - v(xdut.r1_top)) * 1e6", "if gap_uv > $gmax", "  set gmax = $&gap_uv", "end"]
+    lines += ["set gmax = 0"] + sweep(nulled, COARSE_GRID, "30u", extra, (NEWTON, GMIN, RAMP))
+    lines += ["let null_gap_max_uv = $gmax", "print null_gap_max_uv"]
     lines += ["* a point in the zero-current state, or one never solved, gives no figure, so the row fails",
               "if iptat_min_ua < 0.3 | dc_unsolved > 0",
               '  echo "tempco_mc: the core sits in its zero-current state or a point was not solved"',
@@ -132,15 +159,15 @@ def tempco_mc(nodes: list[str]) -> str:
     return "\n".join(lines)
 
 
-def psrr(nodes: list[str]) -> str:
+def psrr(checks: Checks) -> str:
     lines = ["* psrr: VREF against a small signal on vdd, the block in reset, filter in, outputs loaded",
              GENERATED,
              "* psrr_1k_db is -20 log10 |vref / vdd| at 1 kHz. The ac analysis solves its own operating point with the",
              "* options of the way that last passed below, so it lands where the op did.",
-             CHECK_COMMENT.format(input="1 mV"), "",
+             CHECK_COMMENT.format(input="1 mV", drop=checks.drop.replace("m", " mV")), "",
              "Xdut vdd 0 vref iptat vbe vdd 0 ptat_ref", "Vdd vdd 0 dc {vdd} ac 1", *LOADS[1:], "", ".control",
              "set retries = 0"]
-    lines += solve(nodes, "", False, "1m")
+    lines += solve(checks, "", False, "1m")
     lines += ["let iptat_ua = i(viptat) * 1e6", "let dc_retries = $retries", "print iptat_ua dc_retries",
               "if $solved = 0 | iptat_ua < 0.3",
               '  echo "psrr: the core sits in its zero-current state or the operating point was not solved"',
@@ -155,8 +182,8 @@ DECKS = {"dc_temperature.sp": dc_temperature, "tempco_mc.sp": tempco_mc, "psrr.s
 
 
 def written(root: Path) -> dict[str, str]:
-    nodes = listed_nodes(root)
-    return {name: make(nodes) for name, make in DECKS.items()}
+    checks = Checks.of(root)
+    return {name: make(checks) for name, make in DECKS.items()}
 
 
 def main(arguments: list[str]) -> int:

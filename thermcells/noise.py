@@ -67,12 +67,12 @@ def with_body_noise(netlist: str) -> tuple[str, int]:
     return "\n".join(out) + "\n", count
 
 
-def deck(header: str, netlist: str, nodes: list[str]) -> str:
+def deck(header: str, netlist: str, checks: decks.Checks) -> str:
     lines = ["* noise: VREF from 10 Hz to 100 kHz, the block in reset, filter in, outputs loaded",
              f".include {header}", f".include {netlist}", ".options rshunt=1e14", "",
              "Xdut vdd 0 vref iptat vbe vdd 0 ptat_ref", "Vdd vdd 0 dc {vdd} ac 1", *decks.LOADS[1:], "",
              ".control", "set retries = 0"]
-    lines += decks.solve(nodes, "", False, "1m")
+    lines += decks.solve(checks, "", False, "1m")
     lines += ["let iptat_ua = i(viptat) * 1e6", "let dc_retries = $retries", "print iptat_ua dc_retries",
               "if $solved = 0 | iptat_ua < 0.3",
               '  echo "noise: the core sits in its zero-current state or the operating point was not solved"',
@@ -91,7 +91,7 @@ def run(folder: Path, header: str, netlist_path: Path, root: Path) -> str:
         raise NoiseError(f"{netlist_path} holds no res_xhigh_po instance, so no body noise was added")
     copy = folder / "noise_netlist.spice"
     copy.write_text(text)
-    (folder / "noise.sp").write_text(deck(header, str(copy), decks.listed_nodes(root)))
+    (folder / "noise.sp").write_text(deck(header, str(copy), decks.Checks.of(root)))
     done = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
     output = done.stdout + done.stderr
     (folder / "noise.log").write_text(output)

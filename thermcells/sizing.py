@@ -184,18 +184,22 @@ BIAS_MASTER_UNITS = 2
 MAIN_TAIL_UNITS = 12
 NULL_TAIL_UNITS = 2
 GM_RATIO_TARGET = 50.0
-FILTER_OHM = 1.0e6
+FILTER_OHM = 10.0e6
 FILTER_FARAD = 40e-12
 FILTER_VOLTS = 1.2
 MIM_SIDE_UM = 20.0
 MOS_CAP = (20.0, 20.0)
 MOS = {"bias_unit": (4.0, 10.0), "load": (5.0, 10.0), "second_stage": (5.0, 10.0), "nbias": (2.0, 10.0),
-       "cascode_bias": (1.0, 20.0), "startup_sense": (5.0, 20.0), "startup_sink": (0.42, 20.0),
+       "cascode_bias": (0.42, 20.0), "startup_sense": (0.42, 20.0), "startup_sink": (0.42, 20.0),
        "startup_pull": (1.0, 1.0), "reset_switch": (0.42, 4.0), "logic_p": (1.0, 0.5), "logic_n": (0.42, 0.5),
        "filter_mos": MOS_CAP, "filter_bypass": (2.0, 0.5)}
 # Miller capacitor and its zero resistor, set by the core loop's step response (doc/ptat_ref.rst)
 COMPENSATION_SIDE_UM = 30.0
 ZERO_RESISTOR = (1, 15.0)
+# The cascode bias diode is this many cascode_bias devices in series on one gate. Its drop less the cascode's
+# VSG leaves the stacked mirror 0.7 to 1.0 V of source-drain voltage over the corners (ss -40 C to ff 125 C).
+CASCODE_BIAS_UNITS = 3
+STARTUP_SENSE_UNITS = 3
 
 
 def kit_deck(title: str, lines: list[str], corner: str = "tt") -> str:
@@ -427,7 +431,8 @@ def block_sizes() -> dict:
     return {
         "bias_master_units": BIAS_MASTER_UNITS, "bias_resistor": (round(bias_ohm / unit_ohm), NARROW_UNIT_UM),
         "main_tail_units": MAIN_TAIL_UNITS, "null_tail_units": NULL_TAIL_UNITS,
-        "second_stage_units": second_stage_units(), "degeneration": (degeneration_units, NARROW_UNIT_UM),
+        "second_stage_units": second_stage_units(), "cascode_bias_units": CASCODE_BIAS_UNITS,
+        "startup_sense_units": STARTUP_SENSE_UNITS, "degeneration": (degeneration_units, NARROW_UNIT_UM),
         "compensation_side": COMPENSATION_SIDE_UM, "zero_resistor": ZERO_RESISTOR,
         "filter_resistor": (round(FILTER_OHM / unit_ohm), NARROW_UNIT_UM), "filter_mim_side": MIM_SIDE_UM,
         "filter_mim_units": mim_units, "filter_mos_units": mos_units,

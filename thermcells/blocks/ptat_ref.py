@@ -47,7 +47,7 @@ DEVICES = {"bias_unit": Mos, "load": Mos, "second_stage": Mos, "nbias": Mos, "ca
            "logic_p": Mos, "logic_n": Mos, "filter_mos": Mos, "filter_bypass": Mos,
            "bias_resistor": Chain, "degeneration": Chain, "zero_resistor": Chain, "filter_resistor": Chain}
 COUNTS = {"bias_master_units": 1, "main_tail_units": 1, "null_tail_units": 1, "second_stage_units": 1,
-          "filter_mim_units": 1, "filter_mos_units": 1}
+          "cascode_bias_units": 1, "startup_sense_units": 1, "filter_mim_units": 1, "filter_mos_units": 1}
 
 
 @dataclass(frozen=True)
@@ -71,7 +71,9 @@ class PtatRefParameters:
     zero_resistor: Chain
     nbias: Mos
     cascode_bias: Mos
+    cascode_bias_units: int
     startup_sense: Mos
+    startup_sense_units: int
     startup_sink: Mos
     startup_pull: Mos
     reset_switch: Mos
@@ -199,18 +201,27 @@ class PtatRef:
         for index in range(p.second_stage_units):
             mos(f"MS{index}", "g", "pbias", "vdd", p.bias_unit, pmos=True)
 
-        # cascode gate: an NMOS copy of the bias pulls one bias unit's current through a long PMOS diode pair
+        # cascode gate: an NMOS copy of the bias pulls one bias unit's current through a long PMOS diode, a
+        # series stack on one gate, which sets the mirror's source-drain voltage to its drop less the cascode's VSG
         mos("MNF", "nbias", "pbias", "vdd", p.bias_unit, pmos=True)
         mos("MND", "nbias", "nbias", "vss", p.nbias, pmos=False)
         mos("MNC", "cas", "nbias", "vss", p.nbias, pmos=False)
-        mos("MCU", "cas_mid", "cas", "vdd", p.cascode_bias, pmos=True)
-        mos("MCL", "cas", "cas", "cas_mid", p.cascode_bias, pmos=True)
+        stack = ["vdd"] + [f"cas_{index}" for index in range(1, p.cascode_bias_units)] + ["cas"]
+        for index in range(p.cascode_bias_units):
+            mos(f"MC{index}", stack[index + 1], "cas", stack[index], p.cascode_bias, pmos=True)
 
         # start-up: while the mirror gate sits near vdd the sense device is off, the sink pulls start low and
-        # the pull device draws the gate down; once the core runs, start rises and only the sink's current is left
-        mos("MSS", "start", "g", "vdd", p.startup_sense, pmos=True)
+        # the pull device draws the gate down; once the core runs, start rises and only the sink's current is left.
+        # The sense is a series stack about a seventh of a mirror unit, so the pull lets go near a third of I0.
+        # The pull is an NMOS behind an inverter, because a PMOS with its source on the gate and its body on vdd
+        # stalled at ss_cold_low with the gate 1.8 V up, too high for the stacked mirror to conduct.
+        sense = ["vdd"] + [f"start_{index}" for index in range(1, p.startup_sense_units)] + ["start"]
+        for index in range(p.startup_sense_units):
+            mos(f"MSS{index}", sense[index + 1], "g", sense[index], p.startup_sense, pmos=True)
         mos("MSK", "start", "nbias", "vss", p.startup_sink, pmos=False)
-        mos("MSP", "vss", "start", "g", p.startup_pull, pmos=True)
+        mos("MSIP", "start_n", "start", "vdd", p.logic_p, pmos=True)
+        mos("MSIN", "start_n", "start", "vss", p.logic_n, pmos=False)
+        mos("MSP", "g", "start_n", "vss", p.startup_pull, pmos=False)
 
         # rst and fast: a local inverter pair each
         for signal in ("rst", "fast"):
