@@ -10,7 +10,7 @@ $(error no cells: python -m thermcells cells failed or found none in designs/)
 endif
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all gds netlists check-structure test unit signoff study-pair-noise clean
+.PHONY: all gds netlists check-structure test unit signoff study-pair-noise study-resistor-tc clean
 .DELETE_ON_ERROR:
 .PRECIOUS: $(BUILD)/tcl/%.tcl
 
@@ -48,6 +48,9 @@ study-pair-noise:
 	sed "s#PDK_ROOT#$(PDK_ROOT)#" study/pair_noise.sp > $(BUILD)/study/pair_noise.sp
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(BUILD)/study/.spiceinit
 	cd $(BUILD)/study && ngspice -b pair_noise.sp | tee pair_noise.log | grep -E "_(nv|uvrms) ="
+
+study-resistor-tc: netlists
+	$(PYTHON) -m thermcells.resistor_tc $(BUILD)/study/resistor_tc $(BUILD)/spice/ptat_ref.spice
 
 clean:
 	rm -rf $(BUILD)

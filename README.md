@@ -13,6 +13,7 @@ The design is described in doc/ and in the architecture notes that come with the
 | tests: unit tests, the structure check, then `signoff run signoff/ptat_ref.toml` | `make test` |
 | the structure check alone, over the built GDS | `make check-structure` |
 | the flicker-noise study of the main pair (not run by CI) | `make study-pair-noise` |
+| the block's tempco and supply with the resistor model card's temperature coefficient (not run by CI) | `make study-resistor-tc` |
 | sizes from the kit's models into `designs/res_array.toml` and `designs/ptat_ref.toml` (not run by make) | `python -m thermcells.sizing` |
 
 CI runs `.ci/run` on a clean clone. It installs the Debian packages it needs, makes a virtual environment in
