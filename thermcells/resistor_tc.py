@@ -226,8 +226,12 @@ def sources(root: Path) -> str:
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all", "--", "thermcells", "designs",
                               "benches", "Makefile"], cwd=root, capture_output=True, text=True).stdout.split("\n")
     changed = [line[3:] for line in changed if line.strip()]
+    named = []
+    for path in changed:
+        blob = subprocess.run(["git", "hash-object", path], cwd=root, capture_output=True, text=True).stdout.strip()
+        named.append(f"{path} (blob {blob[:12]})" if blob else f"{path} (removed)")
     line = f"sources: commit {commit.stdout.strip()}"
-    return line + (f", with these files not as committed: {', '.join(changed)}" if changed else ", clean")
+    return line + (f", with these files not as committed: {', '.join(named)}" if named else ", clean")
 
 
 def shown(value: float | None, digits: int = 1) -> str:
