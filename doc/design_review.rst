@@ -98,8 +98,11 @@ finding, or what will cover it once that part is built.
        vref_tc to 125 to 129 ppm/C on the schematic and is caught.
        ``tests/test_sizing_block.py`` holds the committed block file to the
        sizing's output and finds K at 9.91 as simulated and 9.52 with the
-       card's coefficient. Not yet built: the res_segment_short_tc fault,
-       which needs the block's layout, and the resistor_tc study.
+       card's coefficient. The resistor_tc study (``make study-resistor-tc``,
+       study/resistor_tc.md) runs the block's temperature deck at every
+       corner with the card's coefficient on a copy of the kit's resistor
+       model. Not yet built: the res_segment_short_tc fault, which needs the
+       block's layout.
    * - 6
      - The hold capacitor fault would not fail the drift row, and the drift
        row was a random draw. A peak-to-peak figure ignores injection that
