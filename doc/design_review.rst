@@ -46,8 +46,11 @@ finding, or what will cover it once that part is built.
        against the hand sum of its terms.
      - The tempco bench (``benches/dc_temperature.sp``) runs in reset with the filter
        in, 2 pF and 1 Gohm on VREF, and vref_tc is met on the schematic at the
-       three corners (doc/ptat_ref.rst). Not yet built: the noise row and a
-       unit test of the noise figure against the sum from the sizing code.
+       three corners (doc/ptat_ref.rst). The noise bench (``thermcells/noise.py``)
+       runs .noise in reset with the filter in and the switch of fast off, and
+       ``tests/test_noise_budget.py`` holds its figure at tt to the hand sum of
+       ``thermcells/noise_budget.py`` (94.5 against 83.5 uVrms; the sum leaves
+       out MOS flicker). The noise row itself is missed (doc/ptat_ref.rst).
    * - 3
      - The noise and supply budgets did not close together. 55 uS at 1 uA per
        side is beyond the kit's gm/Id of about 21 per volt, the mirror's
@@ -63,8 +66,10 @@ finding, or what will cover it once that part is built.
      - The idd row is met on the schematic at the three corners, 15.94 uA at
        most, and ``tests/test_sizing_block.py`` holds the supply current at tt
        and 27 C to the sizing's sum of its branches within 15 % (10.61 against
-       10.50 uA). C_f is 39.5 pF, and the amplifiers' bias grows 1.09 to 1.13 times from -40 to 125 C as simulated. Not
-       yet built: the noise row.
+       10.50 uA). C_f is 39.5 pF, and the amplifiers' bias grows 1.09 to 1.13 times from -40 to 125 C as simulated.
+       The noise row is measured and missed, at 92.5 to 95.0 uVrms with
+       autozero stopped: the substrate PNPs' flicker noise, which neither
+       budget held, is 65 (Q1) and 49 (Q8) uVrms of it by hand at tt.
    * - 4
      - The noise stored at each autozero is set by the nulling loop and not
        by kT/C of the hold capacitor. The main pair's noise reaches the
@@ -197,10 +202,15 @@ list until its part is built and keeps the rule below.
        for it: 18 to 23 ppm/C at 3 sigma. A tempco Monte Carlo with mirror and
        PNP mismatch on and the amplifier's offset corrected must meet the
        60 ppm/C limit once the core is built.
-     - Partly closed. The stacked mirror (three 3 by 20 um devices in series
-       a unit) gives 0.177 % and 0.161 % in 30 samples, and the spread rows
-       bind. ``thermcells:miss:review2_mirror_mismatch_tc`` stays until the
-       block takes the stacked mirror and its tempco Monte Carlo is built.
+     - Closed on the schematic. The stacked mirror (three 3 by 20 um devices
+       in series a unit) gives 0.177 % (Q8) and 0.161 % (VREF) in 30 samples,
+       and the spread rows bind. The tempco_mc bench
+       (``benches/tempco_mc.sp``) runs 30 samples at each corner with every
+       device's mismatch on and the amplifier's offset nulled at the hold
+       nodes, and its mean + 3 sigma is 55.4 ppm/C at tt, 57.4 at ss_cold_low
+       and 53.4 at ff_hot_high, held to 60 by a goal while the block has no
+       layout. The largest term is the PNPs' (their IS mismatch moves xti as
+       well), not the mirror's.
    * - 3
      - During reset the raw offset is not corrected. 6 mV at 3 sigma times
        K = 9.75 gives 58 mV at VREF against a 0.5 % (6 mV) settling band,
@@ -357,3 +367,37 @@ that failed on the cells and check as they were and passes now.
      - ``tests/test_names.py``: the import graph has no circle, the registry
        refuses, 20,000 seeded orders give 20,000 tags, and every field that
        changes a cell's netlist or drawing changes its name.
+
+Two later findings came from the drawn primitives read against the plan.
+
+.. list-table:: Later findings
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Case
+     - What was done
+     - Covered by
+   * - L1
+     - The plan had no budget for resistor mismatch. R1 of four small
+       res_xhigh_po_1p41 units gave K a sigma of 0.75 % in 30 samples, about
+       34 ppm/C at 3 sigma on its own.
+     - The resistor array takes a unit width. The core's array is
+       res_xhigh_po_5p73 units of 25.44 um (9.0 kohm), R1 eight pairs in
+       parallel in series (equal to four units, 2,330 um2 of body) and R2 39
+       units, in common centroid on five rows.
+     - The res_spread row, 0.091 % in 30 samples against 0.2 %, and the goal
+       res_spread_over_hand (0.80 against Pelgrom's 0.114 %). The structure
+       check proves the five rows' centroids, unit sizes and dummies
+       (``tests/test_structure.py``), and the tempco_mc rows hold the block.
+   * - L4
+     - ngspice gives the body of res_xhigh_po no thermal noise, so R1, R2,
+       R_f and every degeneration resistor vanished from .noise.
+     - The noise bench copies the netlist under test with a current source
+       across every res_xhigh_po instance that carries the noise of an ideal
+       resistor equal to its body (70 instances in the block).
+     - ``tests/test_noise_bench.py``: one 9 kohm unit reads 12.40 nV/rtHz
+       with the added noise against 4kTR within 2 %, and 1.50 nV/rtHz
+       without it; a resistor whose w or l can't be read, or a netlist without
+       one, fails.
+

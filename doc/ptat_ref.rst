@@ -37,7 +37,7 @@ Ports
      - Q1's emitter
    * - rst
      - input
-     - ties both main hold nodes to Q1's emitter; every bench so far runs with rst high
+     - ties both main hold nodes to Q1's emitter; every bench runs with rst high except tempco_mc
    * - fast
      - input
      - shorts R_f, for start-up only
@@ -48,18 +48,23 @@ Circuit
 -------
 
 **Core.** Q1 and Q8 are ``pnp_array_w3p40l3p40_1to8_d1_w0p5``. Q3 is a single unit in a ring of its own
-dummies (``pnp_array_w3p40l3p40_single_d1_w0p5``), because it is matched to nothing. R1 (4 units) and R2
-(39 units) are the interleaved ``res_array_l6p06_a4b39_5c51e51893_w0p5``, so K = 9.75. The mirror is the
-5-row common-centroid ``current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5``, outputs Q1, Q8, VREF and IPTAT.
+dummies (``pnp_array_w3p40l3p40_single_d1_w0p5``), because it is matched to nothing. R1 and R2 are
+``res_array_w5p73_l25p44_a8x2b39_7fb6543013_w0p5``: units of res_xhigh_po_5p73, 25.44 um long (9.0 kohm),
+R1 as eight pairs in parallel joined in series (equal to four units) and R2 as 39 units, in common
+centroid on five rows. K is 9.75 as before, and the wide units bring K's sigma from 0.75 % to 0.091 % in
+30 samples. The mirror is ``current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_w0p5``, outputs Q1, Q8, VREF
+and IPTAT. Each of its units is three 3 by 20 um devices in series, which lowers gm/Id from 5.6 to 2.2
+per volt at tt and brings each branch's spread against Q1 to 0.16 to 0.18 % sigma.
 
 **Main amplifier.** The main pair (A on Q1's emitter, B on R1's top) and the nulling pair share one ring
 in ``diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw4l2f2``. The nulling pair's sources are split, and
 each reaches a common tail through 11 narrow res_xhigh_po units (1.62 Mohm), which sets Gm/Gm' near 50.
-Both pairs drive an NMOS mirror load. The second stage is an NMOS common source of the load's size with a
-PMOS current-source load of 7 bias units, the current of one load device, so that its gate sits at the
-load's voltage and the systematic offset stays near 2 uV. It drives the mirror gate and is compensated by
-a 30 um MIM plate (1.8 pF) in series with a 110 kohm zero resistor. The auxiliary pair is in the cell but
-tied off to vdd until the autozero loop is built.
+Both pairs drive an NMOS mirror load of 10 by 20 um devices. The second stage is an NMOS common source of
+the load's size with a PMOS current-source load of 7 bias units, the current of one load device, so that
+its gate sits at the load's voltage. It drives the mirror gate and is compensated by a 30 um MIM plate
+(1.8 pF) in series with a 110 kohm zero resistor. A 50 mV step on vdd overshoots on the mirror gate by
+11 % at tt, 7 % at ss_cold_low and 15 % at ff_hot_high (a transient run by hand, not committed). The
+auxiliary pair is in the cell but tied off to vdd until the autozero loop is built.
 
 **Hold nodes.** The nulling inputs sit on the two halves of ``mim_array_17p49_2x8_601ec4eac9_w0p5`` (5 pF
 each), tied to Q1's emitter through an NMOS switch each while rst is high.
@@ -68,23 +73,29 @@ each), tied to Q1's emitter through an NMOS switch each while rst is high.
 so a unit carries 0.2 uA at tt and 27 C and the bias follows only the master's VSG over temperature.
 The architecture biases the amplifiers from VREF across a resistor. Feeding the master from vdd instead
 needs no start-up of its own and keeps the amplifier alive while the core is off. As simulated the bias
-grows 1.11 times from -40 to 125 C at tt (1.13 at ss_cold_low, 1.09 at ff_hot_high, from the master's
-voltage across the flat resistor), and it moves about 1.3 times over the 3.0 to 3.6 V range, which reaches
-VREF only through the amplifier's offset. With the card's coefficient on the resistor it would grow about
-1.4 times from 27 to 125 C, as a current from VREF across the same resistor would.
+grows 1.11 times from -40 to 125 C at tt (1.13 at ss_cold_low, 1.09 at ff_hot_high), and it moves about
+1.3 times over the 3.0 to 3.6 V range. That supply dependence is what limits the PSRR at 1 kHz: the pbias
+node follows vdd by 0.96, the second stage's load then feeds a supply-dependent current into the mirror
+gate, and the loop leaves the gate 3.8 mV off vdd per volt at 1 kHz.
 The main tail is 12 units, the nulling tail 2, the second stage 7. One more unit feeds an NMOS diode
-whose copy pulls one unit's current through two long PMOS in series (W 1, L 20 each), and their gate is
-the mirror's cascode gate, about 1.4 to 1.5 V below vdd.
+whose copy pulls one unit's current through three PMOS of 0.42 by 20 um in series on one gate, and that
+gate is the mirror's cascode gate. It leaves the stacked mirror 0.67 V of source-drain voltage at
+ss_cold_low, 0.94 V at tt and 1.33 V at ff_hot_high, against 0.48 to 0.66 V for 95 % of its saturated
+current.
 
-**Start-up.** A PMOS copy of a mirror unit senses the mirror gate. While the gate sits near vdd it is off,
-an NMOS sink (a 1:20 copy of the NMOS bias diode, about 22 nA) holds its drain low, and a PMOS pulls the
-mirror gate down. Once the core conducts, the sense device lifts that node to vdd, the pull device turns
-off, and only the sink's current remains. The bias does not depend on the core, so the amplifier is alive
-in the zero-current state, where it sees Q1's emitter above R1's top by (kT/q) ln 8 and pulls the mirror
-gate down as well.
+**Start-up.** A series stack of three 0.42 by 20 um PMOS, about a seventh of a mirror unit, senses the
+mirror gate. While the gate sits near vdd it is off, an NMOS sink (a 1:20 copy of the NMOS bias diode,
+about 22 nA) holds its drain low, and an NMOS behind a local inverter pulls the mirror gate down. Once
+the mirror carries about a third of I0, the sense stack lifts that node, the pull device turns off, and
+only the sink's current remains. The first block put the pull in a PMOS with its source on the mirror
+gate and its body on vdd. With the stacked mirror that device stalled at ss_cold_low with the gate 1.8 V
+up, too high for the mirror to conduct, so the core_start bench ended in the zero-current state from
+both ramps.
 
-**Filter.** R_f is 7 narrow units (1.03 Mohm), C_f is 25 MIM plates of 20 um (20.3 pF) over 17 nfet
-gates of 20 by 20 um (19.2 pF at 1.2 V), so the pole with R2 is at 2.9 kHz at tt. An NMOS across R_f
+**Filter.** R_f is 68 narrow units (10.0 Mohm), C_f is 25 MIM plates of 20 um (20.3 pF) over 17 nfet
+gates of 20 by 20 um (19.2 pF at 1.2 V), so the pole is at 388 Hz at tt. The architecture put it near
+3 kHz with 1 Mohm; the larger resistor gives 8 dB of PSRR at 1 kHz and a quarter less noise, and the
+1 Gohm load drops 12 mV across it, which scales VREF and leaves its tempco alone. An NMOS across R_f
 shorts it while fast is high.
 
 Every input drives a local inverter pair, so each switch gets its gate from a buffered copy.
@@ -92,10 +103,11 @@ Every input drives a local inverter pair, so each switch gets its gate from a bu
 Sizing
 ------
 
-The figures of this section are written by ``python -m thermcells.sizing`` at commit e85d781 into
-the head of ``designs/ptat_ref.toml``. The sizing code runs the kit's PNPs with an ideal amplifier and mirror over -40 to 125 C and finds K for
-two views of R1 and R2. As simulated the resistors have no temperature coefficient, and with the card's
-coefficient (tc1 of about -2470 ppm/C, taken from the model card) R1 and R2 are plain resistors with it.
+The figures of this section are written by ``python -m thermcells.sizing`` into the head of
+``designs/ptat_ref.toml``. The sizing code runs the kit's PNPs with an ideal amplifier and mirror over
+-40 to 125 C and finds K for two views of R1 and R2. As simulated the resistors have no temperature
+coefficient, and with the card's coefficient (tc1 of about -2470 ppm/C, taken from the model card) R1 and
+R2 are plain resistors with it.
 
 .. list-table::
    :header-rows: 1
@@ -105,25 +117,24 @@ coefficient (tc1 of about -2470 ppm/C, taken from the model card) R1 and R2 are 
      - Tempco at best K
      - Tempco at K = 9.75
    * - as simulated
-     - 9.913
-     - 18.7 ppm/C
-     - 33.6 ppm/C
+     - 9.915
+     - 18.9 ppm/C
+     - 33.9 ppm/C
    * - card's coefficient
      - 9.520
      - 11.2 ppm/C
      - 35.0 ppm/C
 
-The grid of R1 (4 units) gives K in steps of 0.25, and 39/4 is the step nearest the mean of the two
-optima. A unit test checks each optimum against the slope ratio of its two ends, because the box is least
-when VREF is equal at -40 and 125 C. The same code gives I0 = 1.494 uA, the bias unit's resistor, the
-degeneration (Gm 22.95 uS, Gm' 0.444 uS, Gm/Gm' 51.7), the filter's units and the start-up's sink.
+R1 equals four units, so K moves in steps of 0.25, and 39/4 is the step nearest the mean of the two
+optima. The resistor TC study (study/resistor_tc.md) gives the block's own figures in both views. The
+same code gives I0 = 1.494 uA, the bias unit's resistor, the degeneration (Gm 22.95 uS, Gm' 0.444 uS,
+Gm/Gm' 51.7), the filter's units and the start-up's sink.
 
 Budgets and simulated figures
 -----------------------------
 
-The figures below are from ``signoff run signoff/ptat_ref.toml`` at commit 1e56025, on the schematic (the
-block has no layout yet), with the architecture's first-cut budget beside them. The headroom table comes
-from an operating point of the same netlist at ss_cold_low.
+The figures below are from ``signoff run signoff/ptat_ref.toml`` at commit COMMIT, on the schematic (the
+block has no layout yet), with the architecture's first-cut budget beside them.
 
 .. list-table:: VREF temperature coefficient, reset mode, filter in, no mismatch
    :header-rows: 1
@@ -134,7 +145,7 @@ from an operating point of the same netlist at ss_cold_low.
      - Limit
    * - tt
      - 38 ppm/C
-     - 33.9 ppm/C
+     - 34.2 ppm/C
      - 60 ppm/C
    * - ss_cold_low
      - 38 ppm/C
@@ -142,8 +153,49 @@ from an operating point of the same netlist at ss_cold_low.
      - 60 ppm/C
    * - ff_hot_high
      - 38 ppm/C
-     - 32.6 ppm/C
+     - 33.1 ppm/C
      - 60 ppm/C
+
+**Over mismatch.** The tempco_mc bench runs 30 seeded samples at every corner with every device's
+mismatch on. Autozero corrects only the amplifier, so the bench nulls the amplifier's offset with an
+integrator of its own that drives the hold nodes apart about Q1's emitter until the main pair's inputs
+agree (within 30 uV; the largest gap accepted in the run below was 1.0 uV), and rst is low so that only that
+source holds them. The grid is 15 C, which reads the bow of VREF at most about 0.2 ppm/C low.
+
+.. list-table:: VREF tempco over mismatch, mean + 3 sigma of 30 samples
+   :header-rows: 1
+
+   * - Term
+     - Budget
+     - Simulated or from the cells' rows
+   * - nominal (the samples' mean at tt)
+     - 38 ppm/C
+     - 34.7 ppm/C
+   * - K, 3 sigma
+     - 9 ppm/C (sigma 0.2 %)
+     - 4.0 ppm/C (sigma 0.091 %, res_spread)
+   * - mirror, 3 sigma
+     - 13 ppm/C (0.27 % each)
+     - 7.9 ppm/C (0.161 % VREF and 0.177 % Q8 branch, mirror_spread rows)
+   * - PNPs, 3 sigma
+     - 5 ppm/C (IS alone)
+     - 20.3 ppm/C (the Monte Carlo's sigma falls from 6.92 to 1.44 ppm/C with their mismatch off)
+   * - mean + 3 sigma (limit 60)
+     - 55 ppm/C
+     - 55.4 ppm/C tt, 57.4 ppm/C ss_cold_low, 53.4 ppm/C ff_hot_high
+
+The budget missed the largest term. The kit's PNP card puts a unit's IS mismatch on its xti as well
+(xti = 5 (1 + mm)), so a unit's VBE moves by -VT mm (1 + 5 ln(T / 303 K)), about eight times as much
+between -40 and 125 C as the IS term alone. By hand, between the ends of the range and times K, that is
+10.3 ppm/C of sigma (pnp_tc_hand). The goal vref_tc_mc_sigma_over_hand holds the Monte Carlo's sigma at
+tt against the four hand terms in quadrature: 6.92 against 10.8 ppm/C, a ratio of 0.64 within its 0.6
+to 1.6. The hand terms read high because the box's maximum lies inside the range for most samples, so a
+change between the ends moves it less. The row at 57.4 ppm/C leaves 2.6 ppm/C of margin. A Q1 of four
+units against a Q8 of 32 would halve the PNPs' term at the same density ratio.
+
+The figure for the sigma without the PNPs' mismatch comes from the same 30 samples run outside CI with
+mult = 1e8 on every PNP instance, which the card uses only to scale the mismatch, on the netlist of
+commit 293f49e.
 
 .. list-table:: Supply current
    :header-rows: 1
@@ -171,13 +223,92 @@ from an operating point of the same netlist at ss_cold_low.
      - not built
    * - total
      - 11.5 uA
-     - 10.50 uA (simulated 10.61 uA)
+     - 10.50 uA (simulated 10.63 uA)
 
-The supply bench gives the largest current over -40 to 125 C as 12.79 uA at tt, 10.46 uA at ss_cold_low
-and 15.94 uA at ff_hot_high, against a limit of 25 uA. A unit test holds the simulated current at tt,
-3.3 V and 27 C to the sizing's sum within 15 %. The same bench reads the start-up's sink: its largest
-current over the sweep is 25.0 nA at tt, 16.5 nA at ss_cold_low and 37.7 nA at ff_hot_high, under the 50 nA that the
-start-up may draw once the core runs (the sizing gives 22.1 nA at tt and 27 C).
+The supply bench gives the largest current over -40 to 125 C as 12.80 uA at tt, 10.47 uA at ss_cold_low
+and 15.96 uA at ff_hot_high, against a limit of 25 uA. A unit test holds the simulated current at tt,
+3.3 V and 27 C to the sizing's sum within 15 %. The start-up's sink draws at most 25.0 nA at tt,
+16.5 nA at ss_cold_low and 37.7 nA at ff_hot_high once the core runs, under 50 nA.
+
+**PSRR.** The psrr bench gives -20 log10 of VREF over a small signal on vdd, in reset with the filter in:
+
+.. list-table:: PSRR of VREF (limit 50 dB at 1 kHz)
+   :header-rows: 1
+
+   * - Corner
+     - 100 Hz
+     - 1 kHz
+     - 10 kHz
+   * - tt
+     - 66.9 dB
+     - 55.9 dB
+     - 55.4 dB
+   * - ss_cold_low
+     - 64.6 dB
+     - 54.9 dB
+     - 54.5 dB
+   * - ff_hot_high
+     - 68.3 dB
+     - 56.4 dB
+     - 55.6 dB
+
+The 1 kHz row is met with 4.9 dB to spare at ss_cold_low. Without the larger R_f it read 47.3 dB at tt.
+
+**Noise.** The noise bench (``thermcells/noise.py``, run by signoff as a command) copies the netlist
+under test with a current source across every res_xhigh_po instance that carries the thermal noise of an
+ideal resistor equal to its body, because ngspice gives the body none, and runs .noise of VREF from
+10 Hz to 100 kHz in reset with the filter in. It gives the part with autozero stopped, 86.2 uVrms at tt,
+83.3 at ss_cold_low and 86.7 at ff_hot_high, against 60 uVrms for the whole figure. The row is missed,
+and the part that the stored correction adds in cycling is not in it yet.
+
+.. list-table:: VREF noise terms at tt, by hand from operating points (``python -m thermcells.noise_budget``)
+   :header-rows: 1
+
+   * - Source
+     - Budget
+     - Hand, 10 Hz to 100 kHz
+   * - Q1 flicker
+     - not budgeted
+     - 65.0 uVrms
+   * - Q8 flicker
+     - not budgeted
+     - 49.5 uVrms
+   * - Q3 flicker
+     - not budgeted
+     - 6.4 uVrms
+   * - main amplifier, thermal
+     - 341 nV/rtHz before the filter
+     - 9.4 uVrms
+   * - R1 thermal
+     - 238 nV/rtHz
+     - 6.1 uVrms
+   * - Q1 and Q8 shot
+     - 166 nV/rtHz
+     - 4.2 uVrms
+   * - mirror current noise
+     - 200 nV/rtHz
+     - 3.2 uVrms
+   * - R2 and Q3 shot
+     - 80 nV/rtHz
+     - 1.9 uVrms
+   * - filter resistor
+     - 12 uVrms (kT/C)
+     - 10.0 uVrms
+   * - main pair and load flicker
+     - 15 uVrms
+     - not in the hand sum
+   * - with autozero stopped
+     - 49 uVrms
+     - 83.5 uVrms hand, 86.2 uVrms simulated
+
+``tests/test_noise_budget.py`` holds the bench at tt to the hand sum within 0.6 to 1.6. The substrate
+PNPs' flicker noise dominates: the kit's card gives them kf = 4.9e-11 and af = 1.3 on the base current,
+which puts Q1's VBE noise at 107 nV/rtHz at 1 kHz against 12 nV/rtHz of shot noise, and the core
+multiplies delta-VBE's noise by K + r_e / R1 = 10.2. Neither budget of the architecture held it. A
+larger R_f lowers it only as the logarithm of the pole (30 Mohm gave 77.3 uVrms, with 36 mV across R_f
+under the rated load), and a bigger first-stage load took 95.0 to 86.7 uVrms at the worst corner. The
+row needs a smaller noise gain (a larger PNP ratio) or chopping of the PNPs, which is a change of the
+architecture.
 
 .. list-table:: Headroom at ss_cold_low (ss, 3.0 V, -40 C), from an operating point of the schematic
    :header-rows: 1
@@ -185,15 +316,18 @@ start-up may draw once the core runs (the sizing gives 22.1 nA at tt and 27 C).
    * - Path
      - Budget
      - Simulated
-   * - mirror device, source to drain
+   * - mirror stack, source to drain
      - 0.25 V
-     - 0.29 V
+     - 0.67 V (0.48 V for 95 % of its saturated current)
    * - cascode, Q1 branch
      - 0.25 V
-     - 1.91 V
+     - 1.52 V
    * - cascode, VREF branch
      - 0.25 V
-     - 1.49 V
+     - 1.11 V
+   * - cascode, IPTAT branch at 1.0 V
+     - 0.25 V
+     - 1.33 V
    * - main tail
      - 0.25 V
      - 0.80 V
@@ -202,26 +336,26 @@ start-up may draw once the core runs (the sizing gives 22.1 nA at tt and 27 C).
      - 0.56 V
    * - mirror gate
      - 1.6 to 2.7 V over all corners
-     - 1.58 V here, 2.29 V at ff_hot_high
+     - 1.25 V here, 1.46 V at tt, 1.56 V at ff_hot_high
 
-The mirror's own bench sets its outputs 1 V below the cascode gate. In the block its devices keep 0.29 V
-at ss_cold_low and 0.60 V at ff_hot_high.
+The stack needs a larger VSG than the first mirror, so the gate now sits below the architecture's range.
+The second stage's NMOS holds it there with 1.25 V across it.
 
 Start-up
 --------
 
 The core_start bench ramps vdd from 0 V in 1 us and in 1 ms with rst and fast high, and compares VREF
 300 us after the ramp with the block's operating point in the same mode. The largest error over the
-three corners and both ramps is -0.050 % (ss_cold_low, 1 ms ramp), against a band of 0.5 %, and IPTAT
-ends on its DC value in every run. The bench integrates with Gear's method, because the trapezoidal rule
-rang on the IPTAT output from one step to the next.
+three corners and both ramps is -0.0017 % (tt), against a band of 0.5 %, and IPTAT ends on its DC value in
+every run. The bench integrates with Gear's method, because the trapezoidal rule rang on the IPTAT output
+from one step to the next.
 
 Faults
 ------
 
 ``tests/faults/pnp_ratio_1to7.patch`` sets the block's PNP array to 1:7. In the fault's run the VREF
-tempco reads 126.7 ppm/C at tt, 128.6 ppm/C at ss_cold_low and 125.0 ppm/C at ff_hot_high, so the
-vref_tc row fails as it must. The ideal-amplifier estimate was about 127 ppm/C.
+tempco reads 127.1 ppm/C at tt, 128.8 ppm/C at ss_cold_low and 125.6 ppm/C at ff_hot_high, so the vref_tc row
+fails as it must. The ideal-amplifier estimate was about 127 ppm/C.
 
 Operating points
 ----------------
@@ -236,10 +370,11 @@ that sees only resistor bodies far outside the supply (R1's far end at -5e8 V, t
   is what LVS compares after merging series units, so they have no inner nodes;
 - the nulling sources, the nulling tail and the compensation node each carry the drain junction of an off
   device, which bounds them to a diode past the rails;
-- the tempco and supply decks solve each temperature by gmin stepping, then source stepping, then a
-  transient from a 10 us supply ramp, and take the first solution in which every node listed lies within
-  0.75 V of the rails, the amplifier's inputs agree within 1 mV and R_f drops under 10 mV. They print how
-  many tries were refused (dc_retries) and withhold the figure if a point is never solved or IPTAT falls
-  under 0.3 uA at any point.
+- each deck (written by ``python -m thermcells.decks`` from one solve loop) solves each point by gmin
+  stepping, then source stepping, then a transient from a 10 us supply ramp (tempco_mc tries Newton with
+  source stepping first), and takes the first solution in which every node listed lies within 0.75 V of
+  the rails, the amplifier's inputs agree (within 1 mV, or 30 uV with the nulling source) and R_f drops
+  under 46 mV. They print how many tries were refused (dc_retries) and withhold the figure if a point is
+  never solved or IPTAT falls under 0.3 uA at any point.
 
 A physical zero-current state is not refused by these checks, so it still fails the bench.

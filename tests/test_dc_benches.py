@@ -19,8 +19,11 @@ def probed(deck: str) -> list[str]:
     return sorted(names)
 
 
-def stand_in(deck: str, vref: str, iptat: str, gap: str = "0") -> str:
-    """A ptat_ref of ideal elements: VREF and IPTAT as given, every probed node tied to 1 V, 3.4 uA to vss."""
+def stand_in(deck: str, vref: str, iptat: str, gap: str = "0", floating: tuple[str, ...] = ()) -> str:
+    """A ptat_ref of ideal elements: VREF and IPTAT as given, every probed node tied to 1 V, 3.4 uA to vss.
+
+    Nodes in `floating` are left to the bench, with 1 Gohm to vss; `gap` may read them.
+    """
     inner = [name for name in probed(deck) if "." not in name]
     nested = sorted(name.split(".")[1] for name in probed(deck) if name.startswith("xresistors."))
     lines = [".subckt stand_resistors vss"] + [f"R{node} {node} vss 1k" for node in nested] + [".ends"]
@@ -30,7 +33,8 @@ def stand_in(deck: str, vref: str, iptat: str, gap: str = "0") -> str:
               "Msky130_fd_pr__nfet_g5v0d10v5 d d vss vss stand_n w=1u l=1u", "Ifeed vdd d 100n", ".ends"]
 
     lines += [".subckt ptat_ref vdd vss vref iptat vbe rst fast", "Xmsk vdd vss stand_sink"]
-    lines += [f"V{node} {node} vss 1" for node in inner if node not in ("vraw", "r1_top")]
+    lines += [f"V{node} {node} vss 1" for node in inner if node not in ("vraw", "r1_top", *floating)]
+    lines += [f"R{node} {node} vss 1G" for node in floating]
     lines += [f"Bvraw vraw vss V = {vref}", "Rfilter vraw vref 1", "Vq1 vbe vss 0.7",
               f"Br1 r1_top vss V = 0.7 + ({gap})", f"Bip vdd iptat I = {iptat}", "Rload vdd vss 1Meg",
               "Xresistors vss stand_resistors", ".ends"]

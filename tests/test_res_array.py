@@ -174,7 +174,7 @@ def test_committed_length_is_the_sizing_output():
 
 
 def test_committed_file_is_the_sizing_output(tmp_path):
-    command = "python -m thermcells.sizing --resistors-only"
+    command = "python -m thermcells.sizing"
     path = tmp_path / "res_array.toml"
     sizing.write_res_array(path, command, sizing.unit_length(), COMMITTED["pattern"])
     assert path.read_text() == (ROOT / "designs/res_array.toml").read_text()

@@ -189,7 +189,9 @@ FILTER_FARAD = 40e-12
 FILTER_VOLTS = 1.2
 MIM_SIDE_UM = 20.0
 MOS_CAP = (20.0, 20.0)
-MOS = {"bias_unit": (4.0, 10.0), "load": (5.0, 10.0), "second_stage": (5.0, 10.0), "nbias": (2.0, 10.0),
+# The first-stage load and the second stage are 10/20 rather than 5/10: the same gm, a quarter of the flicker
+# (VREF noise 95.0 to 86.7 uVrms at the worst corner), and the loop's step overshoot 7 to 15 % instead of 4 to 10.
+MOS = {"bias_unit": (4.0, 10.0), "load": (10.0, 20.0), "second_stage": (10.0, 20.0), "nbias": (2.0, 10.0),
        "cascode_bias": (0.42, 20.0), "startup_sense": (0.42, 20.0), "startup_sink": (0.42, 20.0),
        "startup_pull": (1.0, 1.0), "reset_switch": (0.42, 4.0), "logic_p": (1.0, 0.5), "logic_n": (0.42, 0.5),
        "filter_mos": MOS_CAP, "filter_bypass": (2.0, 0.5)}
@@ -513,8 +515,8 @@ def main(arguments: list[str]) -> int:
     if arguments not in ([], ["--resistors-only"]):
         print("usage: python -m thermcells.sizing [--resistors-only]", file=sys.stderr)
         return 2
-    command = " ".join(["python -m thermcells.sizing", *arguments])
-    status = resistors(command)
+    # both forms write the same file, so it names the command that writes everything
+    status = resistors("python -m thermcells.sizing")
     if status or arguments:
         return status
     Path("designs/ptat_ref.toml").write_text(block_text(Path("designs"), block_sizes(), k_choice()))

@@ -16,6 +16,8 @@ The design is described in doc/ and in the architecture notes that come with the
 | the block's tempco and supply with the resistor model card's temperature coefficient (not run by CI) | `make study-resistor-tc` |
 | sizes from the kit's models into `designs/res_array.toml` and `designs/ptat_ref.toml` (not run by make) | `python -m thermcells.sizing` |
 | the resistor array alone, into `designs/res_array.toml` | `python -m thermcells.sizing --resistors-only` |
+| the block's operating-point decks (tempco and supply, tempco_mc, psrr) into `benches/` | `python -m thermcells.decks` |
+| the hand sum of VREF's noise terms at tt, from operating points | `python -m thermcells.noise_budget` |
 
 CI runs `.ci/run` on a clean clone. It installs the Debian packages it needs, makes a virtual environment in
 `.venv` with the Python packages, runs `make test` and prints `signoff/pending`.
@@ -36,16 +38,13 @@ on the open list, `signoff/pending`, which CI prints on every run.
 | res_array_w5p73_l25p44_a8x2b39_7fb6543013_w0p5 | R1 (8 pairs of units in parallel, in series, equal to 4 units) and R2 (39 units) of res_xhigh_po_5p73, common centroid on 5 rows, in a psub guard ring | a0, a1, b0, b1, vss |
 | mim_array_17p49_2x8_601ec4eac9_w0p5 | main hold pair, 2 x 5 pF of cap_mim_m3_1 in common centroid, in a psub guard ring | at, ab, bt, bb, vss |
 | current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_w0p5 | the core's cascoded PMOS mirror, outputs 3:3:3:2 in common centroid, each unit three 3/20 devices in series, in an N-well ring | g, cas, out1 to out4, vdd |
-| current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5 | the first core mirror, one 5/20 device a unit on 5 rows, which the block instantiates until it takes the stacked one | g, cas, out1 to out4, vdd |
 | diff_pair_p_w10_l4_f8_d1_w0p5 | the main input pair, ABBA over BAAB, in an N-well ring | ga, gb, da, db, s, vdd |
 | diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw4l2f2 | the main pair and first nulling and auxiliary pairs in one N-well ring, the nulling pair's sources split | ga to s, null_ga to null_db, null_sa, null_sb, aux_ga to aux_s, vdd |
 | guard_ring_psub_8x6_w0p5_vss_nfet | psub guard ring around one nfet_g5v0d10v5 (W 2 um, L 0.5 um) | d, g, s, vss |
 | guard_ring_nwell_8x6_w0p41_vdd_pfet | N-well guard ring around one pfet_g5v0d10v5 (W 2 um, L 0.5 um) | d, g, s, vdd |
 
 The block `ptat_ref` (ports vdd, vss, vref, iptat, vbe, rst, fast) is built from these cells at schematic
-level; its layout is not drawn yet. `doc/ptat_ref.rst` describes it with its simulated figures. Until
-`designs/ptat_ref.toml` is sized again, the block still names the earlier one-row array of res_xhigh_po_1p41
-(res_array_l6p06_a4b39_5c51e51893_w0p5), which make builds as its subcell.
+level; its layout is not drawn yet. `doc/ptat_ref.rst` describes it with its simulated figures.
 
 Cell names are made from the parameters, so two sizes of one primitive are two cells. The parameter sets are in
 `designs/`. Those that come from the kit's models are written by `python -m thermcells.sizing`, which make never
