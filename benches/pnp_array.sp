@@ -1,11 +1,7 @@
 * pnp_array: delta-VBE of the 1:8 array with 1.5 uA into each emitter
 * thermcells.post dvbe_error turns dvbe_mv into dvbe_err_pct at the temperature of the run.
 * pnp_hand_sigma_pct is Pelgrom's sigma of IS(Q8) / 8 IS(Q1), from the kit's IS mismatch of a W3p40L3p40 unit
-* (0.13 of its 0.68 um device's coefficient) over one unit against eight. The card puts the same mismatch on
-* xti = 5 (1 + mm), so a unit's VBE moves by -VT mm (1 + 5 ln(T / 303.15 K)), which is -0.31 VT mm at -40 C and
-* -2.36 VT mm at 125 C. pnp_tc_hand_ppm is that change between the ends of the range, on delta-VBE, times
-* K + r_e / R1 = 10.2, on 1.2 V over 165 C: the PNPs' share of the tempco's sigma over mismatch. BF mismatch
-* (about 0.9 ppm/C by the same reckoning, from beta of 9 to 24) is left out.
+* (0.13 of its 0.68 um device's coefficient) over one unit against eight. The kit's BF mismatch is left out.
 
 Xdut e1 e8 0 pnp_array_w3p40l3p40_1to8_d1_w0p5
 I1 0 e1 1.5u
@@ -18,10 +14,6 @@ let vbe1_mv = 1000 * v(e1)
 let vbe8_mv = 1000 * v(e8)
 let dvbe_mv = vbe1_mv - vbe8_mv
 let pnp_hand_sigma_pct = 100 * v(mm) * sqrt(1 + 1 / 8)
-let vt_cold = 1.380649e-23 * 233.15 / 1.602176634e-19
-let vt_hot = 1.380649e-23 * 398.15 / 1.602176634e-19
-let span_v = vt_hot * (1 + 5 * ln(398.15 / 303.15)) - vt_cold * (1 + 5 * ln(233.15 / 303.15))
-let pnp_tc_hand_ppm = 1e6 * 10.2 * v(mm) * sqrt(1 + 1 / 8) * span_v / (1.2 * 165)
-print vbe1_mv vbe8_mv dvbe_mv pnp_hand_sigma_pct pnp_tc_hand_ppm
+print vbe1_mv vbe8_mv dvbe_mv pnp_hand_sigma_pct
 .endc
 .end

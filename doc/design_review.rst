@@ -49,8 +49,8 @@ finding, or what will cover it once that part is built.
        three corners (doc/ptat_ref.rst). The noise bench (``thermcells/noise.py``)
        runs .noise in reset with the filter in and the switch of fast off, and
        ``tests/test_noise_budget.py`` holds its figure at tt to the hand sum of
-       ``thermcells/noise_budget.py`` (94.5 against 83.5 uVrms; the sum leaves
-       out MOS flicker). The noise row itself is missed (doc/ptat_ref.rst).
+       ``thermcells/noise_budget.py`` (112.9 against 107.9 uVrms; the sum
+       leaves out MOS flicker). The noise row itself is missed (doc/ptat_ref.rst).
    * - 3
      - The noise and supply budgets did not close together. 55 uS at 1 uA per
        side is beyond the kit's gm/Id of about 21 per volt, the mirror's
@@ -67,9 +67,9 @@ finding, or what will cover it once that part is built.
        most, and ``tests/test_sizing_block.py`` holds the supply current at tt
        and 27 C to the sizing's sum of its branches within 15 % (10.61 against
        10.50 uA). C_f is 39.5 pF, and the amplifiers' bias grows 1.09 to 1.13 times from -40 to 125 C as simulated.
-       The noise row is measured and missed, at 92.5 to 95.0 uVrms with
+       The noise row is measured and missed, at 109.9 to 113.9 uVrms with
        autozero stopped: the substrate PNPs' flicker noise, which neither
-       budget held, is 65 (Q1) and 49 (Q8) uVrms of it by hand at tt.
+       budget held, is 81 (Q1) and 62 (Q8) uVrms of it by hand at tt.
    * - 4
      - The noise stored at each autozero is set by the nulling loop and not
        by kT/C of the hold capacitor. The main pair's noise reaches the
@@ -207,10 +207,11 @@ list until its part is built and keeps the rule below.
        and the spread rows bind. The tempco_mc bench
        (``benches/tempco_mc.sp``) runs 30 samples at each corner with every
        device's mismatch on and the amplifier's offset nulled at the hold
-       nodes, and its mean + 3 sigma is 55.4 ppm/C at tt, 57.4 at ss_cold_low
-       and 53.4 at ff_hot_high, held to 60 by a goal while the block has no
+       nodes, and its mean + 3 sigma is 55.2 ppm/C at tt, 57.1 at ss_cold_low
+       and 53.1 at ff_hot_high, held to 60 by a goal while the block has no
        layout. The largest term is the PNPs' (their IS mismatch moves xti as
-       well), not the mirror's.
+       well), not the mirror's, and the goal vref_tc_mc_sigma_over_hand holds
+       the sigma to the hand terms (0.89).
    * - 3
      - During reset the raw offset is not corrected. 6 mV at 3 sigma times
        K = 9.75 gives 58 mV at VREF against a 0.5 % (6 mV) settling band,

@@ -62,9 +62,14 @@ each reaches a common tail through 11 narrow res_xhigh_po units (1.62 Mohm), whi
 Both pairs drive an NMOS mirror load of 10 by 20 um devices. The second stage is an NMOS common source of
 the load's size with a PMOS current-source load of 7 bias units, the current of one load device, so that
 its gate sits at the load's voltage. It drives the mirror gate and is compensated by a 30 um MIM plate
-(1.8 pF) in series with a 110 kohm zero resistor. A 50 mV step on vdd overshoots on the mirror gate by
-11 % at tt, 7 % at ss_cold_low and 15 % at ff_hot_high (a transient run by hand, not committed). The
-auxiliary pair is in the cell but tied off to vdd until the autozero loop is built.
+(1.8 pF) in series with a 110 kohm zero resistor. The mirror gate must follow vdd, and the current that
+then flows through the Miller plate into the second stage's input would otherwise be drawn by an input
+error of j w C_C / Gm, 0.47 mV per volt at 1 kHz, which K carries to VREF (47 dB of PSRR at tt). An equal
+MIM plate from vdd into the load's diode node feeds that current forward, and the load mirror pulls it out
+of the second stage's input, so the error cancels as well as the two plates match. A 50 mV step on vdd
+overshoots on the mirror gate by 14 % at tt, 12 % at ss_cold_low and 16 % at ff_hot_high (a transient run
+by hand, not committed), and moves the unfiltered VREF by at most 6.4 mV. The auxiliary pair is in the
+cell but tied off to vdd until the autozero loop is built.
 
 **Hold nodes.** The nulling inputs sit on the two halves of ``mim_array_17p49_2x8_601ec4eac9_w0p5`` (5 pF
 each), tied to Q1's emitter through an NMOS switch each while rst is high.
@@ -74,9 +79,7 @@ so a unit carries 0.2 uA at tt and 27 C and the bias follows only the master's V
 The architecture biases the amplifiers from VREF across a resistor. Feeding the master from vdd instead
 needs no start-up of its own and keeps the amplifier alive while the core is off. As simulated the bias
 grows 1.11 times from -40 to 125 C at tt (1.13 at ss_cold_low, 1.09 at ff_hot_high), and it moves about
-1.3 times over the 3.0 to 3.6 V range. That supply dependence is what limits the PSRR at 1 kHz: the pbias
-node follows vdd by 0.96, the second stage's load then feeds a supply-dependent current into the mirror
-gate, and the loop leaves the gate 3.8 mV off vdd per volt at 1 kHz.
+1.3 times over the 3.0 to 3.6 V range.
 The main tail is 12 units, the nulling tail 2, the second stage 7. One more unit feeds an NMOS diode
 whose copy pulls one unit's current through three PMOS of 0.42 by 20 um in series on one gate, and that
 gate is the mirror's cascode gate. It leaves the stacked mirror 0.67 V of source-drain voltage at
@@ -92,11 +95,11 @@ gate and its body on vdd. With the stacked mirror that device stalled at ss_cold
 up, too high for the mirror to conduct, so the core_start bench ended in the zero-current state from
 both ramps.
 
-**Filter.** R_f is 68 narrow units (10.0 Mohm), C_f is 25 MIM plates of 20 um (20.3 pF) over 17 nfet
-gates of 20 by 20 um (19.2 pF at 1.2 V), so the pole is at 388 Hz at tt. The architecture put it near
-3 kHz with 1 Mohm; the larger resistor gives 8 dB of PSRR at 1 kHz and a quarter less noise, and the
-1 Gohm load drops 12 mV across it, which scales VREF and leaves its tempco alone. An NMOS across R_f
-shorts it while fast is high.
+**Filter.** R_f is 7 narrow units (1.03 Mohm), C_f is 25 MIM plates of 20 um (20.3 pF) over 17 nfet
+gates of 20 by 20 um (19.2 pF at 1.2 V), so the pole with R2 is at 2.9 kHz at tt. An NMOS across R_f
+shorts it while fast is high. A 10 Mohm R_f was tried for PSRR and noise, and the resistor TC study
+turned it down: the 1 Gohm load drops 12 mV across it, and with the card's coefficient that drop moves
+by about 5 mV over the range, which read 60 to 68 ppm/C of tempco.
 
 Every input drives a local inverter pair, so each switch gets its gate from a buffered copy.
 
@@ -133,7 +136,7 @@ Gm/Gm' 51.7), the filter's units and the start-up's sink.
 Budgets and simulated figures
 -----------------------------
 
-The figures below are from ``signoff run signoff/ptat_ref.toml`` at commit COMMIT, on the schematic (the
+The figures below are from ``signoff run signoff/ptat_ref.toml`` at commit 17c33bd, on the schematic (the
 block has no layout yet), with the architecture's first-cut budget beside them.
 
 .. list-table:: VREF temperature coefficient, reset mode, filter in, no mismatch
@@ -170,28 +173,30 @@ source holds them. The grid is 15 C, which reads the bow of VREF at most about 0
      - Simulated or from the cells' rows
    * - nominal (the samples' mean at tt)
      - 38 ppm/C
-     - 34.7 ppm/C
+     - 34.9 ppm/C
    * - K, 3 sigma
      - 9 ppm/C (sigma 0.2 %)
-     - 4.0 ppm/C (sigma 0.091 %, res_spread)
+     - 2.6 ppm/C (sigma 0.091 %, res_spread, at 9.66 ppm/C per 1 %)
    * - mirror, 3 sigma
      - 13 ppm/C (0.27 % each)
-     - 7.9 ppm/C (0.161 % VREF and 0.177 % Q8 branch, mirror_spread rows)
+     - 5.3 ppm/C (0.161 % VREF and 0.177 % Q8 branch, mirror_spread rows)
    * - PNPs, 3 sigma
      - 5 ppm/C (IS alone)
-     - 20.3 ppm/C (the Monte Carlo's sigma falls from 6.92 to 1.44 ppm/C with their mismatch off)
+     - 21.8 ppm/C by hand (pnp_tc_hand); 20.3 ppm/C from the Monte Carlo, whose sigma falls from 6.92 to
+       1.44 ppm/C with their mismatch off
    * - mean + 3 sigma (limit 60)
      - 55 ppm/C
-     - 55.4 ppm/C tt, 57.4 ppm/C ss_cold_low, 53.4 ppm/C ff_hot_high
+     - 55.2 ppm/C tt, 57.1 ppm/C ss_cold_low, 53.1 ppm/C ff_hot_high (sigma 6.76 ppm/C at tt)
 
 The budget missed the largest term. The kit's PNP card puts a unit's IS mismatch on its xti as well
 (xti = 5 (1 + mm)), so a unit's VBE moves by -VT mm (1 + 5 ln(T / 303 K)), about eight times as much
-between -40 and 125 C as the IS term alone. By hand, between the ends of the range and times K, that is
-10.3 ppm/C of sigma (pnp_tc_hand). The goal vref_tc_mc_sigma_over_hand holds the Monte Carlo's sigma at
-tt against the four hand terms in quadrature: 6.92 against 10.8 ppm/C, a ratio of 0.64 within its 0.6
-to 1.6. The hand terms read high because the box's maximum lies inside the range for most samples, so a
-change between the ends moves it less. The row at 57.4 ppm/C leaves 2.6 ppm/C of margin. A Q1 of four
-units against a Q8 of 32 would halve the PNPs' term at the same density ratio.
+between -40 and 125 C as the IS term alone. The nominal curve at tt peaks at 15 C and falls to its least
+at 125 C, and the box moves with a change between those two temperatures. The tempco bench reads both
+from its own sweep and gives the hand figures tc_per_pct (9.66 ppm/C per 1 % of K or of the VREF branch)
+and pnp_tc_hand (7.28 ppm/C of sigma, times K + r_e / R1 from the operating point at 27 C). The goal
+vref_tc_mc_sigma_over_hand holds the Monte Carlo's sigma at tt against the four hand terms in quadrature:
+6.76 against 7.57 ppm/C, a ratio of 0.89 within its 0.6 to 1.6. The row at 57.1 ppm/C leaves 2.9 ppm/C of
+margin. A Q1 of four units against a Q8 of 32 would halve the PNPs' term at the same density ratio.
 
 The figure for the sigma without the PNPs' mismatch comes from the same 30 samples run outside CI with
 mult = 1e8 on every PNP instance, which the card uses only to scale the mismatch, on the netlist of
@@ -240,26 +245,26 @@ and 15.96 uA at ff_hot_high, against a limit of 25 uA. A unit test holds the sim
      - 1 kHz
      - 10 kHz
    * - tt
-     - 66.9 dB
-     - 55.9 dB
-     - 55.4 dB
+     - 80.9 dB
+     - 77.6 dB
+     - 69.3 dB
    * - ss_cold_low
-     - 64.6 dB
-     - 54.9 dB
-     - 54.5 dB
+     - 80.9 dB
+     - 75.3 dB
+     - 67.6 dB
    * - ff_hot_high
-     - 68.3 dB
-     - 56.4 dB
-     - 55.6 dB
+     - 76.0 dB
+     - 76.4 dB
+     - 73.6 dB
 
-The 1 kHz row is met with 4.9 dB to spare at ss_cold_low. Without the larger R_f it read 47.3 dB at tt.
+Without the feedforward plate the 1 kHz figure was 47.2 dB at tt and 44.9 dB at ss_cold_low.
 
 **Noise.** The noise bench (``thermcells/noise.py``, run by signoff as a command) copies the netlist
 under test with a current source across every res_xhigh_po instance that carries the thermal noise of an
 ideal resistor equal to its body, because ngspice gives the body none, and runs .noise of VREF from
-10 Hz to 100 kHz in reset with the filter in. It gives the part with autozero stopped, 86.2 uVrms at tt,
-83.3 at ss_cold_low and 86.7 at ff_hot_high, against 60 uVrms for the whole figure. The row is missed,
-and the part that the stored correction adds in cycling is not in it yet.
+10 Hz to 100 kHz in reset with the filter in. It gives the part with autozero stopped, 112.9 uVrms at
+tt, 113.9 at ss_cold_low and 109.9 at ff_hot_high, against 60 uVrms for the whole figure. The row
+is missed, and the part that the stored correction adds in cycling is not in it yet.
 
 .. list-table:: VREF noise terms at tt, by hand from operating points (``python -m thermcells.noise_budget``)
    :header-rows: 1
@@ -269,46 +274,48 @@ and the part that the stored correction adds in cycling is not in it yet.
      - Hand, 10 Hz to 100 kHz
    * - Q1 flicker
      - not budgeted
-     - 65.0 uVrms
+     - 80.9 uVrms
    * - Q8 flicker
      - not budgeted
-     - 49.5 uVrms
+     - 61.5 uVrms
    * - Q3 flicker
      - not budgeted
-     - 6.4 uVrms
+     - 7.9 uVrms
    * - main amplifier, thermal
      - 341 nV/rtHz before the filter
-     - 9.4 uVrms
+     - 25.6 uVrms
    * - R1 thermal
      - 238 nV/rtHz
-     - 6.1 uVrms
+     - 16.6 uVrms
    * - Q1 and Q8 shot
      - 166 nV/rtHz
-     - 4.2 uVrms
+     - 11.5 uVrms
    * - mirror current noise
      - 200 nV/rtHz
-     - 3.2 uVrms
+     - 8.7 uVrms
    * - R2 and Q3 shot
      - 80 nV/rtHz
-     - 1.9 uVrms
+     - 5.1 uVrms
    * - filter resistor
      - 12 uVrms (kT/C)
-     - 10.0 uVrms
+     - 8.7 uVrms
    * - main pair and load flicker
      - 15 uVrms
      - not in the hand sum
    * - with autozero stopped
      - 49 uVrms
-     - 83.5 uVrms hand, 86.2 uVrms simulated
+     - 107.9 uVrms hand, 112.9 uVrms simulated
 
-``tests/test_noise_budget.py`` holds the bench at tt to the hand sum within 0.6 to 1.6. The substrate
+``tests/test_noise_budget.py`` holds the bench at tt to the hand sum within 0.6 to 1.6 (112.9 against
+107.9 uVrms). The substrate
 PNPs' flicker noise dominates: the kit's card gives them kf = 4.9e-11 and af = 1.3 on the base current,
 which puts Q1's VBE noise at 107 nV/rtHz at 1 kHz against 12 nV/rtHz of shot noise, and the core
-multiplies delta-VBE's noise by K + r_e / R1 = 10.2. Neither budget of the architecture held it. A
-larger R_f lowers it only as the logarithm of the pole (30 Mohm gave 77.3 uVrms, with 36 mV across R_f
-under the rated load), and a bigger first-stage load took 95.0 to 86.7 uVrms at the worst corner. The
-row needs a smaller noise gain (a larger PNP ratio) or chopping of the PNPs, which is a change of the
-architecture.
+multiplies delta-VBE's noise by K + r_e / R1 = 10.2. Neither budget of the architecture held it. The
+worst corner read 124.2 uVrms with the first load, 95.0 with a 10 Mohm R_f, 86.7 with that and the 10 by
+20 um load, and 77.3 with 30 Mohm: a larger R_f lowers the flicker only as the logarithm of the pole, and
+the resistor TC study turned the larger resistors down. With R_f back at 1.03 Mohm and the 10 by 20 um
+load it reads 113.9. The row needs a smaller noise gain (a larger PNP ratio) or chopping of the PNPs,
+which is a change of the architecture.
 
 .. list-table:: Headroom at ss_cold_low (ss, 3.0 V, -40 C), from an operating point of the schematic
    :header-rows: 1
@@ -374,7 +381,7 @@ that sees only resistor bodies far outside the supply (R1's far end at -5e8 V, t
   stepping, then source stepping, then a transient from a 10 us supply ramp (tempco_mc tries Newton with
   source stepping first), and takes the first solution in which every node listed lies within 0.75 V of
   the rails, the amplifier's inputs agree (within 1 mV, or 30 uV with the nulling source) and R_f drops
-  under 46 mV. They print how many tries were refused (dc_retries) and withhold the figure if a point is
+  under 14 mV. They print how many tries were refused (dc_retries) and withhold the figure if a point is
   never solved or IPTAT falls under 0.3 uA at any point.
 
 A physical zero-current state is not refused by these checks, so it still fails the bench.

@@ -86,5 +86,5 @@ def test_committed_decks_are_the_writer_output():
 
 
 def test_the_filter_check_scales_with_r_f():
-    # 68 units of 20 um: 10.0 Mohm, 12 mV under the 1 Gohm load, so three times that and 10 mV
-    assert decks.filter_drop_limit(ROOT) == "46m"
+    # 7 units of 20 um: 1.03 Mohm, 1.2 mV under the 1 Gohm load, so three times that and 10 mV
+    assert decks.filter_drop_limit(ROOT) == "14m"

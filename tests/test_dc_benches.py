@@ -44,7 +44,9 @@ def stand_in(deck: str, vref: str, iptat: str, gap: str = "0", floating: tuple[s
 def run(vref: str = "1.2", iptat: str = "1u", gap: str = "0") -> str:
     deck = (ROOT / "benches/dc_temperature.sp").read_text()
     title, body = deck.split("\n", 1)
-    return sizing.run_ngspice("\n".join([title, ".param vdd=3.3", stand_in(deck, vref, iptat, gap), body]))
+    # the kit's PNP mismatch coefficient, which the deck reads for its hand figures
+    kit = ".param sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is = 1.662e-02"
+    return sizing.run_ngspice("\n".join([title, ".param vdd=3.3", kit, stand_in(deck, vref, iptat, gap), body]))
 
 
 def figure(text: str, name: str) -> float | None:
@@ -66,12 +68,15 @@ def test_tempco_is_the_box_over_the_grid_against_27_c():
     expected = (max(values) - min(values)) / (bow(27) * 165) * 1e6
     assert figure(text, "vref_tc_ppm") == pytest.approx(expected, rel=1e-4)
     assert figure(text, "dc_retries") == 0
+    # the bow's maximum on the grid is at 50 C and its minimum at -40 C; the stand-in's VREF - VBE3 is 0.2 V
+    assert figure(text, "tc_per_pct") == pytest.approx(1e4 * 0.2 * 90 / (300.15 * 1.2 * 165), rel=1e-3)
 
 
 @pytest.mark.parametrize("slope", [3e-5, -3e-5])
 def test_tempco_of_a_slope_either_way(slope):
     text = run(vref=f"1.2 + {slope} * (temper - 27)")
     assert figure(text, "vref_tc_ppm") == pytest.approx(abs(slope) * 165 / (1.2 * 165) * 1e6, rel=1e-4)
+    assert figure(text, "tc_per_pct") == pytest.approx(1e4 * 0.2 / (300.15 * 1.2), rel=1e-3)
 
 
 @pytest.mark.parametrize("floor, shown", [(0.29e-6, False), (0.31e-6, True)])

@@ -51,8 +51,17 @@ def test_no_multiplier_and_counts_as_sized():
     assert len(names) == len(set(names))
     assert sum(name.startswith("XMT") for name in names) == p.main_tail_units
     assert sum(name.startswith("XMS") and name[3:].isdigit() for name in names) == p.second_stage_units
-    assert sum(name.startswith("XCF") for name in names) == p.filter_mim_units
+    assert sum(re.fullmatch(r"XCF\d+", name) is not None for name in names) == p.filter_mim_units
+    assert sum(re.fullmatch(r"XMC\d+", name) is not None for name in names) == p.cascode_bias_units
+    assert sum(re.fullmatch(r"XMSS\d+", name) is not None for name in names) == p.startup_sense_units
     assert sum(re.fullmatch(r"XMF\d+", name) is not None for name in names) == p.filter_mos_units
+
+
+def test_the_feedforward_plate_is_the_miller_plate_from_vdd_into_the_load_diode():
+    text = PtatRef(committed()).subcircuit().text()
+    plates = {words[0]: words for words in instances(text) if words[0] in ("XCC", "XCFF")}
+    assert plates["XCC"][1:3] == ["g", "comp"] and plates["XCFF"][1:3] == ["da", "vdd"]
+    assert plates["XCC"][3:] == plates["XCFF"][3:]
 
 
 def test_narrow_chains_are_written_as_one_device_of_their_length():

@@ -87,9 +87,13 @@ def sweep(checks: Checks, grid: list[int], input_volts: str, extra: list[str] = 
     lines += ["  if $solved = 0", "    let more = $unsolved + 1", "    set unsolved = $&more", "  end",
               "  let vr = (v(vref) - 1.2) * 1e6", "  let ip = i(viptat)", "  let idd = -i(vdd)"]
     lines += ["  " + line for line in extra]
-    lines += ["  if $t = 27", "    let vref_27 = v(vref)", "    set v27 = $&vref_27", "    let iptat_ua = ip * 1e6",
+    lines += ["  if $t = 27", "    let vref_27 = v(vref)", "    set v27 = $&vref_27",
+              "    let k_27 = (v(xdut.vraw) - v(xdut.e3)) / (v(xdut.r1_top) - v(xdut.e8))",
+              "    let g_27 = k_27 + 0.025865 / (v(xdut.r1_top) - v(xdut.e8))", "    set g27 = $&g_27",
+              "    let ptat_27 = v(xdut.vraw) - v(xdut.e3)", "    set ptat27 = $&ptat_27", "    let iptat_ua = ip * 1e6",
               "    let idd_27_ua = idd * 1e6", "    print iptat_ua idd_27_ua", "  else",
-              "    if vr > $vmax", "      set vmax = $&vr", "    end", "    if vr < $vmin", "      set vmin = $&vr", "    end",
+              "    if vr > $vmax", "      set vmax = $&vr", "      set tmax = $t", "    end",
+              "    if vr < $vmin", "      set vmin = $&vr", "      set tmin = $t", "    end",
               "  end", "  if ip < $imin", "    set imin = $&ip", "  end", "end",
               "let dc_retries = $retries", "let dc_unsolved = $unsolved", "print dc_retries dc_unsolved",
               "let iptat_min_ua = $imin * 1e6", "print iptat_min_ua"]
@@ -109,6 +113,22 @@ CHECK_COMMENT = """\
 .options rshunt=1e14"""
 
 
+# Hand figures for the tempco Monte Carlo's goal, from the nominal curve: a change between the temperatures
+# of its maximum and minimum moves the box. tc_per_pct is what 1 % of K (or of the VREF branch against Q1)
+# does, as e (VREF - VBE3) (T_max - T_min) / (T_27 VREF 165 C). pnp_tc_hand_ppm is the sigma of the PNPs'
+# part: the card puts a unit's IS mismatch mm on xti = 5 (1 + mm) too, so its VBE moves by
+# -VT mm (1 + 5 ln(T / 303.15 K)), and delta-VBE's change between the two temperatures reaches VREF times
+# K + r_e / R1 (g_27), with one unit against the mean of eight. VT at 27 C is 25.865 mV.
+HAND_FIGURES = [
+    "let t_high = $tmax + 273.15", "let t_low = $tmin + 273.15",
+    "let tc_per_pct = 1e6 * 0.01 * $ptat27 * abs(t_high - t_low) / (300.15 * $v27 * 165)",
+    "let shift_high = 8.617333e-5 * t_high * (1 + 5 * ln(t_high / 303.15))",
+    "let shift_low = 8.617333e-5 * t_low * (1 + 5 * ln(t_low / 303.15))",
+    "let pnp_tc_hand_ppm = 1e6 * $g27 * v(mm) * sqrt(1 + 1 / 8) * abs(shift_high - shift_low) / ($v27 * 165)",
+    "print tc_per_pct pnp_tc_hand_ppm",
+]
+
+
 def dc_temperature(checks: Checks) -> str:
     sink = "let sink = @m.xdut.xmsk.msky130_fd_pr__nfet_g5v0d10v5[id]"
     extra = [sink, "if idd > $imax", "  set imax = $&idd", "end", "if sink > $smax", "  set smax = $&sink", "end"]
@@ -117,13 +137,16 @@ def dc_temperature(checks: Checks) -> str:
              "* vref_tc_ppm is VREF's box tempco against 27 C, idd_ua the largest supply current, and startup_na the",
              "* largest current of the start-up's sink, all that the start-up draws once the core runs.",
              CHECK_COMMENT.format(input="1 mV", drop=checks.drop.replace("m", " mV")), "",
-             "Xdut vdd 0 vref iptat vbe vdd 0 ptat_ref", *LOADS, "", ".control"]
+             "Xdut vdd 0 vref iptat vbe vdd 0 ptat_ref", *LOADS, "",
+             "* the kit's IS mismatch of one W3p40L3p40 unit, for the hand figures",
+             "Bmm mm 0 V = {0.13 * sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is}", "", ".control"]
     lines += sweep(checks, GRID, "1m", extra)
     lines += ["* a point in the zero-current state, or one never solved, gives no figure, so the rows fail",
               "if iptat_min_ua < 0.3 | dc_unsolved > 0",
               '  echo "dc_temperature: the core sits in its zero-current state or a point was not solved"',
               "else", "  let vref_tc_ppm = ($vmax - $vmin) / ($v27 * 165)", "  let idd_ua = $imax * 1e6",
-              "  let startup_na = $smax * 1e9", "  print vref_tc_ppm idd_ua startup_na", "end", ".endc", ".end", ""]
+              "  let startup_na = $smax * 1e9", "  print vref_tc_ppm idd_ua startup_na",
+              *["  " + line for line in HAND_FIGURES], "end", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

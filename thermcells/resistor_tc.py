@@ -278,7 +278,7 @@ def study(folder: Path, netlist: Path, limits: Path, root: Path, jobs: int) -> t
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / "models_resistors_tc.spice"
     copy.write_text(tempered(kit_text))
-    bench = decks.dc_temperature(decks.listed_nodes(root))
+    bench = decks.dc_temperature(decks.Checks.of(root))
     k = block_k(root)
 
     started = {}

@@ -185,6 +185,11 @@ class PtatRef:
         circuit.instance("CC", ["g", "comp"], MIM, w=p.compensation_side, l=p.compensation_side)
         chain("RZ", "comp", "db", p.zero_resistor)
 
+        # Supply feedforward: the mirror gate must follow vdd, and the current that then flows through CC into
+        # db would otherwise be drawn by an input error of j w CC / Gm (0.47 mV per volt at 1 kHz). An equal
+        # plate from vdd into the load's diode makes the load pull that current out of db instead.
+        circuit.instance("CFF", ["da", "vdd"], MIM, w=p.compensation_side, l=p.compensation_side)
+
         # hold capacitors on the nulling inputs, tied to Q1's emitter while rst is high
         circuit.instance("hold", ["hold_a", "vss", "hold_b", "vss", "vss"], self.hold.name)
         mos("MRA", "hold_a", "rst_on", "vbe", p.reset_switch, pmos=False)
