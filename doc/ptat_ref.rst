@@ -136,7 +136,7 @@ Gm/Gm' 51.7), the filter's units and the start-up's sink.
 Budgets and simulated figures
 -----------------------------
 
-The figures below are from ``signoff run signoff/ptat_ref.toml`` at commit 17c33bd, on the schematic (the
+The figures below are from ``signoff run signoff/ptat_ref.toml`` at commit f0725bd, on the schematic (the
 block has no layout yet), with the architecture's first-cut budget beside them.
 
 .. list-table:: VREF temperature coefficient, reset mode, filter in, no mismatch

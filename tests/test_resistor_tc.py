@@ -1,5 +1,7 @@
 """The resistor TC study's model copy, model header and arithmetic, without running the block."""
 
+from pathlib import Path
+
 import pytest
 
 from thermcells import resistor_tc, sizing
@@ -136,3 +138,9 @@ def test_unsolved_block_run_is_a_miss():
     figures = resistor_tc.block_figures("dc_retries = 3\ndc_unsolved = 1\niptat_min_ua = 0.7\n", 9.75)
     assert figures["vref_tc_ppm"] is None and figures["k_level"] is None
     assert len(resistor_tc.misses({("tt", "card"): figures}, {})) == 1
+
+
+def test_block_k_counts_r1_pairs_as_half_units():
+    root = Path(__file__).resolve().parents[1]
+    # R1 is 16 units as 8 pairs in parallel, joined in series, so it equals 4 units, and K = 39 / 4
+    assert resistor_tc.block_k(root) == pytest.approx(9.75)

@@ -193,9 +193,15 @@ def block_figures(text: str, k: float) -> dict[str, float | None]:
 
 
 def block_k(root: Path) -> float:
-    """R2 over R1 of the block's resistor array, from the units of its pattern (A is R1, B is R2)."""
-    pattern = designs.blocks(root / "designs")[0].resistors.parameters.pattern
-    return pattern.count("B") / pattern.count("A")
+    """R2 over R1 of the block's resistor array, in units (A is R1, B is R2).
+
+    A resistor whose units are joined p at a time in parallel has count / p elements of a unit over p each,
+    so it equals count / p^2 units.
+    """
+    parameters = designs.blocks(root / "designs")[0].resistors.parameters
+    parallel = dict(parameters.parallel)
+    units = {letter: count / parallel.get(letter, 1) ** 2 for letter, count in parameters.counts.items()}
+    return units["B"] / units["A"]
 
 
 def unit_figures(kit_text: str, copy_text: str, tc2: str, tnom: str) -> list[dict[str, float]]:
