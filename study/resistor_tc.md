@@ -58,20 +58,21 @@ and I0 is that much higher in the card view.
 
 | Corner | View | vref_tc_ppm | idd_ua | iptat_min_ua | dc_retries | dc_unsolved | VREF, 125 C less -40 C | K that levels the ends |
 |---|---|---|---|---|---|---|---|---|
-| tt | simulated | 33.9 | 12.79 | 0.783 | 2 | 0 | -4.96 mV | 9.91 |
-| tt | card | 39.2 | 16.28 | 0.670 | 1 | 0 | 7.89 mV | 9.49 |
-| ss_cold_low | simulated | 35.4 | 10.46 | 0.682 | 3 | 0 | -5.41 mV | 9.93 |
-| ss_cold_low | card | 41.6 | 13.57 | 0.578 | 0 | 0 | 8.38 mV | 9.47 |
-| ff_hot_high | simulated | 32.6 | 15.94 | 0.920 | 0 | 0 | -4.58 mV | 9.90 |
-| ff_hot_high | card | 36.8 | 19.91 | 0.794 | 6 | 0 | 7.41 mV | 9.50 |
+| tt | simulated | 34.2 | 12.80 | 0.783 | 1 | 0 | -5.03 mV | 9.92 |
+| tt | card | 39.2 | 16.31 | 0.669 | 0 | 0 | 7.89 mV | 9.49 |
+| ss_cold_low | simulated | 35.4 | 10.47 | 0.681 | 0 | 0 | -5.39 mV | 9.93 |
+| ss_cold_low | card | 41.8 | 13.60 | 0.577 | 0 | 0 | 8.42 mV | 9.47 |
+| ff_hot_high | simulated | 33.1 | 15.96 | 0.920 | 0 | 0 | -4.68 mV | 9.91 |
+| ff_hot_high | card | 36.7 | 19.95 | 0.793 | 0 | 0 | 7.38 mV | 9.51 |
 
 The simulated view gives the same tempco and supply figures as signoff on the schematic (ptat_ref design notes,
 section "Budgets and simulated figures"), which indicates that the study's headers build the same models as
 signoff's.
-With the card's coefficient the tempco rises by 4 to 6 ppm/C, to 41.6 ppm/C at ss_cold_low, which is above the
-nominal 38 ppm/C of the tempco budget. With the budget's mismatch terms in quadrature (about 17 ppm/C) that
-would give about 58 ppm/C against 60 for the tempco Monte Carlo. The supply current rises by 25 to 30 %, to
-19.91 uA at ff_hot_high, and the auxiliary amplifier and its buffers are not in the block yet (2.6 uA at
+With the card's coefficient the tempco rises by 4 to 6 ppm/C, to 41.8 ppm/C at ss_cold_low, which is above the
+nominal 38 ppm/C of the tempco budget. The tempco Monte Carlo, which runs in the simulated view, gives
+57.1 ppm/C as mean + 3 sigma at ss_cold_low, so the same shift would put silicon near 63 ppm/C against 60:
+the card view's nominal figure is the one to bring down. The supply current rises by 25 to 30 %, to
+19.95 uA at ff_hot_high, and the auxiliary amplifier and its buffers are not in the block yet (2.6 uA at
 that corner in the supply budget, thermcells architecture, section "Supply current"). Every point was solved
 in both views, some of them by the deck's second or third way to an operating point (dc_retries).
 
@@ -81,22 +82,23 @@ moved, that is 39/4 less the end difference over V(R1)'s rise (about 30 mV over 
 ## Choice of K
 
 The sizing code (`python -m thermcells.sizing`, whose figures head the committed parameter set) closes the loop
-with an ideal amplifier and mirror. It puts the best K at 9.913 as simulated (18.7 ppm/C) and at 9.520 with the
-card's coefficient (11.2 ppm/C), and at K = 39/4 = 9.75 it gives 33.6 and 35.0 ppm/C. The block agrees with
-it. Its ends level at K = 9.90 to 9.93 as simulated and 9.47 to 9.50 with the coefficient at every corner,
-which means that the amplifier, mirror and filter add no tilt of note. At 9.75 it reads 32.6 to 35.4 and 36.8
-to 41.6 ppm/C. With R1 of 4 units K moves in steps of 0.25, and one step moves VREF's end difference by about
-7.5 mV, or 37 ppm/C. At K = 9.5 the simulated view's ends would be 12.1 to 12.9 mV apart, 60 to 65 ppm/C before
-the bow is added, and signoff's tempco row would fail. At K = 10 the card view's ends would be 15.0 to 15.9 mV
-apart, 75 to 79 ppm/C, and that is what silicon would show. 9.75 is the step nearest the mean of the two
+with an ideal amplifier and mirror. It puts the best K at 9.915 as simulated (18.9 ppm/C) and at 9.520 with the
+card's coefficient (11.2 ppm/C), and at K = 39/4 = 9.75 it gives 33.9 and 35.0 ppm/C. The block agrees with
+it. Its ends level at K = 9.91 to 9.93 as simulated and 9.47 to 9.51 with the coefficient at every corner,
+which means that the amplifier, mirror and filter add no tilt of note. At 9.75 it reads 33.1 to 35.4 and 36.7
+to 41.8 ppm/C. With R1 equal to 4 units K moves in steps of 0.25, and one step moves VREF's end difference by about
+7.5 mV, or 37 ppm/C. At K = 9.5 the simulated view's ends would be about 12.1 to 12.8 mV apart, 60 to 65 ppm/C
+before the bow is added, and signoff's tempco row would fail. At K = 10 the card view's ends would be about
+14.8 to 15.8 mV apart, 75 to 79 ppm/C, and that is what silicon would show. 9.75 is the step nearest the mean of the two
 optima, and the only one that keeps both views under 60 ppm/C. Its cost is that neither view sits at its
 own optimum, and silicon (the card view) is the one further off.
 
 ## Rerun
 
-The figures above are from `make study-resistor-tc` at commit 22b829ab9e44, with thermcells/decks.py as in
-commit 42f81bd (blob 6a88f8b14e35), which this branch does not hold yet. The run takes about 50 s on six
-parallel ngspice runs. The target prints both tables and a line that names the commit and every file that
+The figures above are from `make study-resistor-tc` at commit edd4527, on the block with the wide resistor
+array, the stacked mirror and R_f of 1.03 Mohm. The run takes about 30 s on six parallel ngspice runs. A run
+of the same study at commit 17c33bd, with R_f at 10 Mohm, read 60.3, 67.6 and 53.5 ppm/C in the card view, because the rated
+1 Gohm load's 12 mV drop across R_f then moves with the coefficient, and that is why R_f stayed at 1.03 Mohm. The target prints both tables and a line that names the commit and every file that
 differs from it, and writes them into build/study/resistor_tc/tables.md. The tables here are pasted from that
 output. After the resistor array or the mirror changes, a rerun and a paste refresh them, and the sentences
 that quote figures must be checked against the new tables. The target fails when a block run leaves
