@@ -457,8 +457,8 @@ Without a cascode the width is set to the main W, as the cascode length is set t
 
 The core's mirror is now ``current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_w0p5``. Each unit is three
 pfet_g5v0d10v5 of W 3 um and L 20 um in series, so a branch of 3 units has 540 um2 of gate against
-300 um2 in the first mirror. The main array is one row of 11 stacks between two dummies in the reviewed
-order, and every stack spans the same height, so the outputs' centroids meet in both directions. The
+300 um2 in the first mirror. The main array is one row of 11 stacks between two dummies, in the order of
+the first mirror's one-row form, and every stack spans the same height, so the outputs' centroids meet in both directions. The
 cascode keeps L 5 um at W 5 um, the narrowest that holds its nine lines, and it takes three rows of five
 places to stay within the main row's width::
 
