@@ -76,7 +76,22 @@ class Finger:
         return [(f"{self.name}_{index}", nodes[index], nodes[index + 1]) for index in range(stack)]
 
 
-class Row:
+class Lines:
+    """What a row of fingers and a row of stacks share: a common pitch from x0, and gate buses above and below."""
+
+    def x(self, index: int) -> int:
+        return self.x0 + index * self.pitch
+
+    @property
+    def top(self) -> int:
+        return self.bus_y["top"] + BUS_NM // 2
+
+    @property
+    def bottom(self) -> int:
+        return self.bus_y["bottom"] - BUS_NM // 2
+
+
+class Row(Lines):
     """One row of fingers at a common pitch, centred on y, with a metal 2 line across the channel for each
     source or drain net and a metal 1 gate bus above or below the row for each gate net.
 
@@ -109,9 +124,6 @@ class Row:
         """How far the row reaches above and below its centre line, gate buses included."""
         return width_nm // 2 + PAD_GAP_NM[kind] + PAD_NM + BUS_GAP_NM + BUS_NM
 
-    def x(self, index: int) -> int:
-        return self.x0 + index * self.pitch
-
     @property
     def left(self) -> int:
         return self.x(0) - self.length // 2 - STRIP_GAP_NM - STRIP_NM
@@ -119,14 +131,6 @@ class Row:
     @property
     def right(self) -> int:
         return self.x(len(self.fingers) - 1) + self.length // 2 + STRIP_GAP_NM + STRIP_NM
-
-    @property
-    def top(self) -> int:
-        return self.bus_y["top"] + BUS_NM // 2
-
-    @property
-    def bottom(self) -> int:
-        return self.bus_y["bottom"] - BUS_NM // 2
 
     def tie_columns(self) -> list[Rect]:
         return []
@@ -183,7 +187,7 @@ def turned_terminals(kind: str, width_nm: int, length_nm: int, x: int, y: int) -
     }
 
 
-class StackRow:
+class StackRow(Lines):
     """A row of upright series stacks at a common pitch, centred on y, with the same lines and buses as a Row.
 
     Sources meet a metal 2 line per net below the row and drains one per net above it. The first line on each
@@ -227,9 +231,6 @@ class StackRow:
         """How far a stack reaches left and right of its centre line, gate pads included."""
         return width_nm // 2 + PAD_GAP_NM[kind] + PAD_NM
 
-    def x(self, index: int) -> int:
-        return self.x0 + index * self.pitch
-
     def device_y(self, index: int) -> int:
         return self.y + (2 * index - (self.stack - 1)) * self.series_pitch // 2
 
@@ -240,14 +241,6 @@ class StackRow:
     @property
     def right(self) -> int:
         return self.x(len(self.fingers) - 1) + self.reach_across(self.kind, self.width)
-
-    @property
-    def top(self) -> int:
-        return self.bus_y["top"] + BUS_NM // 2
-
-    @property
-    def bottom(self) -> int:
-        return self.bus_y["bottom"] - BUS_NM // 2
 
     def tie_columns(self) -> list[Rect]:
         """The tap of each well tie column, over the stacks' diffusion."""
