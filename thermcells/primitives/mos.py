@@ -90,6 +90,15 @@ class Lines:
     def bottom(self) -> int:
         return self.bus_y["bottom"] - BUS_NM // 2
 
+    def draw_lines(self, drawing: Drawing, reach: tuple[int, int]) -> None:
+        """The metal 2 line of each source or drain net and the gate bus of each signal gate, across reach."""
+        for net, y in self.line_y.items():
+            drawing.paint("met2", Rect(reach[0], y - LINE_NM // 2, reach[1], y + LINE_NM // 2))
+        for gate, side in self.gate_sides.items():
+            if any(finger.gate == gate and not finger.dummy for finger in self.fingers):
+                y = self.bus_y[side]
+                drawing.paint("met1", Rect(reach[0], y - BUS_NM // 2, reach[1], y + BUS_NM // 2))
+
 
 class Row(Lines):
     """One row of fingers at a common pitch, centred on y, with a metal 2 line across the channel for each
@@ -137,7 +146,7 @@ class Row(Lines):
 
     def draw(self, drawing: Drawing, reach: tuple[int, int]) -> None:
         """Place and wire the fingers; every line and bus runs from reach[0] to reach[1] so trunks can meet it."""
-        half_line, half_bus = LINE_NM // 2, BUS_NM // 2
+        half_bus = BUS_NM // 2
         for index, finger in enumerate(self.fingers):
             x = self.x(index)
             metal = place(drawing, self.kind, finger.name, self.width, self.length, x, self.y)
@@ -155,12 +164,7 @@ class Row(Lines):
             bus = self.bus_y[side]
             drawing.paint("met1", Rect(pad.x0, min(pad.y0, bus - half_bus), pad.x1, max(pad.y1, bus + half_bus)))
 
-        for net, y in self.line_y.items():
-            drawing.paint("met2", Rect(reach[0], y - half_line, reach[1], y + half_line))
-        for gate, side in self.gate_sides.items():
-            if any(finger.gate == gate and not finger.dummy for finger in self.fingers):
-                y = self.bus_y[side]
-                drawing.paint("met1", Rect(reach[0], y - half_bus, reach[1], y + half_bus))
+        self.draw_lines(drawing, reach)
 
 
 # Series stacks stand upright: each device is turned a quarter, and the devices of a stack are tiled up the
@@ -250,7 +254,7 @@ class StackRow(Lines):
 
     def draw(self, drawing: Drawing, reach: tuple[int, int]) -> None:
         """Place and wire the stacks; every line and bus runs from reach[0] to reach[1] so trunks can meet it."""
-        half_line, half_bus = LINE_NM // 2, BUS_NM // 2
+        half_bus = BUS_NM // 2
         for column, finger in enumerate(self.fingers):
             x = self.x(column)
             strips, pads = [], []
@@ -283,12 +287,7 @@ class StackRow(Lines):
             bus = self.bus_y[self.gate_sides[finger.gate]]
             drawing.paint("met1", Rect(strap.x0, min(strap.y0, bus - half_bus), strap.x1, max(strap.y1, bus + half_bus)))
 
-        for net, y in self.line_y.items():
-            drawing.paint("met2", Rect(reach[0], y - half_line, reach[1], y + half_line))
-        for gate, side in self.gate_sides.items():
-            if any(finger.gate == gate and not finger.dummy for finger in self.fingers):
-                y = self.bus_y[side]
-                drawing.paint("met1", Rect(reach[0], y - half_bus, reach[1], y + half_bus))
+        self.draw_lines(drawing, reach)
 
 
 TRUNK_NM, TRUNK_PITCH_NM, TRUNK_GAP_NM = 400, 800, 1000
