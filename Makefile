@@ -14,7 +14,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 .DELETE_ON_ERROR:
 .PRECIOUS: $(BUILD)/tcl/%.tcl
 
-all: gds
+all: gds rtl
 
 # The writer leaves unchanged files alone, so Magic runs only for cells whose script changed.
 netlists: $(SOURCES)
@@ -37,7 +37,7 @@ check-structure: gds
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: all unit check-structure signoff
+test: all unit rtl-test check-structure signoff
 
 signoff: all
 	signoff run signoff/ptat_ref.toml
@@ -54,3 +54,37 @@ study-resistor-tc: netlists
 
 clean:
 	rm -rf $(BUILD)
+
+# autozero sequencer RTL: the testbench under Icarus, and the Verilator library for ngspice's d_cosim
+RTL_BUILD := $(BUILD)/rtl
+
+.PHONY: rtl rtl-test
+
+rtl: $(RTL_BUILD)/az_sequencer.so
+
+rtl-test: rtl/az_sequencer.v rtl/az_sequencer_tb.v
+	@mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -Wall -o $(RTL_BUILD)/az_sequencer_tb.vvp rtl/az_sequencer.v rtl/az_sequencer_tb.v
+	vvp -n $(RTL_BUILD)/az_sequencer_tb.vvp >$(RTL_BUILD)/az_sequencer_tb.log 2>&1 \
+		|| { cat $(RTL_BUILD)/az_sequencer_tb.log; exit 1; }
+	@grep "^az_sequencer_tb: PASS" $(RTL_BUILD)/az_sequencer_tb.log \
+		|| { cat $(RTL_BUILD)/az_sequencer_tb.log; echo "az_sequencer_tb printed no PASS line"; exit 1; }
+
+# vlnggen exits with status 0 even when Verilator fails, so the library is removed first and must be there
+# afterwards. Verilator's own makefiles compile with -Os and no -march, and the log is searched for -march
+# because CXXFLAGS from the environment or the make command line would reach those makefiles.
+$(RTL_BUILD)/az_sequencer.so: rtl/az_sequencer.v
+	@mkdir -p $(RTL_BUILD)
+	rm -rf $@ $(RTL_BUILD)/az_sequencer_obj_dir
+	cd $(RTL_BUILD) && ngspice vlnggen $(CURDIR)/rtl/az_sequencer.v >vlnggen.log 2>&1
+	@! grep -n -e -march $(RTL_BUILD)/vlnggen.log || { rm -f $@; echo "-march in the Verilator build"; exit 1; }
+	@test -s $@ || { tail -20 $(RTL_BUILD)/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
+# The offset Monte Carlo beyond CI's 30 samples, run by hand and not by CI: the report is written from the
+# samples' logs even when the row is missed, and make then exits with the run's status.
+N ?= 300
+.PHONY: mc
+mc: all
+	signoff sim signoff/ptat_ref.toml offset --corner tt --schematic --samples $(N); status=$$?; \
+	$(PYTHON) -m thermcells.offset_mc $(BUILD)/signoff/ptat_ref.sim.offset/spec/offset study/offset_mc.md \
+		"make mc N=$(N)" && exit $$status

@@ -7,7 +7,7 @@
 .options method=gear
 .csparam ramp = {ramp}
 
-Xdut vdd 0 vref iptat vbe vdd vdd ptat_ref
+Xdut vdd 0 vref iptat vbe vdd vdd 0 0 0 ptat_ref
 Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Cload vref 0 2p
 Rload vref 0 1G

@@ -225,10 +225,14 @@ list until its part is built and keeps the rule below.
      - Once the sequencer and the start-up bench are built, the bench runs
        with raw offsets of both signs at 3 sigma. Start-up then either gets a
        faster self-zero and null sequence that meets the startup row, or the
-       row is listed as unmet. The case stands on the pending list as
-       ``thermcells:miss:review2_startup_offset``.
-     - Not built yet. Pending row
-       ``thermcells:miss:review2_startup_offset``.
+       row is listed as unmet.
+     - The startup bench (``thermcells/startup.py``) runs the block with no
+       added offset and with plus and minus 3.01 mV at the main input, the
+       pair Monte Carlo's abs(mean) + 3 sigma, and prints the largest
+       settling time. Two acquisition periods with the boosted auxiliary
+       amplifier null most of the offset before fast falls, but the row
+       misses 100 us and stands on the pending list as
+       ``thermcells:stretch:startup`` with its figures.
    * - 4
      - The phases add up to 220 us (phi1 100, gap 10, phi2 100, gap 10, which
        is 22 clocks at 100 kHz), while the plan states a 250 us period and
@@ -242,10 +246,12 @@ list until its part is built and keeps the rule below.
        gaps (22 clocks, 220 us, about 91 periods in 20 ms, unless a later
        design changes the phase lengths). Benches take their noise samples
        and measurement points from the sequencer's phase edges, never from a
-       separate period. The case stands on the pending list as
-       ``thermcells:miss:review2_phase_period`` until the sequencer is built.
-     - Not built yet. Pending row
-       ``thermcells:miss:review2_phase_period``.
+       separate period.
+     - ``rtl/az_sequencer.v`` states each phase and gap in clocks, and its
+       Icarus testbench (``make rtl-test``) checks the order, the gaps and
+       the 22-clock period. The offset bench takes its window from the tenth
+       xfer's falling edge and prints the period it measured between xfer
+       edges (``tests/test_offset_deck.py`` holds both on a stand-in).
 
 A review of the drawn primitives read every layout as a picture, planted a
 seeded draw of twelve layout faults in copies, and read the code against its
@@ -369,7 +375,8 @@ that failed on the cells and check as they were and passes now.
        refuses, 20,000 seeded orders give 20,000 tags, and every field that
        changes a cell's netlist or drawing changes its name.
 
-Two later findings came from the drawn primitives read against the plan.
+The later findings L1 and L4 came from the drawn primitives read against the plan, and L3, L5 and L6 from
+the autozero loop's plan.
 
 .. list-table:: Later findings
    :header-rows: 1
@@ -391,6 +398,47 @@ Two later findings came from the drawn primitives read against the plan.
        res_spread_over_hand (0.80 against Pelgrom's 0.114 %). The structure
        check proves the five rows' centroids, unit sizes and dummies
        (``tests/test_structure.py``), and the tempco_mc rows hold the block.
+   * - L3
+     - The hold capacitor fault would not fail the drift row. Integrating
+       straight onto C_h in phi2, with the core loop following within
+       microseconds, removed 1 - exp(-g) of the error a phase, which can't
+       overshoot at any g.
+     - A discrete update: in phi2 the auxiliary amplifier integrates onto a
+       transfer capacitor C_i of 0.25 pF (C_h / 20) and onto C_x, both
+       preset to the buffered copy of hold_a, and in xfer C_i shares its
+       charge with C_h through a T-switch. The sizing code's loop model
+       (``thermcells/autozero.py``) reads Ga and de/dh from the block's
+       netlist at each corner and sets C_x's width so that g is 0.415 at
+       tt; it writes g per corner into the head of
+       ``designs/ptat_ref.toml``.
+     - ``tests/test_sizing_block.py``: g within 0.35 to 0.5 at every corner
+       (0.358 to 0.491), and with C_h / 10 above 2 (2.50 to 3.45) with a
+       model error that grows and changes sign from period to period. The
+       loop_check bench holds the transient's e(n) / e(0) after a 0.25 mV
+       step to (1 - g)^n within 20 % at every corner. Not yet built: the
+       hold_cap_tenth fault, which needs the drift bench.
+   * - L5
+     - The auxiliary amplifier's self-zero sample, about n kT / (C_a A_a),
+       is held through the next null phase and not averaged.
+     - C_a is a 9-unit MIM array (about 8 pF) and A_a, the ratio of the
+       auxiliary pair's transconductance to its degenerated nulling pair's,
+       about 120, so C_a A_a is 869 to 981 pF at 125 C. The loop model gives
+       the sample from the output current noise at 100 kHz.
+     - ``thermcells/autozero.py``, written into the head of
+       ``designs/ptat_ref.toml``: 8.1 to 9.0 uV at 125 C against 3 uV,
+       because n is 10 to 15. Listed as
+       ``thermcells:miss:aux_self_zero_sample``. Not yet built: sigma_w
+       from a .noise of the static self-zero case, in the drift bench.
+   * - L6
+     - Nothing loaded the auxiliary output in the gaps, so it railed and
+       shared that charge with the hold node at the next phi2.
+     - The auxiliary output is parked on the buffered copy of hold_a
+       whenever phi1 and phi2 are both low, and each T-switch's middle node
+       sits on the buffered copy of its hold node while it is open.
+     - The offset bench (benches/offset.sp) runs the loop with the
+       sequencer through ten normal periods; vos_residual/schematic over 30
+       samples at tt. Not yet built: the drift row and its per-period
+       ripple figure.
    * - L4
      - ngspice gives the body of res_xhigh_po no thermal noise, so R1, R2,
        R_f and every degeneration resistor vanished from .noise.

@@ -496,9 +496,11 @@ fingers on sb, in place of the common s, so that a resistor between the two can 
 a tail current source on each side. Its ports read ga, gb, da, db, sa, sb (null_sa and null_sb for the
 nulling pair), and the name carries ``ss`` after the pair's size, as in ``nullw4l4f4ss``. A split pair's
 rows need a fifth metal 2 line, which the line pitch fits from W 2.72 um up (W 4 um has room for 7, and
-no split pair under 4 um has been built); the main pair always has a common source. The cell diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw4l2f2
-holds the main pair with first sizes for the other two, the nulling pair's sources split, and is signed
-off for DRC, LVS and extraction only.
+no split pair under 4 um has been built); the main pair always has a common source. The cell
+diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw5l16f8_auxnullw4l4f4ss holds the main pair, its nulling
+pair, the auxiliary pair and the auxiliary nulling pair, both nulling pairs' sources split. It replaced
+diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw4l2f2, whose auxiliary pair had first sizes; the coupling
+tables below are of that cell.
 
 .. list-table::
    :header-rows: 1
@@ -777,9 +779,12 @@ units bring the spread to 0.60 to 0.66 of it, and the spread rows bind.
    * - diff_pair_p_w10_l4_f8_d1_w0p5
      - 1706.3 um2 (60.1 by 28.4 um)
      - pass (parasitics "rc")
-   * - diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw4l2f2
-     - 4102.8 um2 (69.7 by 58.9 um)
+   * - diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw5l16f8_auxnullw4l4f4ss
+     - 14,804 um2 (194.5 by 76.1 um)
      - pass (parasitics "rc")
+   * - mim_array_21_1x9_6ef78b4275_w0p5
+     - 9335 um2 (131.75 by 70.85 um)
+     - pass
    * - guard_ring_psub_8x6_w0p5_vss_nfet
      - 67.1 um2
      - pass

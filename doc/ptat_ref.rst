@@ -6,8 +6,9 @@ a delta-VBE, and the main amplifier forces it across R1, so the core carries
 I0 = (kT/q) ln 8 / R1. A cascoded PMOS mirror copies I0 into Q1, into R1 and Q8, into R2 and Q3 (whose top
 is the unfiltered VREF) and, at 2:3, into the IPTAT output. VREF then leaves through an RC filter. This
 page describes the block as it stands at schematic level: the core, the main amplifier with its nulling
-pair held in reset, the bias, the start-up and the filter. The auxiliary amplifier, the hold switches
-and the sequencer come later, and so does the block's layout.
+pair, the bias, the start-up, the filter, and the autozero loop that keeps the main amplifier's offset
+nulled (the auxiliary amplifier, its hold capacitors, the hold buffers and switches, and the sequencer
+``rtl/az_sequencer.v``). The block's layout comes later.
 
 The netlist is written by ``thermcells/blocks/ptat_ref.py`` from ``designs/ptat_ref.toml``. That file
 names every subcell by its own parameter set, so the block is built from the same signed-off cells as
@@ -37,12 +38,22 @@ Ports
      - Q1's emitter
    * - rst
      - input
-     - ties both main hold nodes to Q1's emitter; every bench runs with rst high except tempco_mc
+     - ties both main hold nodes and the self-zero node to href; every DC bench runs with rst high except
+       tempco_mc
    * - fast
      - input
-     - shorts R_f, for start-up only
+     - shorts R_f, and with phi2 makes an acquisition phase; for start-up only
+   * - phi1
+     - input
+     - the auxiliary amplifier self-zeroes
+   * - phi2
+     - input
+     - the auxiliary amplifier integrates the main input error onto the transfer capacitors
+   * - xfer
+     - input
+     - the transfer capacitors share their charge with the main hold nodes
 
-phi1, phi2 and xfer are added with the autozero loop.
+The sequencer drives rst, fast, phi1, phi2 and xfer from a 100 kHz clock (section "Autozero loop").
 
 Circuit
 -------
@@ -57,7 +68,8 @@ and IPTAT. Each of its units is three 3 by 20 um devices in series, which lowers
 per volt at tt and brings each branch's spread against Q1 to 0.16 to 0.18 % sigma.
 
 **Main amplifier.** The main pair (A on Q1's emitter, B on R1's top) and the nulling pair share one ring
-in ``diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw4l2f2``. The nulling pair's sources are split, and
+in ``diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw5l16f8_auxnullw4l4f4ss``, with the auxiliary amplifier's
+pair and nulling pair. The nulling pair's sources are split, and
 each reaches a common tail through 11 narrow res_xhigh_po units (1.62 Mohm), which sets Gm/Gm' near 50.
 Both pairs drive an NMOS mirror load of 10 by 20 um devices. The second stage is an NMOS common source of
 the load's size with a PMOS current-source load of 7 bias units, the current of one load device, so that
@@ -68,11 +80,13 @@ error of j w C_C / Gm, 0.47 mV per volt at 1 kHz, which K carries to VREF (47 dB
 MIM plate from vdd into the load's diode node feeds that current forward, and the load mirror pulls it out
 of the second stage's input, so the error cancels as well as the two plates match. A 50 mV step on vdd
 overshoots on the mirror gate by 14 % at tt, 12 % at ss_cold_low and 16 % at ff_hot_high (a transient run
-by hand, not committed), and moves the unfiltered VREF by at most 6.4 mV. The auxiliary pair is in the
-cell but tied off to vdd until the autozero loop is built.
+by hand, not committed, on the block before the autozero loop), and moves the unfiltered VREF by at most
+6.4 mV.
 
 **Hold nodes.** The nulling inputs sit on the two halves of ``mim_array_17p49_2x8_601ec4eac9_w0p5`` (5 pF
-each), tied to Q1's emitter through an NMOS switch each while rst is high.
+each), tied to href through an NMOS switch each while rst is high. href is a diode of four NMOS bias
+diodes fed by four bias units, near 0.93 V, where the hold buffers' PMOS pairs and the auxiliary nulling
+pair work.
 
 **Bias.** Two PMOS units (W 4, L 10) form the master, fed from vdd through 36 narrow units (5.3 Mohm),
 so a unit carries 0.2 uA at tt and 27 C and the bias follows only the master's VSG over temperature.
@@ -88,12 +102,16 @@ current.
 
 **Start-up.** A series stack of three 0.42 by 20 um PMOS, about a seventh of a mirror unit, senses the
 mirror gate. While the gate sits near vdd it is off, an NMOS sink (a 1:20 copy of the NMOS bias diode,
-about 22 nA) holds its drain low, and an NMOS behind a local inverter pulls the mirror gate down. Once
+about 22 nA) holds its drain low, and an NMOS of 0.42 by 4 um behind a local inverter pulls the mirror
+gate down. Once
 the mirror carries about a third of I0, the sense stack lifts that node, the pull device turns off, and
 only the sink's current remains. The first block put the pull in a PMOS with its source on the mirror
 gate and its body on vdd. With the stacked mirror that device stalled at ss_cold_low with the gate 1.8 V
 up, too high for the mirror to conduct, so the core_start bench ended in the zero-current state from
-both ramps.
+both ramps. The pull was 1 by 1 um until the autozero loop came: in a mismatch sample of the offset bench, run
+while designing and not committed, it pulled the gate far below its operating point, the amplifier threw
+it back toward the zero-current state, and the start-up fired again, a cycle that lasted through the run.
+The 0.42 by 4 um pull fired once in the same sample.
 
 **Filter.** R_f is 7 narrow units (1.03 Mohm), C_f is 25 MIM plates of 20 um (20.3 pF) over 17 nfet
 gates of 20 by 20 um (19.2 pF at 1.2 V), so the pole with R2 is at 2.9 kHz at tt. An NMOS across R_f
@@ -102,6 +120,70 @@ turned it down: the 1 Gohm load drops 12 mV across it, and with the card's coeff
 by about 5 mV over the range, which read 60 to 68 ppm/C of tempco.
 
 Every input drives a local inverter pair, so each switch gets its gate from a buffered copy.
+
+Autozero loop
+-------------
+
+**Auxiliary amplifier.** A PMOS pair of 5 by 16 um, four fingers a side, on a 4-unit tail, senses Q1's
+emitter against aux_in, which a switch puts on R1's top in phi2 and on Q1's emitter otherwise. PMOS
+cascodes (4 by 2 um, gates on vss) and an NMOS mirror of 20 by 20 um devices with 8 by 10 um cascodes
+load it. Its output sits on the self-zero node in phi1 and on the transfer capacitors in phi2, some
+hundreds of mV apart, and that difference over the gain is left at its input; with the mirror's devices
+stacked on one gate instead (a run while designing, not committed) it was the largest part of the
+residual offset. The NMOS cascodes' gate is vcn, a 1 by 20 um diode fed by two bias units, which leaves
+the lower devices about 0.25 V and the output a high-gain range from about 0.4 V up to about 1.45 V, below
+the PMOS cascodes' sources. While the boost runs, 12 more units join the diode, in the tail's ratio, or
+the lower devices would leave saturation at seven times the current. Switching the cascodes' gate to the
+mirror's diode node instead, the first form, left the boosted amplifier an offset that two acquisition
+periods could not remove at ff_hot_high.
+
+**Self-zero.** In phi1 the output closes onto ca, the 9-unit MIM array
+``mim_array_21_1x9_6ef78b4275_w0p5`` (about 8 pF), which drives the auxiliary nulling pair (4 by 4 um,
+sources split, each through 112 narrow units, 16.5 Mohm, to a 2-unit tail) against hold_b. A_a, the ratio
+of the two pairs' transconductances, is about 120, so ca lies A_a times the amplifier's own offset from
+hold_b and must stay inside the output range. A tail for each side with one resistor between the sources,
+the first form, turned the tails' mismatch into an offset that ca had to make up as well; with it and
+8 by 20 um load devices, ca fell below the range in a few samples of a long Monte Carlo run while
+designing (not committed), whose residual offset then lay beyond the row's limit. In reset ca is tied to href with the hold nodes, where the nulling pair is
+balanced.
+
+**Discrete update.** In phi2 the output integrates onto C_i (one 11 um MIM square, 0.25 pF, C_h / 20) and
+C_x (PMOS gate over a channel on vdd, which moves about 1 % over the corners), both preset to buf_a, the
+unity-gain copy of hold_a, while phi1 or rst is high. In xfer a T-switch shares C_i with hold_a; its
+middle node sits on buf_a while it is open. Side B is drawn alike, with its C_i preset to href: only side A
+is inside the loop, and a preset from side B's buffer would pump that buffer's offset onto hold_b every
+period. Outside phi1 and phi2 the output is parked on buf_a. The buffers are 5-transistor PMOS-input
+followers of 8 by 4 um on one bias unit.
+
+**Acquisition.** While fast is high, phi2 also closes the T-switches, so the amplifier integrates straight
+onto C_h, and 24 more bias units join its tail (the boost), which the sizing code holds under g = 1.5.
+
+**Sequencer.** ``rtl/az_sequencer.v`` counts a 100 kHz clock. After the power-on reset it holds rst and
+fast for 2 clocks, runs two acquisition periods of 9 clocks (phi1 2, gap 1, phi2 3, gap 1, xfer 1, gap 1)
+with fast high, and then normal periods of 22 clocks (phi1 9, gap 1, phi2 9, gap 1, xfer 1, gap 1). make
+builds it for ngspice's d_cosim with Verilator (``ngspice vlnggen``, no -march), and ``make rtl-test``
+runs its Icarus testbench, which checks the order, the gaps, the period, the start-up sequence and a reset
+in mid-period, and fails on the planted phase_overlap fault.
+
+**Loop model.** ``thermcells/autozero.py`` reads, at each corner, the main input error moved by a volt on
+hold_a (de/dh, about -0.019), the auxiliary transconductance Ga, its boosted value and its nulling
+transconductance from operating points of the block with its hold nodes held, and the capacitors from
+the kit's devices. g = Ga |de/dh| T2 C_i / ((C_i + C_x) (C_i + C_h)) with T2 = 90 us, and the update is
+e(n+1) = (1 - g) e(n). The sizing code sets C_x's width for g = 0.415 at tt and writes the figures into
+the head of ``designs/ptat_ref.toml``: g is 0.415 at tt, 0.358 at ss_cold_low and 0.491 at ff_hot_high;
+with C_h / 10 it is 2.50 to 3.45, and the model's error then grows from period to period; the acquisition
+g is 0.71 to 0.84. C_a A_a at 125 C is 869 to 981 pF, but the amplifier's output current noise is 10 to
+15 times 4kT Ga in power, so the self-zero sample is 8.1 to 9.0 uV against 3 uV
+(``thermcells:miss:aux_self_zero_sample``).
+
+**Benches.** The offset bench runs reset, the start-up sequence and ten normal periods from a 10 us supply
+ramp with the sequencer in the run, and averages the main input's gap over the gap after the tenth xfer.
+The startup bench runs the same circuit with no added offset and with plus and minus 3.01 mV (the pair
+Monte Carlo's abs(mean) + 3 sigma) in series with the main input, and prints the last time VREF lies
+outside 0.5 % of its final value. The loop_check bench steps a 0.25 mV source at the main input with the
+fifth normal period's phi1, once what acquisition left has mostly gone, and compares the error left after
+each of the next four periods, less that of a run without the step, with (1 - g)^n for the model's g.
+``make mc N=300`` runs the offset bench with 300 samples and writes ``study/offset_mc.md``.
 
 Sizing
 ------

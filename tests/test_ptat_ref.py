@@ -51,6 +51,13 @@ def test_no_multiplier_and_counts_as_sized():
     assert len(names) == len(set(names))
     assert sum(name.startswith("XMT") for name in names) == p.main_tail_units
     assert sum(name.startswith("XMS") and name[3:].isdigit() for name in names) == p.second_stage_units
+    assert sum(name.startswith("XMA") and name[3:].isdigit() for name in names) == p.aux_tail_units
+    assert sum(name.startswith("XMAB") and name[4:].isdigit() for name in names) == p.aux_boost_units
+    assert sum(name.startswith("XMVC") and name[4:].isdigit() for name in names) == p.aux_cascode_bias_units
+    assert sum(name.startswith("XMVB") and name[4:].isdigit() for name in names) == p.aux_cascode_boost_units
+    # the cascode bias follows the boost in the tail's ratio
+    assert p.aux_cascode_boost_units * p.aux_tail_units == p.aux_cascode_bias_units * p.aux_boost_units
+    assert sum(name.startswith("XMCX") and name[4:].isdigit() for name in names) == p.integration_mos_units
     assert sum(re.fullmatch(r"XCF\d+", name) is not None for name in names) == p.filter_mim_units
     assert sum(re.fullmatch(r"XMC\d+", name) is not None for name in names) == p.cascode_bias_units
     assert sum(re.fullmatch(r"XMSS\d+", name) is not None for name in names) == p.startup_sense_units
@@ -74,7 +81,7 @@ def test_narrow_chains_are_written_as_one_device_of_their_length():
 def test_netlist_holds_every_subcircuit_once():
     text = PtatRef(committed()).netlist()
     names = re.findall(r"(?m)^\.subckt (\S+)", text)
-    assert len(names) == len(set(names)) == 7
+    assert len(names) == len(set(names)) == 8
     assert names[-1] == "ptat_ref"
 
 

@@ -137,7 +137,7 @@ def dc_temperature(checks: Checks) -> str:
              "* vref_tc_ppm is VREF's box tempco against 27 C, idd_ua the largest supply current, and startup_na the",
              "* largest current of the start-up's sink, all that the start-up draws once the core runs.",
              CHECK_COMMENT.format(input="1 mV", drop=checks.drop.replace("m", " mV")), "",
-             "Xdut vdd 0 vref iptat vbe vdd 0 ptat_ref", *LOADS, "",
+             "Xdut vdd 0 vref iptat vbe vdd 0 0 0 0 ptat_ref", *LOADS, "",
              "* the kit's IS mismatch of one W3p40L3p40 unit, for the hand figures",
              "Bmm mm 0 V = {0.13 * sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is}", "", ".control"]
     lines += sweep(checks, GRID, "1m", extra)
@@ -155,18 +155,19 @@ def tempco_mc(checks: Checks) -> str:
     lines = ["* tempco_mc: VREF's box tempco over mismatch, the main amplifier's offset nulled at the hold nodes",
              GENERATED,
              "* One sample of the Monte Carlo. Autozero corrects only the amplifier, so the nulling source below stands",
-             "* in for it: an integrator that drives the hold nodes apart about Q1's emitter until the main pair's",
-             "* inputs agree. rst is low, so the reset switches are open and only the source holds the hold nodes.",
+             "* in for it: an integrator that drives the hold nodes apart about href, where reset puts them, until the",
+             "* main pair's inputs agree. rst is low, so the reset switches are open and only the source holds the hold",
+             "* nodes; the autozero loop's own capacitor nodes rest on rshunt.",
              "* The grid is 15 C, which reads the bow of VREF at most about 0.2 ppm/C low, to keep a sample near 15 s.",
              CHECK_COMMENT.format(input="30 uV", drop=checks.drop.replace("m", " mV")), "",
-             "Xdut vdd 0 vref iptat vbe 0 0 ptat_ref", *LOADS, "",
+             "Xdut vdd 0 vref iptat vbe 0 0 0 0 0 ptat_ref", *LOADS, "",
              "* nulling source: nnull takes the gap at 1 mA/V into 1 nF and 100 Mohm, a DC gain of 1e5 that leaves",
              "* 1/1900 of the raw gap (the solvers failed more often on a pure integrator), and it is held within 1 V,",
              "* 0.5 V on each hold node, so that it can't wind up while the core starts. That covers 9.6 mV of raw",
              "* offset at the main input, and a part beyond it leaves a gap that fails the check below.",
              "Bnull 0 nnull I = 1m * v(vbe, xdut.r1_top) - (max(v(nnull) - 1, 0) + min(v(nnull) + 1, 0))",
              "Cnull nnull 0 1n", "Rnull nnull 0 100Meg",
-             "Enull_a xdut.hold_a vbe nnull 0 0.5", "Enull_b vbe xdut.hold_b nnull 0 0.5", "", ".control"]
+             "Enull_a xdut.hold_a xdut.href nnull 0 0.5", "Enull_b xdut.href xdut.hold_b nnull 0 0.5", "", ".control"]
     extra = ["if $t = 27", "  let null_27_mv = v(nnull) * 1e3", "  print null_27_mv", "end"]
     # A point that only the transient solves ends within the transient's tolerance of the null, about 10 uV
     # either way (-10.5 and +9.0 uV at 3 ms with two integrator gains), so the gap may reach 30 uV and the
@@ -188,7 +189,7 @@ def psrr(checks: Checks) -> str:
              "* psrr_1k_db is -20 log10 |vref / vdd| at 1 kHz. The ac analysis solves its own operating point with the",
              "* options of the way that last passed below, so it lands where the op did.",
              CHECK_COMMENT.format(input="1 mV", drop=checks.drop.replace("m", " mV")), "",
-             "Xdut vdd 0 vref iptat vbe vdd 0 ptat_ref", "Vdd vdd 0 dc {vdd} ac 1", *LOADS[1:], "", ".control",
+             "Xdut vdd 0 vref iptat vbe vdd 0 0 0 0 ptat_ref", "Vdd vdd 0 dc {vdd} ac 1", *LOADS[1:], "", ".control",
              "set retries = 0"]
     lines += solve(checks, "", False, "1m")
     lines += ["let iptat_ua = i(viptat) * 1e6", "let dc_retries = $retries", "print iptat_ua dc_retries",

@@ -6,13 +6,12 @@ that it prints. The netlist under test is copied with a noise injector beside ev
 
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from . import decks
+from . import command, decks
 
 KIT_RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?$", re.IGNORECASE)
 FIGURES = ("vref_noise_reset_uvrms", "vref_noise_uvrms")
@@ -70,7 +69,7 @@ def with_body_noise(netlist: str) -> tuple[str, int]:
 def deck(header: str, netlist: str, checks: decks.Checks) -> str:
     lines = ["* noise: VREF from 10 Hz to 100 kHz, the block in reset, filter in, outputs loaded",
              f".include {header}", f".include {netlist}", ".options rshunt=1e14", "",
-             "Xdut vdd 0 vref iptat vbe vdd 0 ptat_ref", "Vdd vdd 0 dc {vdd} ac 1", *decks.LOADS[1:], "",
+             "Xdut vdd 0 vref iptat vbe vdd 0 0 0 0 ptat_ref", "Vdd vdd 0 dc {vdd} ac 1", *decks.LOADS[1:], "",
              ".control", "set retries = 0"]
     lines += decks.solve(checks, "", False, "1m")
     lines += ["let iptat_ua = i(viptat) * 1e6", "let dc_retries = $retries", "print iptat_ua dc_retries",
@@ -104,17 +103,7 @@ def run(folder: Path, header: str, netlist_path: Path, root: Path) -> str:
 
 
 def main() -> int:
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"])
-        print(run(folder, header, netlist, Path.cwd()))
-    except KeyError as missing:
-        print(f"noise: {missing} is not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    except (NoiseError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command.main("noise", run, (NoiseError, OSError, subprocess.TimeoutExpired))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import decks, designs, sizing
+from . import decks, designs
+from .kit import SPICE_INIT, library
 
 SUBCIRCUIT = "sky130_fd_pr__res_xhigh_po"
 BODY = "rbody t1 t2 resbody r = {"
@@ -34,7 +35,7 @@ class StudyError(RuntimeError):
 
 
 def kit() -> Path:
-    return sizing.library().parent
+    return library().parent
 
 
 def subcircuit_span(text: str) -> tuple[int, int]:
@@ -163,7 +164,7 @@ def unit_deck(corner: dict, models: Path, tc1: str) -> str:
 def run(folder: Path, deck: str) -> str:
     """Run one deck in its own folder on one thread and return what it printed."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(sizing.SPICE_INIT)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr

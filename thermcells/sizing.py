@@ -8,12 +8,11 @@ from __future__ import annotations
 import dataclasses
 import functools
 import math
-import os
 import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
+
+from .kit import SPICE_INIT, SizingError, kit_deck, library, printed, reading, run_ngspice
 
 UNIT_WIDTH_UM = 5.73
 RESISTOR = "sky130_fd_pr__res_xhigh_po_5p73"
@@ -23,26 +22,6 @@ LENGTH_GRID_UM = 0.01
 R1_UNITS, R2_UNITS = 4, 39
 R1_PARALLEL = 2
 RES_ROWS = 5
-SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-
-class SizingError(RuntimeError):
-    """ngspice did not give what the sizing needs."""
-
-
-def library() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-
-
-def run_ngspice(deck: str) -> str:
-    """Run a deck in a folder of its own, one thread, and return what it printed."""
-    with tempfile.TemporaryDirectory(prefix="thermcells-sizing-") as folder:
-        Path(folder, ".spiceinit").write_text(SPICE_INIT)
-        Path(folder, "deck.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)", done.stdout + done.stderr):
-        raise SizingError(f"ngspice failed: {(done.stdout + done.stderr)[-600:]}")
-    return done.stdout
 
 
 @functools.cache
@@ -193,8 +172,13 @@ MOS_CAP = (20.0, 20.0)
 # (VREF noise 95.0 to 86.7 uVrms at the worst corner), and the loop's step overshoot 7 to 15 % instead of 4 to 10.
 MOS = {"bias_unit": (4.0, 10.0), "load": (10.0, 20.0), "second_stage": (10.0, 20.0), "nbias": (2.0, 10.0),
        "cascode_bias": (0.42, 20.0), "startup_sense": (0.42, 20.0), "startup_sink": (0.42, 20.0),
-       "startup_pull": (1.0, 1.0), "reset_switch": (0.42, 4.0), "logic_p": (1.0, 0.5), "logic_n": (0.42, 0.5),
-       "filter_mos": MOS_CAP, "filter_bypass": (2.0, 0.5)}
+       "startup_pull": (0.42, 4.0), "reset_switch": (0.42, 4.0), "logic_p": (1.0, 0.5), "logic_n": (0.42, 0.5),
+       "filter_mos": MOS_CAP, "filter_bypass": (2.0, 0.5),
+       "aux_cascode": (4.0, 2.0), "aux_load": (20.0, 20.0), "aux_load_cascode": (8.0, 10.0),
+       "aux_cascode_bias": (1.0, 20.0), "buffer_pair": (8.0, 4.0), "buffer_load": (4.0, 10.0), "switch": (0.42, 0.5)}
+# The start-up's pull on g is 0.42/4 rather than 1/1: in a mismatch sample of the offset bench the strong
+# pull overshot the core into a relaxation cycle with the start-up that lasted through the run; the weak
+# one fired once and let the amplifier take over (doc/ptat_ref.rst, Start-up).
 # Miller capacitor and its zero resistor, set by the core loop's step response (doc/ptat_ref.rst)
 COMPENSATION_SIDE_UM = 30.0
 ZERO_RESISTOR = (1, 15.0)
@@ -203,21 +187,22 @@ ZERO_RESISTOR = (1, 15.0)
 CASCODE_BIAS_UNITS = 3
 STARTUP_SENSE_UNITS = 3
 
-
-def kit_deck(title: str, lines: list[str], corner: str = "tt") -> str:
-    return "\n".join([f"* {title}", f".lib {library()} {corner}", *lines, ".end", ""])
-
-
-def printed(text: str, name: str) -> list[float]:
-    return [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)]
-
-
-def reading(text: str, name: str) -> float:
-    """The one value of name that a deck printed."""
-    found = printed(text, name)
-    if len(found) != 1:
-        raise SizingError(f"ngspice printed {len(found)} values of {name}, not one")
-    return found[0]
+# Autozero loop. The auxiliary amplifier's tail is 4 bias units and its boost 24 more (g under 1.5 in
+# acquisition); its nulling pair has a 2-unit tail and 112 narrow units from each source to it, so A_a is
+# about 120 and C_a A_a about 800 pF with C_a a 9-unit MIM array. Two units feed vcn, the NMOS cascodes' gate,
+# through a 1/20 diode, which leaves the mirror's lower devices about 0.25 V and the output a range down to
+# about 0.4 V, and 12 more join them with the boost; its load devices are 20/20, which shrank ca's spread
+# over mismatch.
+# C_i is one MIM square of 11 um (C_h / 20 is 0.26 pF), and C_x, PMOS gate cap of one 20 um long device, is
+# as wide as puts g at G_TARGET at tt (thermcells.autozero).
+AUTOZERO_COUNTS = {"aux_tail_units": 4, "aux_boost_units": 24, "aux_null_tail_units": 2,
+                   "aux_cascode_bias_units": 2, "aux_cascode_boost_units": 12, "buffer_tail_units": 1,
+                   "integration_mos_units": 1, "hold_reference_units": 4}
+AUX_DEGENERATION = (112, NARROW_UNIT_UM)
+TRANSFER_MIM_SIDE_UM = 11.0
+INTEGRATION_L_UM = 20.0
+# C_x's width before the loop model has set it
+INTEGRATION_FIRST_W_UM = 10.0
 
 
 def narrow_unit_ohm(length_um: float = NARROW_UNIT_UM) -> float:
@@ -389,8 +374,12 @@ def second_stage_units() -> int:
 
 
 def bias_units_total() -> int:
-    """Bias units drawn from vdd: master, tails, second stage, the NMOS bias feed and the cascode diode's sink."""
-    return BIAS_MASTER_UNITS + MAIN_TAIL_UNITS + NULL_TAIL_UNITS + second_stage_units() + 2
+    """Bias units drawn from vdd: master, tails, second stage, the NMOS bias feed and the cascode diode's sink,
+    and the autozero loop's own (its boost runs only in acquisition, so it is left out)."""
+    counts = AUTOZERO_COUNTS
+    loop = (counts["aux_tail_units"] + counts["aux_null_tail_units"] + counts["aux_cascode_bias_units"]
+            + 2 * counts["buffer_tail_units"] + counts["hold_reference_units"])
+    return BIAS_MASTER_UNITS + MAIN_TAIL_UNITS + NULL_TAIL_UNITS + second_stage_units() + 2 + loop
 
 
 def i0_ua() -> float:
@@ -438,6 +427,7 @@ def block_sizes() -> dict:
         "compensation_side": COMPENSATION_SIDE_UM, "zero_resistor": ZERO_RESISTOR,
         "filter_resistor": (round(FILTER_OHM / unit_ohm), NARROW_UNIT_UM), "filter_mim_side": MIM_SIDE_UM,
         "filter_mim_units": mim_units, "filter_mos_units": mos_units,
+        **AUTOZERO_COUNTS, "aux_degeneration": AUX_DEGENERATION, "transfer_mim_side": TRANSFER_MIM_SIDE_UM,
         "figures": {"unit_ohm": unit_ohm, "bias_vsg": vsg, "gm_main_us": gm["gm_main"] * 1e6,
                     "gm_null_us": gm["gm_null"] * 1e6, "gm_ratio": gm["gm_main"] / gm["gm_null"],
                     "filter_pf": (mim_units * caps["mim_f"] + mos_units * caps["mos_f"]) * 1e12},
@@ -480,10 +470,13 @@ def subcell_tables(folder: Path) -> dict:
             "resistors": one(ResArray, lambda p: True, "resistor arrays"),
             "mirror": one(CurrentMirror, lambda p: list(p.ratio) == [3, 3, 3, 2], "3:3:3:2 mirrors"),
             "pairs": one(DiffPair, lambda p: any(size.split_source for size in p.also), "split-source pair cells"),
-            "hold": one(MimArray, lambda p: True, "hold capacitor arrays")}
+            "hold": one(MimArray, lambda p: p.capacitors == ["A", "B"], "hold capacitor pairs"),
+            "aux_hold": one(MimArray, lambda p: p.capacitors == ["A"], "single self-zero capacitor arrays")}
 
 
-def block_text(folder: Path, sizes: dict, choice: dict) -> str:
+def block_text(folder: Path, sizes: dict, choice: dict, loop: dict | None = None) -> str:
+    """The block's file. Without loop figures it carries no autozero header line, which is the first pass:
+    the loop model needs the block's netlist, and C_x's width comes from the model."""
     figures = sizes["figures"]
     lines = [
         "# Generated by python -m thermcells.sizing from the kit's models; rerun it rather than editing by hand.",
@@ -495,9 +488,11 @@ def block_text(folder: Path, sizes: dict, choice: dict) -> str:
         f"narrow unit {figures['unit_ohm'] / 1e3:.1f} kohm.",
         f"# Gm {figures['gm_main_us']:.2f} uS, Gm' {figures['gm_null_us']:.3f} uS, Gm/Gm' {figures['gm_ratio']:.1f}; "
         f"C_f {figures['filter_pf']:.1f} pF.",
-        "[block]",
-        'kind = "ptat_ref"',
     ]
+    width = INTEGRATION_FIRST_W_UM if loop is None else loop["integration_w"]
+    if loop is not None:
+        lines += loop_lines(loop["figures"])
+    lines += ["[block]", 'kind = "ptat_ref"']
     for name, value in subcell_tables(folder).items():
         lines.append(f"{name} = {toml_value(value)}")
     for name, value in sizes.items():
@@ -508,7 +503,30 @@ def block_text(folder: Path, sizes: dict, choice: dict) -> str:
         lines.append(f"{name} = {toml_value(value)}")
     for name, (w, l) in MOS.items():
         lines.append(f"{name} = {toml_value({'w': w, 'l': l})}")
+    lines.append(f"integration_mos = {toml_value({'w': width, 'l': INTEGRATION_L_UM})}")
     return "\n".join(lines) + "\n"
+
+
+def loop_lines(figures: dict) -> list[str]:
+    """The autozero loop's figures at each corner, for the block file's header."""
+    names = list(figures)
+
+    def each(key: str, digits: int = 3) -> str:
+        return ", ".join(f"{figures[name][key]:.{digits}f}" for name in names)
+
+    return [f"# Autozero loop at {', '.join(names)} (thermcells.autozero): g {each('g')} (0.35 to 0.5); "
+            f"with C_h / 10 {each('g_tenth', 2)}, which diverges above 2;",
+            f"# acquisition g {each('g_acquisition', 2)} (under 1.5); C_a A_a at 125 C {each('self_zero_ca_pf', 0)} pF, "
+            f"self-zero sample {each('self_zero_uv', 1)} uV."]
+
+
+def block_loop(folder: Path, sizes: dict, choice: dict) -> dict:
+    """C_x's width for G_TARGET at tt, then the loop's figures at every corner on the block so sized."""
+    from . import autozero
+    first = autozero.block_parameters(block_text(folder, sizes, choice))
+    width = autozero.integration_width(first, autozero.block_netlist(first))
+    sized = autozero.block_parameters(block_text(folder, sizes, choice, {"integration_w": width, "figures": {}}))
+    return {"integration_w": width, "figures": autozero.figures(sized, autozero.block_netlist(sized))}
 
 
 def main(arguments: list[str]) -> int:
@@ -519,7 +537,10 @@ def main(arguments: list[str]) -> int:
     status = resistors("python -m thermcells.sizing")
     if status or arguments:
         return status
-    Path("designs/ptat_ref.toml").write_text(block_text(Path("designs"), block_sizes(), k_choice()))
+    sizes, choice = block_sizes(), k_choice()
+    print("ptat_ref: the autozero loop at every corner")
+    loop = block_loop(Path("designs"), sizes, choice)
+    Path("designs/ptat_ref.toml").write_text(block_text(Path("designs"), sizes, choice, loop))
     print("ptat_ref: designs/ptat_ref.toml")
     return 0
 
