@@ -779,10 +779,10 @@ units bring the spread to 0.60 to 0.66 of it, and the spread rows bind.
    * - diff_pair_p_w10_l4_f8_d1_w0p5
      - 1706.3 um2 (60.1 by 28.4 um)
      - pass (parasitics "rc")
-   * - diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw5l16f8_auxnullw4l4f4ss
+   * - diff_pair_p_w10_l4_f8_d1_w0p5_nullw4l4f4ss_auxw5l16f8_auxnullw4l4f4ss (run at commit 2c0d4f2)
      - 14,804 um2 (194.5 by 76.1 um)
      - pass (parasitics "rc")
-   * - mim_array_21_1x9_6ef78b4275_w0p5
+   * - mim_array_21_1x9_6ef78b4275_w0p5 (run at commit 2c0d4f2)
      - 9335 um2 (131.75 by 70.85 um)
      - pass
    * - guard_ring_psub_8x6_w0p5_vss_nfet

@@ -185,6 +185,49 @@ fifth normal period's phi1, once what acquisition left has mostly gone, and comp
 each of the next four periods, less that of a run without the step, with (1 - g)^n for the model's g.
 ``make mc N=300`` runs the offset bench with 300 samples and writes ``study/offset_mc.md``.
 
+The figures below are from ``signoff run signoff/ptat_ref.toml`` in ``.ci/run`` on a clean clone at commit
+2ac3c63, on the schematic, except the 300-sample line, which is ``study/offset_mc.md``. The run at 2c0d4f2,
+which changed only the sign-off configuration, gave the same largest figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold_low
+     - ff_hot_high
+     - Row
+   * - residual offset, abs(mean) + 3 sigma, 30 samples
+     - 89.1 uV
+     -
+     -
+     - vos_residual, at most 300 uV
+   * - the same, 300 samples (``make mc N=300``)
+     - 81.2 uV
+     -
+     -
+     -
+   * - start-up, the largest of no offset and +-3.01 mV
+     - 196.1 us
+     - 226.7 us
+     - 508.8 us
+     - startup (stretch), at most 100 us
+   * - start-up with no added offset
+     - 106.4 us
+     - 115.6 us
+     - 195.5 us
+     -
+   * - loop check, largest difference from (1 - g)^n
+     - 8.48 %
+     - 17.07 %
+     - 14.82 %
+     - loop_hand, at most 20 %
+   * - g, from the loop check's transient and from the model
+     - 0.403, 0.415
+     - 0.332, 0.358
+     - 0.474, 0.491
+     - 0.35 to 0.5 (``thermcells:miss:loop_g_transient_ss``)
+
 Sizing
 ------
 
@@ -219,7 +262,10 @@ Budgets and simulated figures
 -----------------------------
 
 The figures below are from ``signoff run signoff/ptat_ref.toml`` at commit f0725bd, on the schematic (the
-block has no layout yet), with the architecture's first-cut budget beside them.
+block has no layout yet), with the architecture's first-cut budget beside them. They predate the autozero
+loop. In the run at commit 2ac3c63, with the loop, the supply current is 12.52 to 19.67 uA over the corners
+(the largest at ff_hot_high), the VREF tempco at most 35.42 ppm/C, PSRR at 1 kHz at least 65.15 dB, and the tempco
+over mismatch at most 56.41 ppm/C (ss_cold_low).
 
 .. list-table:: VREF temperature coefficient, reset mode, filter in, no mismatch
    :header-rows: 1
