@@ -318,9 +318,8 @@ class PtatRef:
 
         # Auxiliary amplifier: its pair senses Q1's emitter against aux_in, which is R1's top in phi2 and Q1's
         # emitter otherwise. In phi1 its output sits on the self-zero node and in phi2 on the transfer
-        # capacitors, some hundreds of mV apart, and that difference divided by the gain is left at its input:
-        # so both loads are cascoded, the PMOS with gates on vss and the NMOS mirror from vcn, and the gain is
-        # some tens of thousands.
+        # capacitors, some hundreds of mV apart, and that difference divided by the gain is left at its input,
+        # so both loads are cascoded, the PMOS with gates on vss and the NMOS mirror from vcn.
         switch("MAIR", "aux_in", "r1_top", "phi2_on")
         switch("MAIQ", "aux_in", "vbe", "phi2_n")
         for index in range(p.aux_tail_units):
@@ -365,7 +364,8 @@ class PtatRef:
 
         # The output: self-zero onto ca in phi1, integrate onto both transfer nodes in phi2, parked otherwise. In
         # reset ca is tied with the hold nodes to href, where the nulling pair is balanced, because from anywhere
-        # else the self-zero would take several of its 130 us time constants to come back.
+        # else the self-zero would take several of its time constants, C_a over the nulling pair's
+        # transconductance (about 150 us), to come back.
         switch("MSZ", "ao", "ca", "phi1_on")
         switch("MCR", "ca", "href", "rst_on")
         switch("MINI", "ao", "ci_a", "phi2_on")
