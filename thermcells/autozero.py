@@ -2,13 +2,16 @@
 
 from __future__ import annotations
 
+import atexit
 import math
+import shutil
 import tempfile
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, resistor_tc
+from .blocks import PtatRef, PtatRefParameters
 
 CLOCK_S = 10e-6
 NULL_CLOCKS = 9
@@ -52,18 +55,17 @@ class Capacitors:
 
 def block_parameters(text: str):
     """The block's parameter set from the text of its designs/ file."""
-    from .blocks.ptat_ref import PtatRefParameters
     table = dict(tomllib.loads(text)["block"])
     table.pop("kind")
     return PtatRefParameters.from_table(table)
 
 
 def block_netlist(parameters) -> Path:
-    """The block's netlist, subcells included, in a folder that lives as long as the process."""
-    from .blocks import PtatRef
-    text = PtatRef(parameters).netlist()
-    path = Path(tempfile.mkdtemp(prefix="thermcells-autozero-")) / "ptat_ref.spice"
-    path.write_text(text + "\n")
+    """The block's netlist, subcells included, in a folder that is removed when the process ends."""
+    folder = tempfile.mkdtemp(prefix="thermcells-autozero-")
+    atexit.register(shutil.rmtree, folder, ignore_errors=True)
+    path = Path(folder) / "ptat_ref.spice"
+    path.write_text(PtatRef(parameters).netlist() + "\n")
     return path
 
 

@@ -33,8 +33,8 @@ def window(name: str, start: str, end: str) -> list[str]:
 
 
 def deck(header: str, netlist: Path, root: Path) -> str:
-    """The offset bench's circuit with the main input's gap measured in the first phi1 of normal periods and
-    after each of the first PERIODS xfers."""
+    """The offset bench's circuit with the main input's gap measured in the phi1 that the step comes with and
+    after each of the next PERIODS xfers."""
     lines = ["* loop_check: the offset bench's circuit, the gaps after each normal period",
              f".include {header}", f".include {netlist}", *circuit(root), ".control", "set xtrtol=7",
              f"tran 1u {STOP_US:g}u 0 5u uic", "let gap = v(vbe) - v(xdut.r1_top)",

@@ -12,6 +12,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import autozero
 from .kit import SPICE_INIT, SizingError, kit_deck, library, printed, reading, run_ngspice
 
 UNIT_WIDTH_UM = 5.73
@@ -522,7 +523,6 @@ def loop_lines(figures: dict) -> list[str]:
 
 def block_loop(folder: Path, sizes: dict, choice: dict) -> dict:
     """C_x's width for G_TARGET at tt, then the loop's figures at every corner on the block so sized."""
-    from . import autozero
     first = autozero.block_parameters(block_text(folder, sizes, choice))
     width = autozero.integration_width(first, autozero.block_netlist(first))
     sized = autozero.block_parameters(block_text(folder, sizes, choice, {"integration_w": width, "figures": {}}))

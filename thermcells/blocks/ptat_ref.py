@@ -46,14 +46,14 @@ SUBCELLS = {"pnp": PnpArrayParameters, "q3": PnpArrayParameters, "resistors": Re
 DEVICES = {"bias_unit": Mos, "load": Mos, "second_stage": Mos, "nbias": Mos, "cascode_bias": Mos,
            "startup_sense": Mos, "startup_sink": Mos, "startup_pull": Mos, "reset_switch": Mos,
            "logic_p": Mos, "logic_n": Mos, "filter_mos": Mos, "filter_bypass": Mos,
-           "aux_cascode": Mos, "aux_load": Mos, "aux_load_cascode": Mos, "aux_cascode_bias": Mos, "buffer_pair": Mos, "buffer_load": Mos, "switch": Mos,
-           "integration_mos": Mos,
+           "aux_cascode": Mos, "aux_load": Mos, "aux_load_cascode": Mos, "aux_cascode_bias": Mos,
+           "buffer_pair": Mos, "buffer_load": Mos, "switch": Mos, "integration_mos": Mos,
            "bias_resistor": Chain, "degeneration": Chain, "zero_resistor": Chain, "filter_resistor": Chain,
            "aux_degeneration": Chain}
 COUNTS = {"bias_master_units": 1, "main_tail_units": 1, "null_tail_units": 1, "second_stage_units": 1,
           "cascode_bias_units": 1, "startup_sense_units": 1, "filter_mim_units": 1, "filter_mos_units": 1,
-          "aux_tail_units": 1, "aux_boost_units": 1, "aux_null_tail_units": 1, "aux_cascode_bias_units": 1, "aux_cascode_boost_units": 1,
-          "buffer_tail_units": 1, "integration_mos_units": 1, "hold_reference_units": 1}
+          "aux_tail_units": 1, "aux_boost_units": 1, "aux_null_tail_units": 1, "aux_cascode_bias_units": 1,
+          "aux_cascode_boost_units": 1, "buffer_tail_units": 1, "integration_mos_units": 1, "hold_reference_units": 1}
 
 
 @dataclass(frozen=True)
@@ -226,9 +226,9 @@ class PtatRef:
         circuit.instance("CFF", ["da", "vdd"], MIM, w=p.compensation_side, l=p.compensation_side)
 
         # Hold capacitors on the nulling inputs, tied to href while rst is high. href, a copy of the NMOS bias
-        # diode near 1 V, is the hold nodes' reference rather than Q1's emitter, because the auxiliary amplifier's
-        # output and the hold buffers sit at the hold level, and an NMOS-loaded stage loses its gain below about
-        # 0.6 V. It has bias units of its own, so that it charges the hold and self-zero capacitors within the
+        # diode near 0.93 V, is the hold nodes' reference rather than Q1's emitter, because the auxiliary
+        # amplifier's output and the hold buffers sit at the hold level, and their NMOS loads need it well above
+        # vss. It has bias units of its own, so that it charges the hold and self-zero capacitors within the
         # reset phase of start-up.
         circuit.instance("hold", ["hold_a", "vss", "hold_b", "vss", "vss"], self.hold.name)
         mos("MRA", "hold_a", "rst_on", "href", p.reset_switch, pmos=False)
