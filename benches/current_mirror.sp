@@ -5,9 +5,10 @@
 * voltages are printed for the saturation check.
 * mirror_hand_sigma_pct is Pelgrom's estimate for out3 against out1, from the kit's threshold mismatch
 * coefficient, the gm/Id found here and a branch's whole gate area (3 units of three 3 by 20 um devices in
-* series).
+* series). The filtered gates gf and casf, which outputs 3 and 4 take in the block, are tied to g and cas,
+* where the gate filter holds them.
 
-Xdut g cas out1 out2 out3 out4 vdd current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_w0p5
+Xdut g g cas cas out1 out2 out3 out4 vdd current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_gf34_w0p5
 Vdd vdd 0 {vdd}
 Vg g 0 {vdd - 1.3}
 Bcas cas 0 V = v(g) - 1.0

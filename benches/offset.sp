@@ -6,8 +6,10 @@
 * The clock is a smooth wave: a pulse source puts a breakpoint on every edge, which doubled the run time,
 * and the bridge still turns each crossing of vdd / 2 into a clock edge at the next time point.
 .options method=trap
+* gmin is 1e-15: an off switch of the gate filter would otherwise leak (vdd - g) times it.
+.options gmin=1e-15
 
-Xdut vdd 0 vref iptat vbe rst fast phi1 phi2 xfer ptat_ref
+Xdut vdd 0 vref iptat vbe rst fast phi1 phi2 xfer fs1 fs2 0 ptat_ref
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Cload vref 0 2p
 Rload vref 0 1G
@@ -19,9 +21,9 @@ Bclk clk 0 V = {vdd} * (0.5 - 0.5 * cos(2 * pi * 100k * time))
 Vpor por_n 0 pwl(0 0 20u 0 20.01u {vdd})
 abridge [clk por_n] [clk_d por_n_d] to_digital
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2}
-aseq [clk_d por_n_d] [rst_d fast_d phi1_d phi2_d xfer_d] sequencer
+aseq [clk_d por_n_d] [rst_d fast_d phi1_d phi2_d xfer_d fs1_d fs2_d] sequencer
 .model sequencer d_cosim simulation="$ROOT/build/rtl/az_sequencer.so"
-aphase [rst_d fast_d phi1_d phi2_d xfer_d] [rst fast phi1 phi2 xfer] to_analog
+aphase [rst_d fast_d phi1_d phi2_d xfer_d fs1_d fs2_d] [rst fast phi1 phi2 xfer fs1 fs2] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=20n t_fall=20n
 
 .control

@@ -450,3 +450,65 @@ the autozero loop's plan.
        without it; a resistor whose w or l can't be read, or a netlist without
        one, fails.
 
+
+Third review
+------------
+
+The third review worked cases through the gate filter that the plan took after the first block missed the
+noise row (thermcells architecture, "Gate filter"). The rows below say what the block now has for each
+finding, and which issue will build the rest.
+
+.. list-table:: Third review: the gate filter
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Case
+     - What was done
+     - Covered by
+   * - G1
+     - The switches' injected charge leaves a steady error on gf that
+       builds only once fast falls, and that moves over temperature, which
+       the tied tempco benches can't see.
+     - Every switch at gf or casf is a 0.84 by 0.5 um PMOS; the two of a
+       path are alike, each with 0.42 um dummies on both sides gated the
+       other way. The sizing code gives a switch's channel charge (0.73 fC)
+       and q / C_s without dummies (3.33 mV) at tt.
+     - ``tests/test_ptat_ref.py`` (the switches and their dummies),
+       ``tests/test_gate_filter.py`` (the hand figures). Not yet built: the
+       clock-rate settling and ready, and gate_filter_move_uv (the hold drift
+       issue); the study's error against q / C_s (the noise issue).
+   * - G2
+     - C_g straight on the mirror gate in reset and fast took the phase
+       margin to about 20 degrees, and the first block had only 38.2 at
+       ff_hot_high.
+     - The tie is a switch and 1.03 Mohm of narrow units, the switch on the
+       driven side. The zero resistor is two 15 um units instead of one.
+     - The stability bench, loop broken at the main pair's inputs, tied and
+       with the paths as their equivalent resistors: rows phase_margin and
+       gain_margin, and the goal crossover_over_hand at tt
+       (``tests/test_stability.py`` holds the deck to a loop of known gain).
+   * - G3
+     - The filter's capacitors on g and cas slowed start-up, and a ready that
+       waited for 2 uV of correction would need about 12 acquisition
+       periods.
+     - The resistive tie of G2, closed while rst or fast is high.
+     - core_start and the startup stretch row. Not yet built: ready (the hold
+       drift issue).
+   * - G4
+     - Sampling once a period folds the mirror gate's wideband noise into
+       the band, which .noise of the equivalent resistor can't see.
+     - The equivalent-resistor copy of the netlist
+       (``thermcells/gate_filter.py``) that the noise bench will use.
+     - Not yet built: the folded term and the gate_filter study (the noise
+       issue).
+   * - G5
+     - The noise study's leakage was ngspice's gmin, and tempco_mc with rst
+       low left gf floating.
+     - PMOS switches only, in N-wells on the driven node; gmin 1e-15 in
+       every bench that runs the gate filter, said in each deck; the tie has
+       an input of its own (tie) that every DC bench holds high, tempco_mc
+       included.
+     - ``tests/test_ptat_ref.py`` (every device at gf and casf is a PMOS on
+       its driven node's well, or the tie's resistor); the decks. Not yet
+       built: the 0.5 pA injection of the gate_filter study (the noise issue).

@@ -38,11 +38,11 @@ Ports
      - Q1's emitter
    * - rst
      - input
-     - ties both main hold nodes and the self-zero node to href; every DC bench runs with rst high except
-       tempco_mc
+     - ties both main hold nodes and the self-zero node to href and closes the gate filter's tie; every DC
+       bench runs with rst high except tempco_mc
    * - fast
      - input
-     - shorts R_f, and with phi2 makes an acquisition phase; for start-up only
+     - shorts R_f, closes the gate filter's tie, and with phi2 makes an acquisition phase; for start-up only
    * - phi1
      - input
      - the auxiliary amplifier self-zeroes
@@ -52,8 +52,15 @@ Ports
    * - xfer
      - input
      - the transfer capacitors share their charge with the main hold nodes
+   * - fs1, fs2
+     - input
+     - the gate filter's sample and share phases; the sequencer drives them with phi1 and phi2
+   * - tie
+     - input
+     - closes the gate filter's tie with rst low, for the nulled tempco Monte Carlo; low in operation
 
-The sequencer drives rst, fast, phi1, phi2 and xfer from a 100 kHz clock (section "Autozero loop").
+The sequencer drives rst, fast, phi1, phi2, xfer, fs1 and fs2 from a 100 kHz clock (section "Autozero
+loop"), and tie stays low.
 
 Circuit
 -------
@@ -63,8 +70,8 @@ dummies (``pnp_array_w3p40l3p40_single_d1_w0p5``), because it is matched to noth
 ``res_array_w5p73_l25p44_a8x2b39_7fb6543013_w0p5``: units of res_xhigh_po_5p73, 25.44 um long (9.0 kohm),
 R1 as eight pairs in parallel joined in series (equal to four units) and R2 as 39 units, in common
 centroid on five rows. K is 9.75 as before, and the wide units bring K's sigma from 0.75 % to 0.091 % in
-30 samples. The mirror is ``current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_w0p5``, outputs Q1, Q8, VREF
-and IPTAT. Each of its units is three 3 by 20 um devices in series, which lowers gm/Id from 5.6 to 2.2
+30 samples. The mirror is ``current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_gf34_w0p5``, outputs Q1, Q8,
+VREF and IPTAT, the last two on the gate filter (section "Gate filter"). Each of its units is three 3 by 20 um devices in series, which lowers gm/Id from 5.6 to 2.2
 per volt at tt and brings each branch's spread against Q1 to 0.16 to 0.18 % sigma.
 
 **Main amplifier.** The main pair (A on Q1's emitter, B on R1's top) and the nulling pair share one ring
@@ -74,7 +81,9 @@ each reaches a common tail through 11 narrow res_xhigh_po units (1.62 Mohm), whi
 Both pairs drive an NMOS mirror load of 10 by 20 um devices. The second stage is an NMOS common source of
 the load's size with a PMOS current-source load of 7 bias units, the current of one load device, so that
 its gate sits at the load's voltage. It drives the mirror gate and is compensated by a 30 um MIM plate
-(1.8 pF) in series with a 110 kohm zero resistor. The mirror gate must follow vdd, and the current that
+(1.8 pF) in series with a 220 kohm zero resistor, two narrow units of 15 um. With one unit, the form before
+the gate filter, the stability bench fell under 45 degrees of phase margin at ss_cold_low with the switched
+paths as resistors; the second unit moves the resistor's left-half-plane zero down toward the crossover. The mirror gate must follow vdd, and the current that
 then flows through the Miller plate into the second stage's input would otherwise be drawn by an input
 error of j w C_C / Gm, 0.47 mV per volt at 1 kHz, which K carries to VREF (47 dB of PSRR at tt). An equal
 MIM plate from vdd into the load's diode node feeds that current forward, and the load mirror pulls it out
@@ -120,6 +129,40 @@ turned it down: the 1 Gohm load drops 12 mV across it, and with the card's coeff
 by about 5 mV over the range, which read 60 to 68 ppm/C of tempco.
 
 Every input drives a local inverter pair, so each switch gets its gate from a buffered copy.
+
+Gate filter
+-----------
+
+The substrate PNPs' flicker noise reaches every branch through the mirror gate, so the VREF and IPTAT
+branches take their gates from filtered copies: the mirror cell
+``current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_gf34_w0p5`` puts outputs 3 and 4 on gf and casf, while Q1
+and Q8 stay on g and cas inside the loop. Both gate nets of each array have their own metal 2 bus on the
+same side of the row, and every strap crosses both, so the two are drawn alike.
+
+Each filtered node follows its driven node through a switched capacitor. C_s
+(``mim_array_10p34_1x1_8ebed71d46_w0p5``, 0.220 pF to vdd, one for each path) is on the driven node while
+fs1 is high and on the filtered node while fs2 is high. Once a 220 us period that is 1.00 Gohm, and with
+C_g of 20.4 pF (``gate_cap_20_p18x18_1x12_2896339984_w0p5``, twelve 20 um MIM units over 18 by 18 um PMOS
+gates whose channel and well are on vdd) the pole is at 7.8 Hz. casf holds on 2.0 pF of MIM
+(``mim_array_15p66_1x4_185732a3d8_w0p5``) to vdd, with its own C_s.
+
+Every switch at gf or casf is a 0.84 by 0.5 um PMOS in an N-well on its path's driven node, with 0.42 um
+dummies, gated the other way, on both sides. The two switches of a path are alike, so the charge that one
+leaves as it opens is taken back by the other's dummies and its own. Without them a switch's channel
+charge, 0.73 fC at tt, would leave 3.3 mV on C_s.
+
+While rst, fast or tie is high each filtered node is tied to its driven node through a switch and seven
+narrow units (1.03 Mohm). The switch stands on the driven side. Its gate goes no lower than vss, and g sits
+only about 1.25 V up at ss_cold_low, so a switch behind the resistor saw too little gate drive: after
+start-up had pulled g down, gf took most of the core_start bench's 300 us to climb back, and the bench
+missed its band at ss_cold_low. cas sits near 0.86 V at ss_cold_low, where a PMOS with its gate at vss is
+in weak inversion, so the cascode path's tie is well above 1 Mohm at that corner.
+Behind the tie C_g is hidden from the loop above about 8 kHz.
+
+The tie is the DC state of every static bench. tempco_mc runs with rst low, and fast would short R_f, so
+the tie has an input of its own that the DC benches hold high. Every bench that runs the gate filter sets
+gmin to 1e-15: with ngspice's default of 1e-12 across every junction, an off switch would leak (vdd - g)
+times it, which the kit's models do not give.
 
 Autozero loop
 -------------
@@ -257,6 +300,40 @@ R1 equals four units, so K moves in steps of 0.25, and 39/4 is the step nearest 
 optima. The resistor TC study (study/resistor_tc.md) gives the block's own figures in both views. The
 same code gives I0 = 1.494 uA, the bias unit's resistor, the degeneration (Gm 22.95 uS, Gm' 0.444 uS,
 Gm/Gm' 51.7), the filter's units and the start-up's sink.
+
+It also gives the gate filter's figures and the core loop's crossover by hand, at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - From
+   * - C_s for 1 Gohm at one sample a 220 us period
+     - 0.220 pF
+     - T / R_eq
+   * - C_s as drawn, one 10.34 um MIM unit
+     - 0.220 pF, 1.00 Gohm
+     - the kit's MIM model
+   * - C_g as drawn
+     - 20.4 pF
+     - the gate_cap cell's netlist at the mirror gate's level, 1.47 V
+   * - gate pole
+     - 7.80 Hz
+     - C_s / (2 pi T C_g)
+   * - a switch's channel charge, 0.84 by 0.5 um
+     - 0.73 fC
+     - W L Cox (V_SG - V_T), Cox and V_T from the kit
+   * - q / C_s, a lone switch with no dummies
+     - 3.33 mV
+     -
+   * - core loop crossover
+     - 244 kHz
+     - Gm gm_b R1 / (2 pi C_C), gm_b of one mirror branch at I0
+
+The crossover by hand takes the main pair's Gm as the integrator's gain into C_C and one mirror branch's gm
+(3.37 uS, three stacks at I0): a change of the mirror gate moves the Q1 and Q8 branches alike, and the
+pair sees only the part across R1, since both emitters carry I0 and have the same r_e.
 
 Budgets and simulated figures
 -----------------------------

@@ -2,7 +2,8 @@
 // After power-on reset it holds rst and fast for a few clocks, then runs
 // ACQ_PERIODS short acquisition periods with fast still high, and then normal
 // periods for as long as por_n stays high. Every period is phi1, gap, phi2,
-// gap, xfer, gap, and every output is driven straight from a flip-flop.
+// gap, xfer, gap, and every output is driven straight from a flip-flop. The
+// gate filter's sample and share phases, fs1 and fs2, follow phi1 and phi2.
 
 `timescale 1us / 1ns
 
@@ -13,7 +14,9 @@ module az_sequencer #(parameter ACQ_PERIODS = 2) (
     output reg fast,
     output reg phi1,
     output reg phi2,
-    output reg xfer
+    output reg xfer,
+    output reg fs1,
+    output reg fs2
 );
 
     // phase lengths in clocks
@@ -110,6 +113,8 @@ module az_sequencer #(parameter ACQ_PERIODS = 2) (
             phi1 <= 1'b0;
             phi2 <= 1'b0;
             xfer <= 1'b0;
+            fs1 <= 1'b0;
+            fs2 <= 1'b0;
         end else begin
             mode <= next_mode;
             position <= next_position;
@@ -119,6 +124,8 @@ module az_sequencer #(parameter ACQ_PERIODS = 2) (
             phi1 <= next_mode != MODE_RESET && next_position < phi1_end;
             phi2 <= next_mode != MODE_RESET && next_position >= phi2_start && next_position < phi2_end;
             xfer <= next_mode != MODE_RESET && next_position >= xfer_start && next_position < xfer_end;
+            fs1 <= next_mode != MODE_RESET && next_position < phi1_end;
+            fs2 <= next_mode != MODE_RESET && next_position >= phi2_start && next_position < phi2_end;
         end
     end
 

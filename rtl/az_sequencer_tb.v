@@ -24,10 +24,11 @@ module az_sequencer_tb;
 
     reg clk = 1'b0;
     reg por_n = 1'b0;
-    wire rst, fast, phi1, phi2, xfer;
+    wire rst, fast, phi1, phi2, xfer, fs1, fs2;
 
     az_sequencer #(.ACQ_PERIODS(ACQ_PERIODS)) dut (
-        .clk(clk), .por_n(por_n), .rst(rst), .fast(fast), .phi1(phi1), .phi2(phi2), .xfer(xfer)
+        .clk(clk), .por_n(por_n), .rst(rst), .fast(fast), .phi1(phi1), .phi2(phi2), .xfer(xfer),
+        .fs1(fs1), .fs2(fs2)
     );
 
     always #5 clk = ~clk;
@@ -120,9 +121,10 @@ module az_sequencer_tb;
     endtask
 
     task check_reset_state(input string when);
-        if (rst !== 1'b1 || fast !== 1'b1 || phi1 !== 1'b0 || phi2 !== 1'b0 || xfer !== 1'b0)
-            fail($sformatf("reset %s: rst=%b fast=%b phi1=%b phi2=%b xfer=%b, expected rst and fast only",
-                           when, rst, fast, phi1, phi2, xfer));
+        if (rst !== 1'b1 || fast !== 1'b1 || phi1 !== 1'b0 || phi2 !== 1'b0 || xfer !== 1'b0
+                || fs1 !== 1'b0 || fs2 !== 1'b0)
+            fail($sformatf("reset %s: rst=%b fast=%b phi1=%b phi2=%b xfer=%b fs1=%b fs2=%b, expected rst and fast only",
+                           when, rst, fast, phi1, phi2, xfer, fs1, fs2));
     endtask
 
     // Outputs are sampled on the falling edge, half a clock after they change.
@@ -152,9 +154,14 @@ module az_sequencer_tb;
                     fail($sformatf("overlap at clock %0d in %s: rst=%b phi1=%b phi2=%b xfer=%b",
                                    clock, where(run_length < item_length[item] ? item : item + 1),
                                    rst, phi1, phi2, xfer));
-                end else if ((^{rst, fast, phi1, phi2, xfer}) === 1'bx) begin
-                    fail($sformatf("unknown output at clock %0d: rst=%b fast=%b phi1=%b phi2=%b xfer=%b",
-                                   clock, rst, fast, phi1, phi2, xfer));
+                end else if ((^{rst, fast, phi1, phi2, xfer, fs1, fs2}) === 1'bx) begin
+                    fail($sformatf("unknown output at clock %0d: rst=%b fast=%b phi1=%b phi2=%b xfer=%b fs1=%b fs2=%b",
+                                   clock, rst, fast, phi1, phi2, xfer, fs1, fs2));
+                end else if (fs1 && fs2) begin
+                    fail($sformatf("overlap of fs1 and fs2 at clock %0d in %s", clock, where(item)));
+                end else if (fs1 !== phi1 || fs2 !== phi2) begin
+                    fail($sformatf("fs1=%b fs2=%b against phi1=%b phi2=%b at clock %0d in %s",
+                                   fs1, fs2, phi1, phi2, clock, where(item)));
                 end else begin
                     clocks_checked = clocks_checked + 1;
                     label = rst ? RST : phi1 ? PHI1 : phi2 ? PHI2 : xfer ? XFER : GAP;

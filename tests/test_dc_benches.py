@@ -32,7 +32,7 @@ def stand_in(deck: str, vref: str, iptat: str, gap: str = "0", floating: tuple[s
     lines += [".model stand_n nmos level=1", ".subckt stand_sink vdd vss",
               "Msky130_fd_pr__nfet_g5v0d10v5 d d vss vss stand_n w=1u l=1u", "Ifeed vdd d 100n", ".ends"]
 
-    lines += [".subckt ptat_ref vdd vss vref iptat vbe rst fast phi1 phi2 xfer", "Xmsk vdd vss stand_sink"]
+    lines += [".subckt ptat_ref vdd vss vref iptat vbe rst fast phi1 phi2 xfer fs1 fs2 tie", "Xmsk vdd vss stand_sink"]
     lines += [f"V{node} {node} vss 1" for node in inner if node not in ("vraw", "r1_top", *floating)]
     lines += [f"R{node} {node} vss 1G" for node in floating]
     lines += [f"Bvraw vraw vss V = {vref}", "Rfilter vraw vref 1", "Vq1 vbe vss 0.7",

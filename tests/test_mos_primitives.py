@@ -4,7 +4,7 @@ from dataclasses import replace
 
 import pytest
 
-from thermcells.primitives import CurrentMirror, CurrentMirrorParameters, DiffPair, DiffPairParameters, ParameterError
+from thermcells.primitives import CurrentMirror, CurrentMirrorParameters, DiffPair, DiffPairParameters, ParameterError, mos
 from thermcells.primitives.centroid import arrange
 from thermcells.primitives.common import claim
 from thermcells.primitives.diff_pair import patterns
@@ -12,6 +12,7 @@ from thermcells.primitives.diff_pair import patterns
 CORE_MIRROR = CurrentMirrorParameters(ratio=(3, 3, 3, 2), w=5.0, l=20.0, cascode_l=5.0)
 CORE_GRID = replace(CORE_MIRROR, rows=5)
 CORE_STACKED = CurrentMirrorParameters(ratio=(3, 3, 3, 2), w=3.0, l=20.0, stack=3, cascode_w=5.0, cascode_l=5.0)
+CORE_SPLIT = replace(CORE_STACKED, filtered=(3, 4))
 INPUT_PAIR = DiffPairParameters(w=10.0, l=4.0, fingers=8)
 
 
@@ -48,6 +49,13 @@ def cards(text: str) -> list[list[str]]:
     ({"cascode_w": "5"}, "cascode_w must be a length in um, not '5'"),
     ({"ratio": (3, 3, 3, 2), "w": 3.0, "stack": 3, "cascode_w": 4.71},
      "a row of W 4.71 um has room for 8 source and drain nets, not 9"),
+    ({"ratio": (3, 3, 3, 2), "filtered": (5,)}, "filtered must name distinct outputs of 1 to 4, not (5,)"),
+    ({"ratio": (3, 3, 3, 2), "filtered": (0,)}, "each filtered output must be at least 1, not 0"),
+    ({"ratio": (3, 3, 3, 2), "filtered": (3, 3)}, "filtered must name distinct outputs of 1 to 4, not (3, 3)"),
+    ({"ratio": (3, 3, 3, 2), "filtered": (1, 2, 3, 4)}, "at least one output must stay on g"),
+    ({"ratio": (3, 3, 3, 2), "filtered": "34"}, "filtered must list outputs counted from 1, not '34'"),
+    ({"ratio": (3, 3, 3, 2), "filtered": 3}, "filtered must list outputs counted from 1, not 3"),
+    ({"ratio": (3, 3, 3, 2), "filtered": (3.5,)}, "each filtered output must be a whole number, not 3.5"),
 ])
 def test_mirror_refuses_bad_values(values, words):
     with pytest.raises(ParameterError, match=re.escape(f"current_mirror: {words}")):
@@ -92,6 +100,12 @@ def test_core_cells_are_named_as_built():
     assert CORE_GRID.name == "current_mirror_p_w5_l20_3x3x3x2_f1_d1_r5_c5_w0p5"
     assert INPUT_PAIR.name == "diff_pair_p_w10_l4_f8_d1_w0p5"
     assert CORE_STACKED.name == "current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_w0p5"
+    assert CORE_SPLIT.name == "current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_gf34_w0p5"
+
+
+def test_filtered_outputs_are_kept_in_order():
+    assert replace(CORE_STACKED, filtered=[4, 3]) == CORE_SPLIT
+    assert replace(CORE_STACKED, filtered=()).name == CORE_STACKED.name
 
 
 def test_default_stack_and_cascode_width_leave_the_cell_as_it_was():
@@ -107,7 +121,7 @@ def test_mirror_without_cascode_drops_its_width():
 def test_every_mirror_parameter_names_the_cell():
     changes = [{"ratio": (2, 3, 3, 3)}, {"ratio": (3, 3, 2)}, {"w": 5.5}, {"l": 10.0}, {"fingers": 2},
                {"kind": "nfet_g5v0d10v5"}, {"dummies": 2}, {"cascode": False}, {"cascode_l": 4.0}, {"ring_width": 0.6},
-               {"rows": 3}, {"stack": 3}, {"cascode_w": 6.0}]
+               {"rows": 3}, {"stack": 3}, {"cascode_w": 6.0}, {"filtered": (3, 4)}, {"filtered": (4,)}]
     names = {CORE_MIRROR.name} | {replace(CORE_MIRROR, **change).name for change in changes}
     assert len(names) == len(changes) + 1
 
@@ -355,6 +369,83 @@ def test_stacked_netlist_has_each_unit_in_series():
     assert sorted(ends) == sorted(f"mid{output}" for output, count in enumerate(CORE_STACKED.ratio, 1) for _ in range(count))
     for output, count in enumerate(CORE_STACKED.ratio, 1):
         assert sum(card[1:4] == [f"out{output}", "cas", f"mid{output}"] for card in upper) == count
+
+
+@pytest.mark.parametrize("cascode, ports", [
+    (True, ["g", "gf", "cas", "casf", "out1", "out2", "out3", "out4", "vdd"]),
+    (False, ["g", "gf", "out1", "out2", "out3", "out4", "vdd"]),
+])
+def test_split_mirror_ports(cascode, ports):
+    mirror = CurrentMirror(replace(CORE_SPLIT, cascode=cascode))
+    assert mirror.ports() == ports
+    assert mirror.subcircuit().text().startswith(f".subckt {mirror.name} {' '.join(ports)}\n")
+
+
+def test_split_mirror_gives_each_finger_its_gate():
+    mirror = CurrentMirror(CORE_SPLIT)
+    rows = mirror.rows()
+    upper = [finger for row in rows[1:] for finger in row]
+    for fingers, plain, filtered in ((rows[0], "g", "gf"), (upper, "cas", "casf")):
+        for finger in fingers:
+            expected = "vdd" if finger.dummy else filtered if finger.drain in ("mid3", "mid4", "out3", "out4") else plain
+            assert finger.gate == expected
+
+    # three devices a main stack; two dummy stacks and ten dummy cascode fingers
+    gates = [card[2] for card in cards(mirror.subcircuit().text())]
+    assert {gate: gates.count(gate) for gate in set(gates)} == {"g": 6 * 3, "gf": 5 * 3, "cas": 6, "casf": 5,
+                                                                "vdd": 2 * 3 + 10}
+
+
+def test_split_gates_are_drawn_alike():
+    mirror = CurrentMirror(CORE_SPLIT)
+    drawing = mirror.drawing()
+    assert drawing.ports == mirror.ports()
+    at = drawn_devices(drawing)
+    met1, via1, met2 = (painted(drawing, layer) for layer in ("metal1", "via1", "metal2"))
+    rows = mirror.rows()
+    pads = {finger.name: mos.turned_terminals(CORE_SPLIT.kind, 3000, 20000, *at[f"{finger.name}_0"][:2])["left"]
+            for finger in rows[0] if not finger.dummy}
+    pads.update({finger.name: mos.terminals(CORE_SPLIT.kind, 5000, 5000, *at[finger.name][:2])["g"]
+                 for row in rows[1:] for finger in row if not finger.dummy})
+
+    # every strap of a row is the same metal 1, with one via 1 on the bus of its own gate
+    buses = {}
+    for number, row in enumerate(rows):
+        straps, landings = set(), {}
+        for finger in row:
+            if finger.dummy:
+                continue
+            pad = pads[finger.name]
+            middle = (pad.x0 + pad.x1) // 2
+            mine = [box for box in met1 if (box[0], box[2]) == (pad.x0, pad.x1)
+                    and box[1] <= pad.y0 and box[3] >= pad.y1 and box[3] - box[1] > pad.y1 - pad.y0]
+            assert len(mine) == 1
+            straps.add((mine[0][1] - pad.y0, mine[0][3] - pad.y1))
+            cuts = [box for box in via1
+                    if box[0] + box[2] == 2 * middle and mine[0][1] < (box[1] + box[3]) // 2 < mine[0][3]]
+            assert len(cuts) == 1
+            landings.setdefault(finger.gate, set()).add((cuts[0][1] + cuts[0][3]) // 2)
+        assert len(straps) == 1 and all(len(ys) == 1 for ys in landings.values())
+        buses[number] = {gate: ys.pop() for gate, ys in landings.items()}
+    assert buses[0]["g"] - buses[0]["gf"] == mos.SPLIT_BUS_PITCH_NM
+    assert all(buses[number]["casf"] - buses[number]["cas"] == mos.SPLIT_BUS_PITCH_NM for number in (1, 2, 3))
+
+    # each gate's metal 2 bus runs across the same span as its twin's
+    spans = {}
+    for number, found in buses.items():
+        for gate, y in found.items():
+            mine = [box for box in met2 if box[1] + box[3] == 2 * y and box[3] - box[1] == mos.BUS_NM]
+            assert len(mine) == 1
+            spans.setdefault(number, set()).add((mine[0][0], mine[0][2]))
+    assert all(len(found) == 1 for found in spans.values())
+
+
+def test_unsplit_mirrors_are_drawn_as_before_filtered_gates():
+    # SHA-256 of the Magic commands as the code wrote them before filtered came in
+    for parameters, drawing in ((CORE_MIRROR, "60b0ab1ab9b7d426"), (CORE_GRID, "d88ae9d4336bf37c"),
+                                (CORE_STACKED, "fb486a33185dd77c"), (replace(CORE_GRID, cascode=False), "0a388f5a29bac000")):
+        commands = CurrentMirror(parameters).drawing().commands
+        assert hashlib.sha256("\n".join(commands).encode()).hexdigest()[:16] == drawing
 
 
 def test_pair_netlist_has_eight_fingers_a_side():

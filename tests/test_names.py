@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from thermcells.primitives import (PRIMITIVES, CurrentMirrorParameters, DiffPairParameters, GuardRingParameters,
-                                   MimArrayParameters, ParameterError, PnpArrayParameters, ResArrayParameters)
+from thermcells.primitives import (PRIMITIVES, CurrentMirrorParameters, DiffPairParameters, GateCapParameters,
+                                   GuardRingParameters, MimArrayParameters, ParameterError, PnpArrayParameters,
+                                   ResArrayParameters)
 from thermcells.primitives.common import claim, pattern_tag
 from thermcells.primitives.diff_pair import PairSize
 
@@ -93,7 +94,10 @@ VARIANTS = {
         "style": "nwell", "inner_width": 8.5, "inner_height": 6.5, "width": 0.6, "net": "agnd", "sample": False},
     CurrentMirrorParameters(ratio=(3, 3, 3, 2), w=5.0, l=20.0, cascode_l=5.0): {
         "ratio": (3, 3, 2, 3), "w": 5.5, "l": 21.0, "fingers": 2, "kind": "nfet_g5v0d10v5", "dummies": 2,
-        "cascode": False, "cascode_l": 6.0, "ring_width": 0.6, "rows": 5, "stack": 3, "cascode_w": 6.0},
+        "cascode": False, "cascode_l": 6.0, "ring_width": 0.6, "rows": 5, "stack": 3, "cascode_w": 6.0,
+        "filtered": (3, 4)},
+    GateCapParameters(20.0, 18.0, 18.0, "DAAAAD/DAAAAD/DAAAAD"): {
+        "unit": 21.0, "gate_w": 17.0, "gate_l": 17.0, "pattern": "DAAAAAD/DAAAAAD", "ring_width": 0.6},
     DiffPairParameters(w=10.0, l=4.0, fingers=8): {
         "w": 11.0, "l": 5.0, "fingers": 4, "kind": "nfet_g5v0d10v5", "dummies": 2, "ring_width": 0.6,
         "also": (PairSize("null", 4.0, 4.0, 4),)},

@@ -17,7 +17,7 @@ def run(gap_uv: float, iptat_ua: float = 1.0) -> str:
     if not LIBRARY.is_file():
         pytest.fail(f"{LIBRARY} is missing: run make rtl first")
     deck = (ROOT / "benches/offset.sp").read_text().replace("$ROOT", str(ROOT))
-    stand_in = [".subckt ptat_ref vdd vss vref iptat vbe rst fast phi1 phi2 xfer", "Vq1 vbe vss 0.7",
+    stand_in = [".subckt ptat_ref vdd vss vref iptat vbe rst fast phi1 phi2 xfer fs1 fs2 tie", "Vq1 vbe vss 0.7",
                 f"Br1 r1_top vss V = 0.7 - {gap_uv}u - 1m * v(phi2) / 3.3", f"Iip vdd iptat {iptat_ua}u",
                 "Rvref vref vss 1Meg", "Rvdd vdd vss 1Meg", ".ends"]
     return sizing.run_ngspice("\n".join(["* offset deck on a stand-in", ".param vdd=3.3", *stand_in, deck]))

@@ -81,7 +81,7 @@ def test_narrow_chains_are_written_as_one_device_of_their_length():
 def test_netlist_holds_every_subcircuit_once():
     text = PtatRef(committed()).netlist()
     names = re.findall(r"(?m)^\.subckt (\S+)", text)
-    assert len(names) == len(set(names)) == 8
+    assert len(names) == len(set(names)) == 11
     assert names[-1] == "ptat_ref"
 
 
@@ -137,3 +137,53 @@ def test_unknown_block_kind_fails(tmp_path):
     (tmp_path / "ptat_ref.toml").write_text('[block]\nkind = "nokit_ref"\n')
     with pytest.raises(ParameterError, match="unknown block"):
         designs.blocks(tmp_path)
+
+
+def kit_device(words: list[str]) -> tuple[str, dict[str, str]]:
+    """The kit device's name and parameters of an instance card."""
+    index = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+    return words[index], dict(word.split("=", 1) for word in words[index + 1:])
+
+
+def test_every_device_at_a_filtered_gate_is_a_pmos_on_its_driven_well_or_a_resistor():
+    block = PtatRef(committed())
+    cells = {cell.name for cell in block.subcells()}
+    for filtered, driven in (("gf", "g"), ("casf", "cas")):
+        touching = [words for words in instances(block.subcircuit().text()) if filtered in words[1:-1]]
+        assert touching, f"nothing reaches {filtered}"
+        for words in touching:
+            if words[-1] in cells:
+                assert words[0] in ("Xmirror", "Xgate_filter", "Xcas_filter"), words
+                continue
+            device, _ = kit_device(words)
+            if device.endswith("res_xhigh_po_0p35"):
+                continue
+            assert device.endswith("pfet_g5v0d10v5") and words[4] == driven, \
+                f"{words[0]} at {filtered} is {device} with its body on {words[4]}, not a PMOS on {driven}"
+
+
+@pytest.mark.parametrize("path, driven, middle, filtered", [("G", "g", "s_g", "gf"), ("C", "cas", "s_cas", "casf")])
+def test_the_two_switches_of_a_path_are_alike_with_half_size_dummies_on_both_sides(path, driven, middle, filtered):
+    cards = {words[0]: words for words in instances(PtatRef(committed()).subcircuit().text())}
+    sizes = []
+    for number, (one, other) in ((1, (driven, middle)), (2, (middle, filtered))):
+        main = cards[f"XMG{path}{number}"]
+        assert {main[1], main[3]} == {one, other}
+        _, size = kit_device(main)
+        sizes.append(size)
+        for side, node in (("DA", one), ("DB", other)):
+            dummy = cards[f"XMG{path}{number}{side}"]
+            assert dummy[1] == dummy[3] == node and dummy[2] != main[2]
+            _, half = kit_device(dummy)
+            assert float(half["w"]) == pytest.approx(float(size["w"]) / 2) and half["l"] == size["l"]
+    assert sizes[0] == sizes[1]
+
+
+def test_the_tie_is_a_switch_on_the_driven_side_and_about_a_megohm():
+    cards = {words[0]: words for words in instances(PtatRef(committed()).subcircuit().text())}
+    for path, driven, filtered in (("G", "g", "gf"), ("C", "cas", "casf")):
+        switch, resistor = cards[f"XMJ{path}"], cards[f"XRJ{path}"]
+        assert {switch[1], switch[3]} == {driven, f"t_{driven}"}
+        assert resistor[1:3] == [f"t_{driven}", filtered]
+        # 7.365 kohm per um of the narrow unit at tt
+        assert 0.8e6 < float(kit_device(resistor)[1]["l"]) * 7365 < 1.3e6

@@ -149,16 +149,16 @@ def test_library_runs_under_d_cosim(tmp_path, library):
         "",
         "abridge [clk por_n] [clk_d por_n_d] to_digital",
         ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}",
-        "aseq [clk_d por_n_d] [rst_d fast_d phi1_d phi2_d xfer_d] sequencer",
+        "aseq [clk_d por_n_d] [rst_d fast_d phi1_d phi2_d xfer_d fs1_d fs2_d] sequencer",
         f'.model sequencer d_cosim simulation="{library.resolve()}"',
-        "aout [rst_d fast_d phi1_d phi2_d xfer_d] [rst fast phi1 phi2 xfer] to_analog",
+        "aout [rst_d fast_d phi1_d phi2_d xfer_d fs1_d fs2_d] [rst fast phi1 phi2 xfer fs1 fs2] to_analog",
         ".model to_analog dac_bridge out_low=0 out_high={vdd}",
         "",
         ".control",
         f"tran 0.1u {STOP * 1e6:g}u",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata outputs.txt v(rst) v(fast) v(phi1) v(phi2) v(xfer)",
+        "wrdata outputs.txt v(rst) v(fast) v(phi1) v(phi2) v(xfer) v(fs1) v(fs2)",
         ".endc",
         ".end",
     ]
@@ -174,7 +174,8 @@ def test_library_runs_under_d_cosim(tmp_path, library):
 
     rows = [line.split() for line in (tmp_path / "outputs.txt").read_text().splitlines()[1:] if line.strip()]
     times = [float(row[0]) for row in rows]
-    rst, fast, phi1, _, xfer = ([float(row[column]) for row in rows] for column in range(1, 6))
+    rst, fast, phi1, phi2, xfer, fs1, fs2 = ([float(row[column]) for row in rows] for column in range(1, 8))
+    assert (fs1, fs2) == (phi1, phi2), "fs1 and fs2 do not follow phi1 and phi2 under d_cosim"
 
     measured = {
         "phi1_rise": crossings(times, phi1, rising=True)[:1],

@@ -118,7 +118,7 @@ def test_supply_current_against_the_sum_of_its_branches():
     block = PtatRef(committed())
     deck = "\n".join([
         "* supply current by hand", f".lib {sizing.library()} tt", block.netlist(),
-        "Xdut vdd 0 vref iptat vbe vdd 0 0 0 0 ptat_ref", "Vdd vdd 0 3.3", "Rload vref 0 1G", "Viptat iptat 0 1.0",
+        "Xdut vdd 0 vref iptat vbe vdd 0 0 0 0 0 0 vdd ptat_ref", "Vdd vdd 0 3.3", "Rload vref 0 1G", "Viptat iptat 0 1.0",
         ".control", "optran 1 1 0 100n 10u 0", "op", "let idd_ua = -i(vdd) * 1e6", "let iptat_ua = i(viptat) * 1e6",
         "print idd_ua iptat_ua", ".endc", ".end", ""])
     text = sizing.run_ngspice(deck)

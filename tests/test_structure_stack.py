@@ -1,7 +1,14 @@
+from pathlib import Path
+
 import pytest
 
-from cases import stack_layouts as layouts
+from cases import mirror_split_layouts, stack_layouts as layouts
 from thermcells import structure
+from thermcells.primitives import CurrentMirrorParameters
+
+ROOT = Path(__file__).resolve().parents[1]
+SPLIT_MIRROR = CurrentMirrorParameters(ratio=(3, 3, 3, 2), w=3.0, l=20.0, stack=3, cascode_w=5.0, cascode_l=5.0,
+                                       filtered=(3, 4))
 
 
 def run(capsys, path):
@@ -68,3 +75,32 @@ def test_row_of_stacks_without_an_end_dummy_fails(tmp_path, capsys):
     assert failures(output)[:3] == [
         f"structure: FAIL mos_stack: mos row at y {y} um does not end in a dummy at its left end (device at "
         f"(6.000, {y}) um)" for y in ("5.000", "5.790", "6.580")]
+
+
+# The built mirror whose outputs 3 and 4 take gf and casf. Every gate strap of its main row crosses both
+# buses and drops onto its own, so moving one cut puts a stack in another group.
+
+def built_split_mirror() -> Path:
+    path = ROOT / "build/gds" / f"{SPLIT_MIRROR.name}.gds"
+    assert path.is_file(), f"{path} has not been built, so it cannot be checked (run make gds)"
+    return path
+
+
+def test_built_split_mirror_passes(capsys):
+    code, output = run(capsys, built_split_mirror())
+    assert code == 0, output
+    assert output == (f"structure: pass {SPLIT_MIRROR.name}: 1 ring closed, 60 devices enclosed (16 dummies), "
+                      "6 of 6 rows and 0 of 0 columns end in dummies, 8 of 8 groups centred\n")
+
+
+def test_split_mirror_with_two_stacks_trading_gates_fails(tmp_path, capsys):
+    # the first stack of out1 goes onto gf and the first stack of out3 onto g
+    path = mirror_split_layouts.swapped_gates(built_split_mirror(), tmp_path / "mirror.gds")
+    code, output = run(capsys, path)
+    assert code == 1
+    centre = "not on the centre of their array at (38.235, 33.195) um"
+    assert failures(output) == [
+        f"structure: FAIL {SPLIT_MIRROR.name}: the {count} mos units on {gate} (the first at ({first}, 12.905) um) "
+        f"centre on ({x}, 33.195) um, {centre}"
+        for count, gate, first, x in ((3, "g", "23.535", "23.535"), (6, "g", "43.135", "50.485"),
+                                      (3, "gf", "13.735", "13.735"), (6, "gf", "38.235", "45.585"))]

@@ -90,8 +90,8 @@ def readings_deck(corner: dict, netlist: Path, temp_c: float) -> str:
     into ao at 100 kHz gives the amplifier's white noise.
     """
     lines = [f"* autozero loop readings at {corner['name']}", header(corner), f".include {netlist}",
-             f".param vdd={corner['vdd']}", f".temp {temp_c}", ".options rshunt=1e14",
-             "Xdut vdd 0 vref iptat vbe rst fast phi1 phi2 xfer ptat_ref", "Vdd vdd 0 {vdd}", "Cload vref 0 2p",
+             f".param vdd={corner['vdd']}", f".temp {temp_c}", ".options rshunt=1e14 gmin=1e-15",
+             "Xdut vdd 0 vref iptat vbe rst fast phi1 phi2 xfer 0 0 vdd ptat_ref", "Vdd vdd 0 {vdd}", "Cload vref 0 2p",
              "Rload vref 0 1G", "Viptat iptat 0 1.0", "Vrst rst 0 0", "Vfast fast 0 0", "Vphi1 phi1 0 0",
              "Vphi2 phi2 0 {vdd}", "Vxfer xfer 0 0",
              "Eha ha 0 xdut.nbias 0 1", "Vha xdut.hold_a ha dc 0 ac 1", "Ehb xdut.hold_b 0 xdut.nbias 0 1",

@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 from . import command, decks
+from .gate_filter import cards
 
 KIT_RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?$", re.IGNORECASE)
 FIGURES = ("vref_noise_reset_uvrms", "vref_noise_uvrms")
@@ -19,17 +20,6 @@ FIGURES = ("vref_noise_reset_uvrms", "vref_noise_uvrms")
 
 class NoiseError(RuntimeError):
     """The bench could not give its figure."""
-
-
-def cards(netlist: str) -> list[str]:
-    """The netlist's cards, with continuation lines joined."""
-    joined: list[str] = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
 
 
 def body_ohm(width: str, length: str) -> str:
@@ -68,8 +58,9 @@ def with_body_noise(netlist: str) -> tuple[str, int]:
 
 def deck(header: str, netlist: str, checks: decks.Checks) -> str:
     lines = ["* noise: VREF from 10 Hz to 100 kHz, the block in reset, filter in, outputs loaded",
-             f".include {header}", f".include {netlist}", ".options rshunt=1e14", "",
-             "Xdut vdd 0 vref iptat vbe vdd 0 0 0 0 ptat_ref", "Vdd vdd 0 dc {vdd} ac 1", *decks.LOADS[1:], "",
+             f".include {header}", f".include {netlist}", "* gmin 1e-15 for the gate filter's off switches",
+             ".options rshunt=1e14 gmin=1e-15", "",
+             decks.DUT_RESET, "Vdd vdd 0 dc {vdd} ac 1", *decks.LOADS[1:], "",
              ".control", "set retries = 0"]
     lines += decks.solve(checks, "", False, "1m")
     lines += ["let iptat_ua = i(viptat) * 1e6", "let dc_retries = $retries", "print iptat_ua dc_retries",

@@ -176,17 +176,28 @@ MOS = {"bias_unit": (4.0, 10.0), "load": (10.0, 20.0), "second_stage": (10.0, 20
        "startup_pull": (0.42, 4.0), "reset_switch": (0.42, 4.0), "logic_p": (1.0, 0.5), "logic_n": (0.42, 0.5),
        "filter_mos": MOS_CAP, "filter_bypass": (2.0, 0.5),
        "aux_cascode": (4.0, 2.0), "aux_load": (20.0, 20.0), "aux_load_cascode": (8.0, 10.0),
-       "aux_cascode_bias": (1.0, 20.0), "buffer_pair": (8.0, 4.0), "buffer_load": (4.0, 10.0), "switch": (0.42, 0.5)}
+       "aux_cascode_bias": (1.0, 20.0), "buffer_pair": (8.0, 4.0), "buffer_load": (4.0, 10.0), "switch": (0.42, 0.5),
+       "gate_switch": (0.84, 0.5)}
 # The start-up's pull on g is 0.42/4 rather than 1/1: in a mismatch sample of the offset bench the strong
 # pull overshot the core into a relaxation cycle with the start-up that lasted through the run; the weak
 # one fired once and let the amplifier take over (doc/ptat_ref.rst, Start-up).
 # Miller capacitor and its zero resistor, set by the core loop's step response (doc/ptat_ref.rst)
 COMPENSATION_SIDE_UM = 30.0
-ZERO_RESISTOR = (1, 15.0)
+ZERO_RESISTOR = (2, 15.0)
 # The cascode bias diode is this many cascode_bias devices in series on one gate. Its drop less the cascode's
 # VSG leaves the stacked mirror 0.7 to 1.0 V of source-drain voltage over the corners (ss -40 C to ff 125 C).
 CASCODE_BIAS_UNITS = 3
 STARTUP_SENSE_UNITS = 3
+
+# The core mirror's branch: three units of a stack of three 3/20 devices
+MIRROR_UNIT = (3.0, 20.0)
+MIRROR_STACK, MIRROR_BRANCH_UNITS = 3, 3
+# Gate filter: C_s switched once a period stands for T / C_s, and C_g sets the pole with it. The tie is about
+# 1 Mohm of narrow units. Single-capacitor MIM arrays are told apart by their unit counts.
+GATE_FILTER_OHM = 1.0e9
+GATE_FILTER_FARAD = 20e-12
+TIE_OHM = 1.0e6
+SELF_ZERO_UNITS, CAS_FILTER_UNITS = 9, 4
 
 # Autozero loop. The auxiliary amplifier's tail is 4 bias units and its boost 24 more (g under 1.5 in
 # acquisition); its nulling pair has a 2-unit tail and 112 narrow units from each source to it, so A_a is
@@ -428,11 +439,82 @@ def block_sizes() -> dict:
         "compensation_side": COMPENSATION_SIDE_UM, "zero_resistor": ZERO_RESISTOR,
         "filter_resistor": (round(FILTER_OHM / unit_ohm), NARROW_UNIT_UM), "filter_mim_side": MIM_SIDE_UM,
         "filter_mim_units": mim_units, "filter_mos_units": mos_units,
+        "tie_resistor": (round(TIE_OHM / unit_ohm), NARROW_UNIT_UM),
         **AUTOZERO_COUNTS, "aux_degeneration": AUX_DEGENERATION, "transfer_mim_side": TRANSFER_MIM_SIDE_UM,
         "figures": {"unit_ohm": unit_ohm, "bias_vsg": vsg, "gm_main_us": gm["gm_main"] * 1e6,
                     "gm_null_us": gm["gm_null"] * 1e6, "gm_ratio": gm["gm_main"] / gm["gm_null"],
                     "filter_pf": (mim_units * caps["mim_f"] + mos_units * caps["mos_f"]) * 1e12},
     }
+
+
+# core loop and gate filter
+
+@functools.cache
+def mirror_branch() -> dict[str, float]:
+    """One branch of the core mirror at I0: its gate's drop from vdd and its transconductance, from two currents."""
+    w, l = MIRROR_UNIT
+    core = i0_ua()
+    lines = [f"Vdd vdd 0 {VDD}", f"I1 g 0 {core}u"]
+    for unit in range(MIRROR_BRANCH_UNITS):
+        nodes = ["vdd"] + [f"n{unit}_{index}" for index in range(1, MIRROR_STACK)] + ["g"]
+        lines += [f"X{unit}_{index} {nodes[index + 1]} g {nodes[index]} vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}"
+                  for index in range(MIRROR_STACK)]
+    lines += [".control", "op", "let vsg = v(vdd) - v(g)", "set vsg = $&vsg", f"alter i1 dc = {core * 1.01}u", "op",
+              f"let branch_gm = {core * 0.01e-6} / (v(vdd) - v(g) - $vsg)", "let branch_vsg = $vsg",
+              "print branch_vsg branch_gm", ".endc"]
+    text = run_ngspice(kit_deck("mirror branch", lines))
+    return {"vsg": reading(text, "branch_vsg"), "gm": reading(text, "branch_gm")}
+
+
+@functools.cache
+def crossover_hand_hz(compensation_side_um: float) -> float:
+    """The core loop's unity-gain frequency, Gm gm_b R1 / (2 pi C_c).
+
+    A change of the mirror gate moves the Q1 and Q8 branches alike, so the pair sees only the part across R1;
+    the emitters' r_e are equal, since both carry I0. The Miller capacitor makes the amplifier an integrator.
+    """
+    sizes = block_sizes()
+    gm = pair_transconductances(sizes["degeneration"][0] * sizes["figures"]["unit_ohm"])["gm_main"]
+    r1 = R1_UNITS * unit_resistance(unit_length())[0]
+    lines = [f"Xc c 0 sky130_fd_pr__cap_mim_m3_1 w={compensation_side_um} l={compensation_side_um}",
+             "Vc c 0 dc 0 ac 1", ".control", "ac lin 1 1k 1k", "let cc_f = imag(-i(vc)) / (2 * pi * 1k)",
+             "print cc_f", ".endc"]
+    cc = reading(run_ngspice(kit_deck("compensation capacitor", lines)), "cc_f")
+    return gm * mirror_branch()["gm"] * r1 / (2 * math.pi * cc)
+
+
+@functools.cache
+def gate_filter(sample_side_um: float, switch: tuple[float, float], gate_cap) -> dict[str, float]:
+    """C_s for GATE_FILTER_OHM at one sample a period, the drawn C_s and C_g, the gate pole, and the charge error.
+
+    q is the channel charge of one switch on at the mirror gate's level, W L Cox (V_SG - |V_T|), and q / C_s is
+    what a lone switch would leave on C_s if all of it went there; the identical switches with half-size dummies
+    are there to take nearly all of it back.
+    """
+    from .gate_filter import PERIOD_S
+    from .primitives import GateCap
+    w, l = switch
+    level = VDD - mirror_branch()["vsg"]
+    threshold_ua = 0.1 * w / l
+    cell = GateCap(gate_cap)
+    lines = [*cell.subcircuit().text().splitlines(), f"Xg gate_node vdd {cell.name}",
+             f"Vgate gate_node 0 dc {level} ac 1",
+             f"Xs s 0 sky130_fd_pr__cap_mim_m3_1 w={sample_side_um} l={sample_side_um}", "Vs s 0 dc 0 ac 1",
+             f"Vdd vdd 0 {VDD}", "Vox ox 0 dc 0 ac 1", "Xox vdd ox vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10",
+             f"Vsource source 0 {level}", f"It gate 0 {threshold_ua}u",
+             f"Xt gate gate source source sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}",
+             ".control", "ac lin 1 1k 1k", "let sample_f = imag(-i(vs)) / (2 * pi * 1k)",
+             "let cox_f_um2 = imag(-i(vox)) / (2 * pi * 1k) / 100", "let gate_f = imag(-i(vgate)) / (2 * pi * 1k)",
+             "print sample_f cox_f_um2 gate_f", "op",
+             "let threshold_v = v(source) - v(gate)", "print threshold_v", ".endc"]
+    text = run_ngspice(kit_deck("gate filter", lines))
+    sample, cox, gate, threshold = (reading(text, name) for name in ("sample_f", "cox_f_um2", "gate_f", "threshold_v"))
+    charge = w * l * cox * (level - threshold)
+    return {"sample_target_pf": PERIOD_S / GATE_FILTER_OHM * 1e12, "sample_pf": sample * 1e12,
+            "equivalent_gohm": PERIOD_S / sample / 1e9, "gate_pf": gate * 1e12,
+            "pole_hz": sample / (2 * math.pi * PERIOD_S * gate),
+            "gate_level_v": level, "threshold_v": threshold, "charge_fc": charge * 1e15,
+            "charge_error_mv": charge / sample * 1e3}
 
 
 def toml_value(value) -> str:
@@ -457,7 +539,7 @@ def subcell_tables(folder: Path) -> dict:
     The block's own file is left out, since it is the one being written and may still name older subcells.
     """
     from . import designs
-    from .primitives import CurrentMirror, DiffPair, MimArray, PnpArray, ResArray
+    from .primitives import CurrentMirror, DiffPair, GateCap, MimArray, PnpArray, ResArray
     cells = designs.primitives(folder)
 
     def one(kind, test, what):
@@ -472,7 +554,13 @@ def subcell_tables(folder: Path) -> dict:
             "mirror": one(CurrentMirror, lambda p: list(p.ratio) == [3, 3, 3, 2], "3:3:3:2 mirrors"),
             "pairs": one(DiffPair, lambda p: any(size.split_source for size in p.also), "split-source pair cells"),
             "hold": one(MimArray, lambda p: p.capacitors == ["A", "B"], "hold capacitor pairs"),
-            "aux_hold": one(MimArray, lambda p: p.capacitors == ["A"], "single self-zero capacitor arrays")}
+            "aux_hold": one(MimArray, lambda p: p.capacitors == ["A"] and p.pattern.count("A") == SELF_ZERO_UNITS,
+                            f"single capacitors of {SELF_ZERO_UNITS} units (self-zero)"),
+            "gate_filter": one(GateCap, lambda p: p.capacitors == ["A"], "single gate capacitors"),
+            "cas_filter": one(MimArray, lambda p: p.capacitors == ["A"] and p.pattern.count("A") == CAS_FILTER_UNITS,
+                              f"single capacitors of {CAS_FILTER_UNITS} units (cascode filter)"),
+            "sample": one(MimArray, lambda p: p.capacitors == ["A"] and p.pattern.count("A") == 1,
+                          "single capacitors of one unit (sample)")}
 
 
 def block_text(folder: Path, sizes: dict, choice: dict, loop: dict | None = None) -> str:
@@ -493,8 +581,17 @@ def block_text(folder: Path, sizes: dict, choice: dict, loop: dict | None = None
     width = INTEGRATION_FIRST_W_UM if loop is None else loop["integration_w"]
     if loop is not None:
         lines += loop_lines(loop["figures"])
+    subcells = subcell_tables(folder)
+    filters = gate_filter(subcells["sample"].unit, MOS["gate_switch"], subcells["gate_filter"])
+    lines += [f"# Gate filter: C_s {filters['sample_pf']:.3f} pF ({filters['sample_target_pf']:.3f} for "
+              f"{GATE_FILTER_OHM / 1e9:g} Gohm at one sample a period), {filters['equivalent_gohm']:.2f} Gohm onto C_g "
+              f"{filters['gate_pf']:.1f} pF, pole {filters['pole_hz']:.2f} Hz;",
+              f"# a switch's channel charge {filters['charge_fc']:.2f} fC at g {filters['gate_level_v']:.2f} V, "
+              f"q / C_s {filters['charge_error_mv']:.2f} mV without its dummies.",
+              f"# Core loop crossover by hand {crossover_hand_hz(sizes['compensation_side']) / 1e3:.0f} kHz, with "
+              f"Gm {figures['gm_main_us']:.2f} uS and one mirror branch's gm {mirror_branch()['gm'] * 1e6:.2f} uS."]
     lines += ["[block]", 'kind = "ptat_ref"']
-    for name, value in subcell_tables(folder).items():
+    for name, value in subcells.items():
         lines.append(f"{name} = {toml_value(value)}")
     for name, value in sizes.items():
         if name == "figures":

@@ -39,7 +39,7 @@ GRIDS = ("pnp", "mim")
 
 # The kinds of matched device that a cell of our own promises by its name.
 PROMISES = {"pnp_array": {"pnp"}, "res_array": {"resistor"}, "mim_array": {"mim"}, "current_mirror": {"mos"},
-            "diff_pair": {"mos"}, "ptat_ref": {"pnp", "resistor", "mim", "mos"}}
+            "diff_pair": {"mos"}, "gate_cap": {"mim", "mos"}, "ptat_ref": {"pnp", "resistor", "mim", "mos"}}
 
 # Grown by 0.25 um, the cuts bridge the 0.17 to 0.19 um between them at the kit's pitch and the widest
 # corner of the built rings (0.175 um of reach on the PNP array's mcon), but not one missing cut, which

@@ -5,13 +5,13 @@ from __future__ import annotations
 import dataclasses
 from dataclasses import dataclass
 
-from ..primitives import (CurrentMirror, CurrentMirrorParameters, DiffPair, DiffPairParameters, MimArray,
-                          MimArrayParameters, ParameterError, PnpArray, PnpArrayParameters, ResArray,
-                          ResArrayParameters)
+from ..primitives import (CurrentMirror, CurrentMirrorParameters, DiffPair, DiffPairParameters, GateCap,
+                          GateCapParameters, MimArray, MimArrayParameters, ParameterError, PnpArray,
+                          PnpArrayParameters, ResArray, ResArrayParameters)
 from ..primitives.common import length, whole
 from ..spice import KIT_PREFIX, Subcircuit
 
-PORTS = ["vdd", "vss", "vref", "iptat", "vbe", "rst", "fast", "phi1", "phi2", "xfer"]
+PORTS = ["vdd", "vss", "vref", "iptat", "vbe", "rst", "fast", "phi1", "phi2", "xfer", "fs1", "fs2", "tie"]
 PFET, NFET = KIT_PREFIX + "pfet_g5v0d10v5", KIT_PREFIX + "nfet_g5v0d10v5"
 MIM = KIT_PREFIX + "cap_mim_m3_1"
 NARROW = KIT_PREFIX + "res_xhigh_po_0p35"
@@ -42,14 +42,15 @@ class Chain:
 
 SUBCELLS = {"pnp": PnpArrayParameters, "q3": PnpArrayParameters, "resistors": ResArrayParameters,
             "mirror": CurrentMirrorParameters, "pairs": DiffPairParameters, "hold": MimArrayParameters,
-            "aux_hold": MimArrayParameters}
+            "aux_hold": MimArrayParameters, "gate_filter": GateCapParameters, "cas_filter": MimArrayParameters,
+            "sample": MimArrayParameters}
 DEVICES = {"bias_unit": Mos, "load": Mos, "second_stage": Mos, "nbias": Mos, "cascode_bias": Mos,
            "startup_sense": Mos, "startup_sink": Mos, "startup_pull": Mos, "reset_switch": Mos,
            "logic_p": Mos, "logic_n": Mos, "filter_mos": Mos, "filter_bypass": Mos,
            "aux_cascode": Mos, "aux_load": Mos, "aux_load_cascode": Mos, "aux_cascode_bias": Mos,
-           "buffer_pair": Mos, "buffer_load": Mos, "switch": Mos, "integration_mos": Mos,
+           "buffer_pair": Mos, "buffer_load": Mos, "switch": Mos, "integration_mos": Mos, "gate_switch": Mos,
            "bias_resistor": Chain, "degeneration": Chain, "zero_resistor": Chain, "filter_resistor": Chain,
-           "aux_degeneration": Chain}
+           "aux_degeneration": Chain, "tie_resistor": Chain}
 COUNTS = {"bias_master_units": 1, "main_tail_units": 1, "null_tail_units": 1, "second_stage_units": 1,
           "cascode_bias_units": 1, "startup_sense_units": 1, "filter_mim_units": 1, "filter_mos_units": 1,
           "aux_tail_units": 1, "aux_boost_units": 1, "aux_null_tail_units": 1, "aux_cascode_bias_units": 1,
@@ -65,6 +66,9 @@ class PtatRefParameters:
     pairs: DiffPairParameters
     hold: MimArrayParameters
     aux_hold: MimArrayParameters
+    gate_filter: GateCapParameters
+    cas_filter: MimArrayParameters
+    sample: MimArrayParameters
     bias_unit: Mos
     bias_master_units: int
     bias_resistor: Chain
@@ -110,6 +114,8 @@ class PtatRefParameters:
     integration_mos: Mos
     integration_mos_units: int
     hold_reference_units: int
+    gate_switch: Mos
+    tie_resistor: Chain
 
     def __post_init__(self):
         owner = "ptat_ref"
@@ -127,8 +133,9 @@ class PtatRefParameters:
         length(owner, "transfer_mim_side", self.transfer_mim_side, 2.0, step_nm=10)
         if self.pnp.ratio < 1 or self.q3.ratio != 0:
             raise ParameterError(f"{owner}: pnp must be a Q1/Q8 array and q3 a single unit")
-        if list(self.mirror.ratio) != [3, 3, 3, 2] or not self.mirror.cascode:
-            raise ParameterError(f"{owner}: the core needs the cascoded 3:3:3:2 mirror, not {self.mirror.ratio}")
+        if list(self.mirror.ratio) != [3, 3, 3, 2] or not self.mirror.cascode or self.mirror.filtered != (3, 4):
+            raise ParameterError(f"{owner}: the core needs the cascoded 3:3:3:2 mirror with outputs 3 and 4 on the "
+                                 f"gate filter, not {self.mirror.ratio} with {self.mirror.filtered}")
         further = {size.name: size for size in self.pairs.also}
         if set(further) != {"null", "aux", "auxnull"} or not further["null"].split_source \
                 or not further["auxnull"].split_source or further["aux"].split_source:
@@ -136,8 +143,15 @@ class PtatRefParameters:
                                  f"with one source, not {sorted(further)}")
         if self.hold.capacitors != ["A", "B"]:
             raise ParameterError(f"{owner}: hold must be a pair of capacitors A and B, not {self.hold.capacitors}")
-        if self.aux_hold.capacitors != ["A"]:
-            raise ParameterError(f"{owner}: aux_hold must be one capacitor A, not {self.aux_hold.capacitors}")
+        for name in ("aux_hold", "cas_filter", "sample"):
+            if getattr(self, name).capacitors != ["A"]:
+                raise ParameterError(f"{owner}: {name} must be one capacitor A, not {getattr(self, name).capacitors}")
+        if self.gate_filter.capacitors != ["A"]:
+            raise ParameterError(f"{owner}: gate_filter must be one capacitor A, not {self.gate_filter.capacitors}")
+        # the half-size dummies of each gate-filter switch must be a device the kit has
+        if self.gate_switch.w < 0.84:
+            raise ParameterError(f"{owner}: gate_switch W must be at least 0.84 um for its half-size dummies, "
+                                 f"not {self.gate_switch.w}")
 
     @property
     def name(self) -> str:
@@ -169,9 +183,12 @@ class PtatRef:
         self.resistors, self.mirror = ResArray(p.resistors), CurrentMirror(p.mirror)
         self.pairs, self.hold = DiffPair(p.pairs), MimArray(p.hold)
         self.aux_hold = MimArray(p.aux_hold)
+        self.gate_filter, self.cas_filter = GateCap(p.gate_filter), MimArray(p.cas_filter)
+        self.sample = MimArray(p.sample)
 
     def subcells(self) -> list:
-        return [self.pnp, self.q3, self.resistors, self.mirror, self.pairs, self.hold, self.aux_hold]
+        return [self.pnp, self.q3, self.resistors, self.mirror, self.pairs, self.hold, self.aux_hold,
+                self.gate_filter, self.cas_filter, self.sample]
 
     def subcircuit(self) -> Subcircuit:
         p = self.parameters
@@ -188,7 +205,7 @@ class PtatRef:
             circuit.instance(name, [start, end, "vss"], NARROW, l=round(resistor.units * resistor.length, 3))
 
         # core: Q1 and R1 + Q8 in the loop, R2 + Q3 make the unfiltered VREF, out4 is IPTAT
-        circuit.instance("mirror", ["g", "cas", "vbe", "r1_top", "vraw", "iptat", "vdd"], self.mirror.name)
+        circuit.instance("mirror", ["g", "gf", "cas", "casf", "vbe", "r1_top", "vraw", "iptat", "vdd"], self.mirror.name)
         circuit.instance("pnp", ["vbe", "e8", "vss"], self.pnp.name)
         circuit.instance("resistors", ["r1_top", "e8", "vraw", "e3", "vss"], self.resistors.name)
         circuit.instance("q3", ["e3", "vss"], self.q3.name)
@@ -275,11 +292,12 @@ class PtatRef:
             mos(f"{name}P", out, signal, "vdd", p.logic_p, pmos=True)
             mos(f"{name}N", out, signal, "vss", p.logic_n, pmos=False)
 
-        for signal in ("rst", "fast", "phi1", "phi2", "xfer"):
+        for signal in ("rst", "fast", "phi1", "phi2", "xfer", "fs1", "fs2", "tie"):
             inverter(f"MI{signal.upper()}1", f"{signal}_n", signal)
             inverter(f"MI{signal.upper()}2", f"{signal}_on", f"{signal}_n")
 
         self.autozero(circuit, mos, chain, inverter)
+        self.gate_filter_paths(circuit, mos, chain, inverter)
 
         # VREF filter: R_f in narrow units, C_f as MIM over nfet gate, R_f shorted while fast is high
         chain("RF", "vraw", "vref", p.filter_resistor)
@@ -391,6 +409,41 @@ class PtatRef:
             switch(f"MW{side.upper()}H", f"hold_{side}", f"tm_{side}", "xs_on")
             switch(f"MW{side.upper()}C", f"tm_{side}", f"ci_{side}", "xs_on")
             switch(f"MW{side.upper()}M", f"tm_{side}", f"buf_{side}", "xs_n")
+
+    def gate_filter_paths(self, circuit: Subcircuit, mos, chain, inverter) -> None:
+        """The switched paths from g to gf and from cas to casf, and their tie."""
+        p = self.parameters
+        half = Mos(round(p.gate_switch.w / 2, 3), p.gate_switch.l)
+
+        # The tie closes while rst, fast or tie is high: a three-input NOR gives its low-active gate.
+        mos("MJP1", "tie_x1", "rst_on", "vdd", p.logic_p, pmos=True)
+        mos("MJP2", "tie_x2", "fast_on", "tie_x1", p.logic_p, pmos=True)
+        mos("MJP3", "tie_x", "tie_on", "tie_x2", p.logic_p, pmos=True)
+        for index, signal in enumerate(("rst_on", "fast_on", "tie_on"), 1):
+            mos(f"MJN{index}", "tie_x", signal, "vss", p.logic_n, pmos=False)
+        inverter("MJI", "tie_y", "tie_x")
+
+        # Every switch here is a PMOS whose N-well is the path's driven node, so no junction at a filtered
+        # node is reverse-biased. Half-size dummies on both sides, gated the other way, take back the
+        # channel's charge as the switch opens.
+        def switch(name: str, one: str, other: str, gate: str, back: str, well: str) -> None:
+            circuit.instance(name, [one, gate, other, well], PFET, w=p.gate_switch.w, l=p.gate_switch.l)
+            for side, node in (("A", one), ("B", other)):
+                circuit.instance(f"{name}D{side}", [node, back, node, well], PFET, w=half.w, l=half.l)
+
+        # C_s samples the driven node while fs1 is high and shares with the filtered node while fs2 is high.
+        # The tie's switch stands on the driven side, because its gate can go no lower than vss and g sits
+        # only about 1.25 V up at ss_cold_low: behind the resistor it saw less and barely conducted, and gf
+        # took 250 us to climb back after start-up had pulled g down.
+        circuit.instance("gate_filter", ["gf", "vdd"], self.gate_filter.name)
+        circuit.instance("cas_filter", ["casf", "vdd", "vss"], self.cas_filter.name)
+        for path, driven, filtered in (("G", "g", "gf"), ("C", "cas", "casf")):
+            sampled = f"s_{driven}"
+            circuit.instance(f"sample_{driven}", [sampled, "vdd", "vss"], self.sample.name)
+            switch(f"MG{path}1", driven, sampled, "fs1_n", "fs1_on", driven)
+            switch(f"MG{path}2", sampled, filtered, "fs2_n", "fs2_on", driven)
+            switch(f"MJ{path}", driven, f"t_{driven}", "tie_x", "tie_y", driven)
+            chain(f"RJ{path}", f"t_{driven}", filtered, p.tie_resistor)
 
     def netlist(self) -> str:
         """The block's subcircuit with every subcell's, so that the file simulates on its own."""

@@ -86,6 +86,7 @@ class CurrentMirrorParameters:
     rows: int = 1
     stack: int = 1
     cascode_w: float | None = None
+    filtered: tuple = ()
 
     def __post_init__(self):
         owner = "current_mirror"
@@ -121,6 +122,15 @@ class CurrentMirrorParameters:
             room = (nm(width) - 2 * mos.LINE_MARGIN_NM - mos.LINE_NM) // mos.LINE_PITCH_NM + 1
             if nets > room:
                 raise ParameterError(f"{owner}: a row of W {width} um has room for {room} source and drain nets, not {nets}")
+        # outputs whose gate and cascode gate come from the filtered nets gf and casf, counted from 1
+        if isinstance(self.filtered, str) or not hasattr(self.filtered, "__iter__"):
+            raise ParameterError(f"{owner}: filtered must list outputs counted from 1, not {self.filtered!r}")
+        filtered = tuple(sorted(whole(owner, "each filtered output", term, 1) for term in self.filtered))
+        if len(set(filtered)) != len(filtered) or any(term > outputs for term in filtered):
+            raise ParameterError(f"{owner}: filtered must name distinct outputs of 1 to {outputs}, not {self.filtered!r}")
+        if len(filtered) == outputs:
+            raise ParameterError(f"{owner}: at least one output must stay on g, so that the mirror has a driven gate")
+        object.__setattr__(self, "filtered", filtered)
         try:
             arrange(self.counts, self.rows)
         except ParameterError as error:
@@ -140,8 +150,9 @@ class CurrentMirrorParameters:
         if self.cascode:
             cascode = f"_c{tag(self.cascode_l)}" if self.cascode_w == self.w else f"_cw{tag(self.cascode_w)}l{tag(self.cascode_l)}"
         ratio = "x".join(str(term) for term in self.ratio)
+        filtered = "_gf" + "".join(str(term) for term in self.filtered) if self.filtered else ""
         return (f"current_mirror_{kind}_w{tag(self.w)}_l{tag(self.l)}{stack}_{ratio}_f{self.fingers}_d{self.dummies}"
-                f"{rows}{cascode}_w{tag(self.ring_width)}")
+                f"{rows}{cascode}{filtered}_w{tag(self.ring_width)}")
 
 
 class CurrentMirror:
@@ -186,11 +197,23 @@ class CurrentMirror:
     def outputs(self) -> list[str]:
         return [f"out{index + 1}" for index in range(len(self.parameters.ratio))]
 
-    def ports(self) -> list[str]:
-        return ["g"] + (["cas"] if self.parameters.cascode else []) + self.outputs() + [self.supply]
+    def gates(self) -> list[str]:
+        """The gate nets, then the cascode gate nets, each driven one first."""
+        p = self.parameters
+        main = ["g", "gf"] if p.filtered else ["g"]
+        return main + ([name.replace("g", "cas", 1) for name in main] if p.cascode else [])
 
-    def grid_rows(self, grid, prefix: str, gate: str, source, drain) -> list[list[mos.Finger]]:
-        """The fingers of one array, bottom row first, with the end dummies; source and drain map an output to its nets."""
+    def gate_of(self, output: int, cascode: bool = False) -> str:
+        """The gate net of an output counted from 0, in the main array or the cascode array."""
+        net = "gf" if output + 1 in self.parameters.filtered else "g"
+        return net.replace("g", "cas", 1) if cascode else net
+
+    def ports(self) -> list[str]:
+        return self.gates() + self.outputs() + [self.supply]
+
+    def grid_rows(self, grid, prefix: str, gate, source, drain) -> list[list[mos.Finger]]:
+        """The fingers of one array, bottom row first, with the end dummies; gate, source and drain map an output
+        to its nets."""
         supply, ends = self.supply, self.parameters.dummies
         rows = []
         for number in reversed(range(len(grid))):
@@ -200,7 +223,7 @@ class CurrentMirror:
                 if output is None:
                     fingers.append(mos.Finger(f"D{prefix}_{number}_{column}", supply, supply, supply, dummy=True))
                 else:
-                    fingers.append(mos.Finger(f"{prefix or 'M'}{output + 1}_{number}_{column}", gate,
+                    fingers.append(mos.Finger(f"{prefix or 'M'}{output + 1}_{number}_{column}", gate(output),
                                               source(output), drain(output)))
             rows.append(fingers)
         return rows
@@ -209,10 +232,12 @@ class CurrentMirror:
         """Every row of fingers, bottom up: the main array, then the cascode array above it."""
         p = self.parameters
         if not p.cascode:
-            return self.grid_rows(self.main_order, "", "g", lambda output: self.supply, lambda output: f"out{output + 1}")
-        main = self.grid_rows(self.main_order, "", "g", lambda output: self.supply, lambda output: f"mid{output + 1}")
-        upper = self.grid_rows(self.cascode_order, "C", "cas", lambda output: f"mid{output + 1}",
-                               lambda output: f"out{output + 1}")
+            return self.grid_rows(self.main_order, "", self.gate_of, lambda output: self.supply,
+                                  lambda output: f"out{output + 1}")
+        main = self.grid_rows(self.main_order, "", self.gate_of, lambda output: self.supply,
+                              lambda output: f"mid{output + 1}")
+        upper = self.grid_rows(self.cascode_order, "C", lambda output: self.gate_of(output, True),
+                               lambda output: f"mid{output + 1}", lambda output: f"out{output + 1}")
         return main + upper
 
     def lengths(self) -> list[float]:
@@ -238,8 +263,10 @@ class CurrentMirror:
         main_pitch, cascode_pitch = self.pitches()
         outputs = self.outputs()
         middles = [f"mid{index + 1}" for index in range(len(p.ratio))] if p.cascode else []
-        left = ["g"] + outputs[0::2] + middles[0::2]
-        right = (["cas"] if p.cascode else []) + outputs[1::2] + middles[1::2]
+        main_gates = [gate for gate in self.gates() if not gate.startswith("cas")]
+        cascode_gates = [gate for gate in self.gates() if gate.startswith("cas")]
+        left = main_gates + outputs[0::2] + middles[0::2]
+        right = cascode_gates + outputs[1::2] + middles[1::2]
         fingers = self.rows()
         lengths = [nm(length) for length in self.lengths()]
         widths = [nm(width) for width in self.widths()]
@@ -248,9 +275,9 @@ class CurrentMirror:
         def row_at(index: int, x0: int, y: int) -> mos.Row | mos.StackRow:
             if index < main_rows and p.stack > 1:
                 return mos.StackRow(p.kind, widths[index], lengths[index], p.stack, fingers[index], x0, y,
-                                    {"g": "bottom"}, main_pitch, room=(1, len(p.ratio)))
+                                    dict.fromkeys(main_gates, "bottom"), main_pitch, room=(1, len(p.ratio)))
             pitch = main_pitch if index < main_rows else cascode_pitch
-            sides = {"g": "bottom"} if index < main_rows else {"cas": "top"}
+            sides = dict.fromkeys(main_gates, "bottom") if index < main_rows else dict.fromkeys(cascode_gates, "top")
             return mos.Row(p.kind, widths[index], lengths[index], fingers[index], x0, y, sides, pitch)
 
         # rows stand one above the other, each ROW_GAP_NM clear of the one below
@@ -259,7 +286,8 @@ class CurrentMirror:
             below, above = row_at(index - 1, 0, 0), row_at(index, 0, 0)
             heights.append(heights[-1] + below.top + ROW_GAP_NM - above.bottom)
 
-        # Main gate buses below their rows and cascode ones above, so no bus runs between the two arrays.
+        # Main gate buses below their rows and cascode ones above, so no bus runs between the two arrays; the
+        # filtered gates' buses lie beyond the others on the same side, with their trunks beside them.
         # The cascode array is centred on the main one, and ties keep to the main array's mirror image.
         def block(dx: int, dy: int) -> mos.Block:
             centre_twice = 2 * dx + (len(fingers[0]) - 1) * main_pitch
@@ -268,7 +296,7 @@ class CurrentMirror:
                 pitch = main_pitch if index < main_rows else cascode_pitch
                 x0 = (centre_twice - (len(row) - 1) * pitch) // 2
                 rows.append(row_at(index, x0, dy + heights[index]))
-            ports = ["g", "cas", *outputs]
+            ports = [*self.gates(), *outputs]
             inner = mos.Block(rows, left, right, self.supply, ports).inner()
             images = {gap: main_rows - 2 - gap for gap in range(main_rows - 1)}
             ties = well_ties(rows, inner, nm(p.ring_width), images)

@@ -78,8 +78,34 @@ def parse(owner: str, pattern) -> list[str]:
     return rows
 
 
+class Grid:
+    """The rows, capacitor letters and size tag of a parameter set that holds a pattern."""
+
+    @property
+    def rows(self) -> list[str]:
+        """Top row first."""
+        return self.pattern.split("/")
+
+    @property
+    def capacitors(self) -> list[str]:
+        return sorted(set(self.pattern) - {DUMMY, "/"})
+
+    @property
+    def sizes(self) -> str:
+        """Capacitors and units, as 2x8 for two of eight units each, or a1b4."""
+        counts = [self.pattern.count(letter) for letter in self.capacitors]
+        if len(set(counts)) == 1:
+            return f"{len(counts)}x{counts[0]}"
+        return "".join(f"{letter.lower()}{count}" for letter, count in zip(self.capacitors, counts))
+
+
+def grid_roles(rows: list[str]) -> dict[tuple[int, int], str]:
+    """The letter of every (column, row) of the grid, row 0 at the bottom."""
+    return {(column, len(rows) - 1 - index): letter for index, line in enumerate(rows) for column, letter in enumerate(line)}
+
+
 @dataclass(frozen=True)
-class MimArrayParameters:
+class MimArrayParameters(Grid):
     unit: float
     pattern: str
     ring_width: float = 0.5
@@ -101,22 +127,8 @@ class MimArrayParameters:
         object.__setattr__(self, "unit", float(self.unit))
 
     @property
-    def rows(self) -> list[str]:
-        """Top row first."""
-        return self.pattern.split("/")
-
-    @property
-    def capacitors(self) -> list[str]:
-        return sorted(set(self.pattern) - {DUMMY, "/"})
-
-    @property
     def name(self) -> str:
-        counts = [self.pattern.count(letter) for letter in self.capacitors]
-        if len(set(counts)) == 1:
-            sizes = f"{len(counts)}x{counts[0]}"
-        else:
-            sizes = "".join(f"{letter.lower()}{count}" for letter, count in zip(self.capacitors, counts))
-        return f"mim_array_{tag(self.unit)}_{sizes}_{pattern_tag(self.pattern)}_w{tag(self.ring_width)}"
+        return f"mim_array_{tag(self.unit)}_{self.sizes}_{pattern_tag(self.pattern)}_w{tag(self.ring_width)}"
 
 
 class MimArray:
@@ -126,10 +138,7 @@ class MimArray:
         self.capacitors = parameters.capacitors
 
     def roles(self) -> dict[tuple[int, int], str]:
-        """The letter of every (column, row) of the grid, row 0 at the bottom."""
-        rows = self.parameters.rows
-        return {(column, len(rows) - 1 - index): letter
-                for index, line in enumerate(rows) for column, letter in enumerate(line)}
+        return grid_roles(self.parameters.rows)
 
     def ports(self) -> list[str]:
         return [f"{letter.lower()}{plate}" for letter in self.capacitors for plate in "tb"] + ["vss"]

@@ -26,6 +26,9 @@ VIA_PAD_NM = 320
 LINE_NM, LINE_PITCH_NM = 320, 500
 LINE_MARGIN_NM = 200
 BUS_GAP_NM, BUS_NM = 200, 300
+# Two gates on one side of a row take metal 2 buses at this pitch, so that a strap can cross one bus to reach
+# the other; a trunk's 0.4 um via 2 on one bus leaves 0.25 um to the next.
+SPLIT_BUS_PITCH_NM = 600
 
 
 def check(owner: str, kind: str, width_nm: int, length_nm: int) -> None:
@@ -77,32 +80,69 @@ class Finger:
 
 
 class Lines:
-    """What a row of fingers and a row of stacks share: a common pitch from x0, and gate buses above and below."""
+    """What a row of fingers and a row of stacks share: a common pitch from x0, and gate buses above and below.
+
+    A side with one gate has a metal 1 bus that the gate straps run onto. A side with two or more gates has a
+    metal 2 bus for each, outwards from the row in the order gate_sides lists them; every strap of that side
+    runs in metal 1 across all its buses and drops onto its own through a via 1, so that each gate net is
+    drawn like the others.
+    """
 
     def x(self, index: int) -> int:
         return self.x0 + index * self.pitch
 
+    def buses(self, side: str) -> list[str]:
+        """The gates with a bus on one side, nearest the row first."""
+        return [gate for gate, where in self.gate_sides.items() if where == side]
+
+    def split(self, side: str) -> bool:
+        return len(self.buses(side)) > 1
+
+    def bus_at(self, side: str, index: int) -> int:
+        outwards = 1 if side == "top" else -1
+        return self.bus_y[side] + outwards * index * SPLIT_BUS_PITCH_NM
+
+    def gate_bus(self, gate: str) -> int:
+        side = self.gate_sides[gate]
+        return self.bus_at(side, self.buses(side).index(gate))
+
+    def last_bus(self, side: str) -> int:
+        """The bus furthest from the row on one side, or where a lone bus would run."""
+        return self.bus_at(side, max(len(self.buses(side)) - 1, 0))
+
+    def signal(self, gate: str) -> bool:
+        return any(finger.gate == gate and not finger.dummy for finger in self.fingers)
+
     @property
     def top(self) -> int:
-        return self.bus_y["top"] + BUS_NM // 2
+        return self.last_bus("top") + BUS_NM // 2
 
     @property
     def bottom(self) -> int:
-        return self.bus_y["bottom"] - BUS_NM // 2
+        return self.last_bus("bottom") - BUS_NM // 2
+
+    def strap(self, drawing: Drawing, gate: str, pad: Rect) -> None:
+        """Metal 1 from a gate's pads out to its bus, or over a split side out to the last bus and a via 1 onto its own."""
+        side = self.gate_sides[gate]
+        last = self.last_bus(side)
+        drawing.paint("met1", Rect(pad.x0, min(pad.y0, last - BUS_NM // 2), pad.x1, max(pad.y1, last + BUS_NM // 2)))
+        if self.split(side):
+            drawing.paint("via1", centred((pad.x0 + pad.x1) // 2, self.gate_bus(gate), VIA_PAD_NM, VIA_PAD_NM))
 
     def draw_lines(self, drawing: Drawing, reach: tuple[int, int]) -> None:
         """The metal 2 line of each source or drain net and the gate bus of each signal gate, across reach."""
         for net, y in self.line_y.items():
             drawing.paint("met2", Rect(reach[0], y - LINE_NM // 2, reach[1], y + LINE_NM // 2))
         for gate, side in self.gate_sides.items():
-            if any(finger.gate == gate and not finger.dummy for finger in self.fingers):
-                y = self.bus_y[side]
-                drawing.paint("met1", Rect(reach[0], y - BUS_NM // 2, reach[1], y + BUS_NM // 2))
+            if self.signal(gate):
+                y = self.gate_bus(gate)
+                layer = "met2" if self.split(side) else "met1"
+                drawing.paint(layer, Rect(reach[0], y - BUS_NM // 2, reach[1], y + BUS_NM // 2))
 
 
 class Row(Lines):
     """One row of fingers at a common pitch, centred on y, with a metal 2 line across the channel for each
-    source or drain net and a metal 1 gate bus above or below the row for each gate net.
+    source or drain net and a gate bus above or below the row for each gate net.
 
     A dummy has its gate strapped to its source in metal 1 over the source side, and it needs no gate bus.
     """
@@ -146,7 +186,6 @@ class Row(Lines):
 
     def draw(self, drawing: Drawing, reach: tuple[int, int]) -> None:
         """Place and wire the fingers; every line and bus runs from reach[0] to reach[1] so trunks can meet it."""
-        half_bus = BUS_NM // 2
         for index, finger in enumerate(self.fingers):
             x = self.x(index)
             metal = place(drawing, self.kind, finger.name, self.width, self.length, x, self.y)
@@ -160,9 +199,7 @@ class Row(Lines):
                 drawing.paint("met1", Rect(source.x0, pad.y0, pad.x1, pad.y1))
                 continue
             side = self.gate_sides[finger.gate]
-            pad = metal["g"] if side == "top" else metal["g_low"]
-            bus = self.bus_y[side]
-            drawing.paint("met1", Rect(pad.x0, min(pad.y0, bus - half_bus), pad.x1, max(pad.y1, bus + half_bus)))
+            self.strap(drawing, finger.gate, metal["g"] if side == "top" else metal["g_low"])
 
         self.draw_lines(drawing, reach)
 
@@ -254,7 +291,6 @@ class StackRow(Lines):
 
     def draw(self, drawing: Drawing, reach: tuple[int, int]) -> None:
         """Place and wire the stacks; every line and bus runs from reach[0] to reach[1] so trunks can meet it."""
-        half_bus = BUS_NM // 2
         for column, finger in enumerate(self.fingers):
             x = self.x(column)
             strips, pads = [], []
@@ -284,8 +320,7 @@ class StackRow(Lines):
                 for strip in strips:
                     drawing.paint("met1", Rect(strap.x0, strip.y0, strip.x0 + STRIP_OVERLAP_NM, strip.y1))
                 continue
-            bus = self.bus_y[self.gate_sides[finger.gate]]
-            drawing.paint("met1", Rect(strap.x0, min(strap.y0, bus - half_bus), strap.x1, max(strap.y1, bus + half_bus)))
+            self.strap(drawing, finger.gate, strap)
 
         self.draw_lines(drawing, reach)
 
@@ -334,11 +369,13 @@ class Block:
 
     @staticmethod
     def bus_landings(row: Row, net: str) -> list[tuple[int, int]]:
-        """(bus y, step to the via2) where a trunk of `net` meets the row's gate bus; the step leads away from the row."""
+        """(bus y, step to the via2) where a trunk of `net` meets the row's gate bus; the step leads away from the
+        row off a metal 1 bus, and is 0 on a metal 2 bus, which takes the via2 itself."""
         landings = []
         for gate, side in row.gate_sides.items():
-            if gate == net and any(finger.gate == gate and not finger.dummy for finger in row.fingers):
-                landings.append((row.bus_y[side], VIA_PAD_NM + 200 if side == "top" else -(VIA_PAD_NM + 200)))
+            if gate == net and row.signal(gate):
+                step = 0 if row.split(side) else VIA_PAD_NM + 200 if side == "top" else -(VIA_PAD_NM + 200)
+                landings.append((row.gate_bus(gate), step))
         return landings
 
     def own_span(self, net: str, top: int) -> tuple[int, int]:
@@ -406,6 +443,9 @@ class Block:
                 if net in row.line_y:
                     drawing.paint("via2", centred(x, row.line_y[net], VIA2_NM, VIA2_NM))
                 for y, step in self.bus_landings(row, net):
+                    if not step:
+                        drawing.paint("via2", centred(x, y, VIA2_NM, VIA2_NM))
+                        continue
                     drawing.paint("via1", centred(x, y, VIA_PAD_NM, VIA_PAD_NM))
                     drawing.paint("met2", Rect(x - VIA2_NM // 2, min(y, y + step) - VIA2_NM // 2,
                                                x + VIA2_NM // 2, max(y, y + step) + VIA2_NM // 2))
