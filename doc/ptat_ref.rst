@@ -126,7 +126,11 @@ The 0.42 by 4 um pull fired once in the same sample.
 gates of 20 by 20 um (19.2 pF at 1.2 V), so the pole with R2 is at 2.9 kHz at tt. An NMOS across R_f
 shorts it while fast is high. A 10 Mohm R_f was tried for PSRR and noise, and the resistor TC study
 turned it down: the 1 Gohm load drops 12 mV across it, and with the card's coefficient that drop moves
-by about 5 mV over the range, which read 60 to 68 ppm/C of tempco.
+by about 5 mV over the range, which read 60 to 68 ppm/C of tempco. R_f stays with the gate filter: once the
+mirror gate's noise is filtered, Q3's and R2's white noise and the ripple that the switched paths leave at the
+period rate reach VREF through R_f and C_f alone (thermcells architecture, "Budgets", VREF noise). With it, the
+card view reads 39.2, 41.8 and 36.7 ppm/C at tt, ss_cold_low and ff_hot_high (study/resistor_tc.md, commit
+8d0e025).
 
 Every input drives a local inverter pair, so each switch gets its gate from a buffered copy.
 
@@ -163,6 +167,61 @@ The tie is the DC state of every static bench. tempco_mc runs with rst low, and 
 the tie has an input of its own that the DC benches hold high. Every bench that runs the gate filter sets
 gmin to 1e-15: with ngspice's default of 1e-12 across every junction, an off switch would leak (vdd - g)
 times it, which the kit's models do not give.
+
+The stability bench breaks the core loop at the main pair's inputs: each input takes its DC from its core node
+through 1 MH, input A is held at AC ground, and input B is driven through 1 uF. It runs once with the tie
+closed and once on a copy of the netlist in which each switched path is a resistor of T / C_s (C_s read at the
+corner) and the tie is open. The psrr bench runs ``benches/psrr.sp`` on the same two netlists and takes the
+lower figure. The figures below are from ``signoff run signoff/ptat_ref.toml`` in ``.ci/run`` on a clean clone
+at commit 8d0e025, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold_low
+     - ff_hot_high
+     - Row
+   * - phase margin, tied / as resistors
+     - 67.8 / 62.8 deg
+     - 75.3 / 71.3 deg
+     - 60.4 / 54.0 deg
+     - phase_margin (stretch), at least 45
+   * - gain margin, tied / as resistors
+     - 17.1 / 16.1 dB
+     - 16.9 / 16.2 dB
+     - 16.7 / 15.2 dB
+     - gain_margin (stretch), at least 10
+   * - crossover, tied / as resistors
+     - 210 / 228 kHz
+     - 187 / 202 kHz
+     - 220 / 240 kHz
+     - 0.86 of the hand figure at tt (goal 0.667 to 1.5)
+   * - PSRR at 1 kHz, tied / as resistors
+     - 63.8 / 80.8 dB
+     - 66.9 / 79.9 dB
+     - 64.6 / 80.1 dB
+     - psrr_1k, at least 50
+   * - core_start, 1 us ramp
+     - 0.005 %
+     - 0.053 %
+     - 0.000 %
+     - core_start (stretch), within 0.5 %
+   * - start-up, the largest of no offset and +-3.01 mV
+     - 204.5 us
+     - 255.3 us
+     - 161.5 us
+     - startup (stretch), at most 100 us
+   * - loop check, largest difference from (1 - g)^n
+     - 7.22 %
+     - 19.40 %
+     - 19.39 %
+     - loop_hand (stretch), at most 20 %
+
+With the paths as resistors C_g is hidden from the loop entirely, and the loop's crossover is higher than
+with the tie, where C_g still loads g through 1 Mohm. PSRR is lower with the tie closed, where the filtered gates
+follow g instead of holding on C_g to vdd, and it is the tied figure that the row takes.
 
 Autozero loop
 -------------

@@ -58,12 +58,12 @@ and I0 is that much higher in the card view.
 
 | Corner | View | vref_tc_ppm | idd_ua | iptat_min_ua | dc_retries | dc_unsolved | VREF, 125 C less -40 C | K that levels the ends |
 |---|---|---|---|---|---|---|---|---|
-| tt | simulated | 34.2 | 12.80 | 0.783 | 1 | 0 | -5.03 mV | 9.92 |
-| tt | card | 39.2 | 16.31 | 0.669 | 0 | 0 | 7.89 mV | 9.49 |
-| ss_cold_low | simulated | 35.4 | 10.47 | 0.681 | 0 | 0 | -5.39 mV | 9.93 |
-| ss_cold_low | card | 41.8 | 13.60 | 0.577 | 0 | 0 | 8.42 mV | 9.47 |
-| ff_hot_high | simulated | 33.1 | 15.96 | 0.920 | 0 | 0 | -4.68 mV | 9.91 |
-| ff_hot_high | card | 36.7 | 19.95 | 0.793 | 0 | 0 | 7.38 mV | 9.51 |
+| tt | simulated | 34.2 | 15.56 | 0.783 | 0 | 0 | -5.03 mV | 9.92 |
+| tt | card | 39.2 | 19.79 | 0.669 | 0 | 0 | 7.88 mV | 9.49 |
+| ss_cold_low | simulated | 35.4 | 12.52 | 0.681 | 0 | 0 | -5.40 mV | 9.93 |
+| ss_cold_low | card | 41.8 | 16.23 | 0.577 | 0 | 0 | 8.42 mV | 9.47 |
+| ff_hot_high | simulated | 33.1 | 19.67 | 0.920 | 0 | 0 | -4.68 mV | 9.91 |
+| ff_hot_high | card | 36.7 | 24.55 | 0.793 | 0 | 0 | 7.37 mV | 9.51 |
 
 The simulated view gives the same tempco and supply figures as signoff on the schematic (ptat_ref design notes,
 section "Budgets and simulated figures"), which indicates that the study's headers build the same models as
@@ -71,10 +71,11 @@ signoff's.
 With the card's coefficient the tempco rises by 4 to 6 ppm/C, to 41.8 ppm/C at ss_cold_low, which is above the
 nominal 38 ppm/C of the tempco budget. The tempco Monte Carlo, which runs in the simulated view, gives
 57.1 ppm/C as mean + 3 sigma at ss_cold_low, so the same shift would put silicon near 63 ppm/C against 60:
-the card view's nominal figure is the one to bring down. The supply current rises by 25 to 30 %, to
-19.95 uA at ff_hot_high, and the auxiliary amplifier and its buffers are not in the block yet (2.6 uA at
-that corner in the supply budget, thermcells architecture, section "Supply current"). Every point was solved
-in both views, some of them by the deck's second or third way to an operating point (dc_retries).
+the card view's nominal figure is the one to bring down. The gate filter left the tempco of both views as it
+was (the tie is closed in the deck, and R_f stays at 1.03 Mohm). The supply current rises by 25 to 30 %, to
+24.55 uA at ff_hot_high with the autozero loop in the block, 0.45 uA under the specification's 25 uA, which
+signoff's flat resistors do not show. Every point was solved in both views at the first way to an operating
+point.
 
 "K that levels the ends" is the ratio R2/R1 at which VREF would read the same at -40 and 125 C if K alone
 moved, that is 39/4 less the end difference over V(R1)'s rise (about 30 mV over the sweep).
@@ -95,8 +96,9 @@ own optimum, and silicon (the card view) is the one further off.
 
 ## Rerun
 
-The figures above are from `make study-resistor-tc` at commit edd4527, on the block with the wide resistor
-array, the stacked mirror and R_f of 1.03 Mohm. The run takes about 30 s on six parallel ngspice runs. A run
+The figures above are from `make study-resistor-tc` at commit 8d0e025 (clean), on the block with the wide
+resistor array, the stacked mirror, the autozero loop, the gate filter and R_f of 1.03 Mohm. The run took 75 s
+on six parallel ngspice runs while CI ran beside it. A run
 of the same study at commit 17c33bd, with R_f at 10 Mohm, read 60.3, 67.6 and 53.5 ppm/C in the card view, because the rated
 1 Gohm load's 12 mV drop across R_f then moves with the coefficient, and that is why R_f stayed at 1.03 Mohm. The target prints both tables and a line that names the commit and every file that
 differs from it, and writes them into build/study/resistor_tc/tables.md. The tables here are pasted from that
