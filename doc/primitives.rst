@@ -785,6 +785,18 @@ units bring the spread to 0.60 to 0.66 of it, and the spread rows bind.
    * - mim_array_21_1x9_6ef78b4275_w0p5 (run at commit 2c0d4f2)
      - 9335 um2 (131.75 by 70.85 um)
      - pass
+   * - current_mirror_p_w3_l20_s3_3x3x3x2_f1_d1_cw5l5_gf34_w0p5 (run at commit 8d0e025)
+     - 7201 um2 (77.1 by 93.4 um)
+     - pass (parasitics "rc")
+   * - gate_cap_20_p18x18_1x12_2896339984_w0p5 (run at commit 8d0e025)
+     - 10,158 um2 (148.8 by 68.3 um)
+     - pass
+   * - mim_array_10p34_1x1_8ebed71d46_w0p5 (run at commit 8d0e025)
+     - 774 um2
+     - pass
+   * - mim_array_15p66_1x4_185732a3d8_w0p5 (run at commit 8d0e025)
+     - 3243 um2
+     - pass
    * - guard_ring_psub_8x6_w0p5_vss_nfet
      - 67.1 um2
      - pass
