@@ -229,10 +229,8 @@ list until its part is built and keeps the rule below.
      - The startup bench (``thermcells/startup.py``) runs the block with no
        added offset and with plus and minus 3.01 mV at the main input, the
        pair Monte Carlo's abs(mean) + 3 sigma, and prints the largest
-       settling time. Two acquisition periods with the boosted auxiliary
-       amplifier null most of the offset before fast falls, but the row
-       misses 100 us and stands on the pending list as
-       ``thermcells:stretch:startup`` with its figures.
+       settling time. The row misses 100 us and stands on the pending list
+       as ``thermcells:stretch:startup`` with its figures.
    * - 4
      - The phases add up to 220 us (phi1 100, gap 10, phi2 100, gap 10, which
        is 22 clocks at 100 kHz), while the plan states a 250 us period and
@@ -449,6 +447,13 @@ the autozero loop's plan.
        with the added noise against 4kTR within 2 %, and 1.50 nV/rtHz
        without it; a resistor whose w or l can't be read, or a netlist without
        one, fails.
+   * - L7
+     - A review of the built block found four document claims beyond it:
+       the drift row, acquisition with mismatch, PSRR after extraction and
+       the inputs' logic level.
+     - Each is now stated in ``doc/ptat_ref.rst``, and the circuit is
+       unchanged.
+     - ``ptat_ref:spec:vref_drift``, ``thermcells:stretch:startup``.
 
 
 Third review

@@ -37,30 +37,33 @@ Ports
      - output
      - Q1's emitter
    * - rst
-     - input
+     - logic input, vdd level
      - ties both main hold nodes and the self-zero node to href and closes the gate filter's tie; every DC
        bench runs with rst high except tempco_mc
    * - fast
-     - input
+     - logic input, vdd level
      - shorts R_f, closes the gate filter's tie, and with phi2 makes an acquisition phase; for start-up only
    * - phi1
-     - input
+     - logic input, vdd level
      - the auxiliary amplifier self-zeroes
    * - phi2
-     - input
+     - logic input, vdd level
      - the auxiliary amplifier integrates the main input error onto the transfer capacitors
    * - xfer
-     - input
+     - logic input, vdd level
      - the transfer capacitors share their charge with the main hold nodes
    * - fs1, fs2
-     - input
+     - logic input, vdd level
      - the gate filter's sample and share phases; the sequencer drives them with phi1 and phi2
    * - tie
-     - input
+     - logic input, vdd level
      - closes the gate filter's tie with rst low, for the nulled tempco Monte Carlo; low in operation
 
-The sequencer drives rst, fast, phi1, phi2, xfer, fs1 and fs2 from a 100 kHz clock (section "Autozero
-loop"), and tie stays low.
+The sequencer drives rst, fast, phi1, phi2, xfer, fs1 and fs2 from a 100 kHz clock (section "Autozero loop"),
+and tie stays low. The inputs are logic at vdd's level. Each drives a local inverter of 5 V devices on vdd,
+and a high of 1.8 V leaves both of that inverter's devices on, so the supply current can exceed its limit
+while VREF shows nothing. A sequencer built from the kit's 1.8 V standard cells therefore needs level
+shifters.
 
 Circuit
 -------
@@ -168,12 +171,13 @@ the tie has an input of its own that the DC benches hold high. Every bench that 
 gmin to 1e-15: with ngspice's default of 1e-12 across every junction, an off switch would leak (vdd - g)
 times it, which the kit's models do not give.
 
-The stability bench breaks the core loop at the main pair's inputs: each input takes its DC from its core node
-through 1 MH, input A is held at AC ground, and input B is driven through 1 uF. It runs once with the tie
-closed and once on a copy of the netlist in which each switched path is a resistor of T / C_s (C_s read at the
-corner) and the tie is open. The psrr bench runs ``benches/psrr.sp`` on the same two netlists and takes the
-lower figure. The figures below are from ``signoff run signoff/ptat_ref.toml`` in ``.ci/run`` on a clean clone
-at commit 8d0e025, on the schematic.
+The stability bench breaks the core loop at the main pair's inputs. Each input takes its DC from its core node
+through 1 MH, input A is held at AC ground, and input B is driven through 1 uF. The bench runs once with the
+tie closed and once on a copy of the netlist in which each switched path is a resistor of T / C_s (C_s read at
+the corner) and the tie is open. The psrr bench runs ``benches/psrr.sp``, which gives -20 log10 of VREF over a
+small signal on vdd with the filter in, on the same two netlists and takes the lower figure. The figures below
+are from ``signoff run signoff/ptat_ref.toml`` in ``.ci/run`` on a clean clone at commit 8d0e025, on the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +212,7 @@ at commit 8d0e025, on the schematic.
      - 0.053 %
      - 0.000 %
      - core_start (stretch), within 0.5 %
-   * - start-up, the largest of no offset and +-3.01 mV
+   * - start-up, offset at the main input alone: the largest of none and +-3.01 mV
      - 204.5 us
      - 255.3 us
      - 161.5 us
@@ -219,9 +223,18 @@ at commit 8d0e025, on the schematic.
      - 19.39 %
      - loop_hand (stretch), at most 20 %
 
-With the paths as resistors C_g is hidden from the loop entirely, and the loop's crossover is higher than
-with the tie, where C_g still loads g through 1 Mohm. PSRR is lower with the tie closed, where the filtered gates
-follow g instead of holding on C_g to vdd, and it is the tied figure that the row takes.
+With the paths as resistors C_g is hidden from the loop entirely, and the loop's crossover is higher than with
+the tie, where C_g still loads g through 1 Mohm. The PSRR figures are the schematic's. There PSRR is lower
+with the tie closed, because the filtered gates then follow g instead of holding on C_g to vdd. With the
+cells' extracted views PSRR is lower, and it is lower with the paths open, as in operation, than tied. Most
+of the loss comes from the gate_cap cell's extracted view, which couples gf to the substrate as well as to
+vdd, so gf no longer follows vdd fully while it holds.
+
+As built, the block fails the drift row at 125 C. After fast falls, the normal periods remove what acquisition
+left and move g by millivolts. gf and casf follow g only through the switched paths onto C_g, with the gate
+pole's time constant of about 20 ms, and VREF follows gf - g about one to one. VREF therefore keeps settling
+for tens of milliseconds after start-up, and for longer in a part with mismatch. The block has no settling
+phase or ready output yet from which the row could be held (``ptat_ref:spec:vref_drift``).
 
 Autozero loop
 -------------
@@ -282,9 +295,12 @@ g is 0.71 to 0.84. C_a A_a at 125 C is 869 to 981 pF, but the amplifier's output
 ramp with the sequencer in the run, and averages the main input's gap over the gap after the tenth xfer.
 The startup bench runs the same circuit with no added offset and with plus and minus 3.01 mV (the pair
 Monte Carlo's abs(mean) + 3 sigma) in series with the main input, and prints the last time VREF lies
-outside 0.5 % of its final value. The loop_check bench steps a 0.25 mV source at the main input with the
-fifth normal period's phi1, once what acquisition left has mostly gone, and compares the error left after
-each of the next four periods, less that of a run without the step, with (1 - g)^n for the model's g.
+outside 0.5 % of its final value. Its figures hold for an offset at the main input alone. In a part with
+mismatch, acquisition leaves about the auxiliary amplifier's own offset at the main input, and VREF reaches
+the 0.5 % band only as the gate filter settles, tens of milliseconds after power-up. The loop_check bench
+steps a 0.25 mV source at the main input with the fifth normal period's phi1, once what acquisition left has
+mostly gone, and compares the error left after each of the next four periods, less that of a run without the
+step, with (1 - g)^n for the model's g.
 ``make mc N=300`` runs the offset bench with 300 samples and writes ``study/offset_mc.md``.
 
 The figures below are from ``signoff run signoff/ptat_ref.toml`` in ``.ci/run`` on a clean clone at commit
@@ -309,7 +325,7 @@ which changed only the sign-off configuration, gave the same largest figures.
      -
      -
      -
-   * - start-up, the largest of no offset and +-3.01 mV
+   * - start-up, offset at the main input alone: the largest of none and +-3.01 mV
      - 196.1 us
      - 226.7 us
      - 508.8 us
@@ -400,8 +416,8 @@ Budgets and simulated figures
 The figures below are from ``signoff run signoff/ptat_ref.toml`` at commit f0725bd, on the schematic (the
 block has no layout yet), with the architecture's first-cut budget beside them. They predate the autozero
 loop. In the run at commit 2ac3c63, with the loop, the supply current is 12.52 to 19.67 uA over the corners
-(the largest at ff_hot_high), the VREF tempco at most 35.42 ppm/C, PSRR at 1 kHz at least 65.15 dB, and the tempco
-over mismatch at most 56.41 ppm/C (ss_cold_low).
+(the largest at ff_hot_high), the VREF tempco at most 35.42 ppm/C, and the tempco over mismatch at most
+56.41 ppm/C (ss_cold_low). Section "Gate filter" gives PSRR.
 
 .. list-table:: VREF temperature coefficient, reset mode, filter in, no mismatch
    :header-rows: 1
@@ -498,30 +514,6 @@ The supply bench gives the largest current over -40 to 125 C as 12.80 uA at tt, 
 and 15.96 uA at ff_hot_high, against a limit of 25 uA. A unit test holds the simulated current at tt,
 3.3 V and 27 C to the sizing's sum within 15 %. The start-up's sink draws at most 25.0 nA at tt,
 16.5 nA at ss_cold_low and 37.7 nA at ff_hot_high once the core runs, under 50 nA.
-
-**PSRR.** The psrr bench gives -20 log10 of VREF over a small signal on vdd, in reset with the filter in:
-
-.. list-table:: PSRR of VREF (limit 50 dB at 1 kHz)
-   :header-rows: 1
-
-   * - Corner
-     - 100 Hz
-     - 1 kHz
-     - 10 kHz
-   * - tt
-     - 80.9 dB
-     - 77.6 dB
-     - 69.3 dB
-   * - ss_cold_low
-     - 80.9 dB
-     - 75.3 dB
-     - 67.6 dB
-   * - ff_hot_high
-     - 76.0 dB
-     - 76.4 dB
-     - 73.6 dB
-
-Without the feedforward plate the 1 kHz figure was 47.2 dB at tt and 44.9 dB at ss_cold_low.
 
 **Noise.** The noise bench (``thermcells/noise.py``, run by signoff as a command) copies the netlist
 under test with a current source across every res_xhigh_po instance that carries the thermal noise of an

@@ -52,7 +52,7 @@ on the open list, `signoff/pending`, which CI prints on every run.
 | guard_ring_nwell_8x6_w0p41_vdd_pfet | N-well guard ring around one pfet_g5v0d10v5 (W 2 um, L 0.5 um) | d, g, s, vdd |
 
 The block `ptat_ref` (ports vdd, vss, vref, iptat, vbe, rst, fast, phi1, phi2, xfer, fs1, fs2, tie) is built from these cells at
-schematic level; its layout is not drawn yet. `rtl/az_sequencer.v` drives its phase inputs from a 100 kHz clock. `doc/ptat_ref.rst` describes it with its simulated figures.
+schematic level; its layout is not drawn yet. `rtl/az_sequencer.v` drives its phase inputs from a 100 kHz clock. The inputs are logic at vdd's level, so a sequencer built from the kit's 1.8 V cells needs level shifters. `doc/ptat_ref.rst` describes it with its simulated figures.
 
 Cell names are made from the parameters, so two sizes of one primitive are two cells. The parameter sets are in
 `designs/`. Those that come from the kit's models are written by `python -m thermcells.sizing`, which make never
